@@ -1,0 +1,133 @@
+comp_k0: comparator trip points with the direct path held at d = 0 and d = 1
+
+.param tclk=7.8125n
+.param tstep={tclk/32}
+.param tfirst={4*tstep}
+.param nramp=150
+.param vtrip_lo=-50m vtrip_hi=-20m
+.param vtoggle_lo=20m vtoggle_hi=50m
+.param t1={tfirst+8*tclk}
+.param t2={t1+nramp*tclk}
+.param t3={t2+4*tclk}
+.param t4={t3+nramp*tclk}
+.param tstop={t4+4*tclk}
+.csparam cs_tclk={tclk} cs_tstep={tstep} cs_tfirst={tfirst} cs_tstop={tstop}
+.csparam cs_t1={t1} cs_t2={t2} cs_t3={t3} cs_t4={t4} cs_vdd={vdd}
+
+* SUPPLY AND BIAS
+vdd vdd 0 {vdd}
+vss vss 0 0
+vk0h k0h 0 0.582
+vk0l k0l 0 0.546
+rk0h k0h vk0h 100
+rk0l k0l vk0l 100
+ipre ipre 0 20u
+
+* CLOCK AND RESET
+vclk clks 0 pulse(0 {vdd} {tfirst-50p} 100p 100p {tclk/2-100p} {tclk})
+rclk clks clk 50
+vrst rsts 0 pwl(0 {vdd} {tfirst+2.5*tclk} {vdd} {tfirst+2.5*tclk+100p} 0)
+rrst rsts rst 50
+
+* INPUT
+* Two slow ramps: the first crosses the d = 0 trip point from below, the second starts
+* where d toggles and crosses the d = 1 trip point.
+vinp inps 0 pwl(0 {vicm+vtrip_lo/2} {t1} {vicm+vtrip_lo/2} {t2} {vicm+vtrip_hi/2}
++ {t3} {vicm+vtoggle_lo/2} {t4} {vicm+vtoggle_hi/2})
+vinn inns 0 pwl(0 {vicm-vtrip_lo/2} {t1} {vicm-vtrip_lo/2} {t2} {vicm-vtrip_hi/2}
++ {t3} {vicm-vtoggle_lo/2} {t4} {vicm-vtoggle_hi/2})
+rinp inps inp 50
+rinn inns inn 50
+
+* DEVICE UNDER TEST
+xcomp inp inn clk rst ipre vk0h vk0l bit dp dn vdd vss comparator
+cdp dp 0 20f    $ two DAC switch gates
+cdn dn 0 20f
+cbit bit 0 20f
+
+.options method=gear reltol=1e-4
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(bit) v(clk) v(xcomp.q)
+tran $&cs_tstep $&cs_tstop
+linearize v(inp) v(inn) v(bit)
+let v2 = v(inp) - v(inn)
+let bits = v(bit) > ($&cs_vdd / 2)
+
+* DECISIONS
+let nclk = floor(($&cs_tstop - $&cs_tfirst) / $&cs_tclk) - 1
+let dec = vector(nclk)
+let vin = vector(nclk)
+let n = 0
+while n < nclk
+  let k = 4 + 32 * n
+  let vin[n] = v2[k]
+  let dec[n] = bits[k + 28]
+  let n = n + 1
+end
+
+* TRIP WITH D = 0
+let ntrip_start = floor(($&cs_t1 - $&cs_tfirst) / $&cs_tclk)
+let ntrip_stop = floor(($&cs_t2 - $&cs_tfirst) / $&cs_tclk)
+let found0 = 0
+let n = ntrip_start
+while n < ntrip_stop
+  if found0 = 0
+    if dec[n - 1] = 0
+      if dec[n] = 1
+        let trip0 = 500 * (vin[n - 1] + vin[n])
+        let found0 = 1
+      end
+    end
+  end
+  let n = n + 1
+end
+
+* TRIP WITH D = 1
+let ntoggle_start = floor(($&cs_t3 - $&cs_tfirst) / $&cs_tclk) + 2
+let ntoggle_stop = floor(($&cs_t4 - $&cs_tfirst) / $&cs_tclk)
+let found1 = 0
+let nlast = -1
+let n = ntoggle_start
+while n < ntoggle_stop
+  if dec[n - 1] = 1
+    if dec[n] = 0
+      let nlast = n
+    end
+  end
+  let n = n + 1
+end
+if nlast > 0
+  let n = nlast + 1
+  while n < ntoggle_stop
+    if found1 = 0
+      if dec[n - 1] = 1
+        if dec[n] = 1
+          let trip1 = 500 * (vin[nlast] + vin[n])
+          let found1 = 1
+        end
+      end
+    end
+    let n = n + 1
+  end
+end
+
+* FIGURES
+if found0 = 1
+  if found1 = 1
+    let vk0 = (trip1 - trip0) / 2
+    let offset = (trip0 + trip1) / 2
+    echo "trip_d0_mv = $&trip0"
+    echo "trip_d1_mv = $&trip1"
+    echo "vk0_mv = $&vk0"
+    echo "offset_mv = $&offset"
+  else
+    echo "comp_k0 failed: no trip found with d held at 1"
+  end
+else
+  echo "comp_k0 failed: no trip found with d held at 0"
+end
+.endc
+
+.end

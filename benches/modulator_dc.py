@@ -1,0 +1,139 @@
+"""Whole modulator on transistors converting one DC input from the reset state."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.dc import bitstream_mean, sample_times  # noqa: E402
+
+PERIOD_NS = 1e3 / 128
+FULL_SCALE_V = 0.4
+CLOCKS_IN_RESET = 8
+CLOCKS_AVERAGED = 256
+EDGE_NS = 0.1
+
+DECK = """modulator DC conversion at {corner}
+.include {header}
+.include {netlist}
+.include {root}/circuits/modulator.spice
+
+* SUPPLY AND REFERENCE
+Vdd vdd 0 {vdd}
+Vref vref_source 0 {vref}
+Rref vref_source vref 50
+
+* DC INPUT, 50 OHM PER SIDE
+Vinp inp_source 0 {vinp}
+Rinp inp_source inp 50
+Vinn inn_source 0 {vinn}
+Rinn inn_source inn 50
+
+* CLOCK AND RESET, 50 OHM WITH 100 PS EDGES
+Vclk clk_source 0 PULSE(0 {vdd} {clock_delay}n {edge}n {edge}n {high}n {period}n)
+Rclk clk_source clk 50
+Vrst rst_source 0 PWL(0 {vdd} {release}n {vdd} {release_end}n 0)
+Rrst rst_source rst 50
+
+Xdut inp inn clk rst vref bit vdd 0 modulator
+Cbit bit 0 20f
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(bit) i(Vdd)
+tran 20p {stop}n
+wrdata {data} v(bit) i(Vdd)
+.endc
+.end
+"""
+
+
+def fail(message):
+    print(f"modulator_dc: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def environment_number(name):
+    text = os.environ.get(name)
+    if text is None:
+        fail(f"{name} is not set")
+    try:
+        return float(text)
+    except ValueError:
+        fail(f"{name} is not a number: {text!r}")
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or fail("SIGNOFF_DIR is not set"))
+    header = os.environ.get("SIGNOFF_HEADER") or fail("SIGNOFF_HEADER is not set")
+    netlist = os.environ.get("SIGNOFF_NETLIST") or fail("SIGNOFF_NETLIST is not set")
+    vdd = environment_number("SIGNOFF_VDD")
+    vref = environment_number("SIGNOFF_VREF")
+    vicm = environment_number("SIGNOFF_VICM")
+    vin = environment_number("SIGNOFF_VIN")
+
+    # Rising edges fall on whole periods after the clock delay, and rst falls
+    # in the low phase a quarter period before the first edge that counts.
+    clock_delay = PERIOD_NS / 2
+    first_edge = clock_delay + CLOCKS_IN_RESET * PERIOD_NS
+    release = first_edge - PERIOD_NS / 4
+    stop = first_edge + (CLOCKS_AVERAGED + 0.5) * PERIOD_NS
+
+    data = folder / "modulator_dc.data"
+    deck = folder / "modulator_dc.sp"
+    deck.write_text(DECK.format(
+        corner=os.environ.get("SIGNOFF_CORNER", "?"), header=header, netlist=netlist, root=ROOT,
+        vdd=vdd, vref=vref, vinp=vicm + vin * FULL_SCALE_V / 2, vinn=vicm - vin * FULL_SCALE_V / 2,
+        clock_delay=clock_delay, edge=EDGE_NS, high=PERIOD_NS / 2 - EDGE_NS, period=PERIOD_NS,
+        release=release, release_end=release + EDGE_NS, stop=stop, data=data))
+
+    started = os.times()
+    log = folder / "modulator_dc.log"
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    finished = os.times()
+    cpu_seconds = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)
+    text = log.read_text(errors="replace")
+    trouble = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
+    if done.returncode != 0 or trouble:
+        fail(f"ngspice failed ({trouble[0].strip() if trouble else 'exit ' + str(done.returncode)}); see {log}")
+    if not data.exists():
+        fail(f"ngspice wrote no {data.name}; see {log}")
+
+    table = np.loadtxt(data)
+    if table.ndim != 2 or table.shape[1] < 4:
+        fail(f"{data.name} does not hold time, v(bit) and i(Vdd)")
+    times, bit_volts, supply_amps = table[:, 0] * 1e9, table[:, 1], table[:, 3]
+    if times[-1] < stop - 0.01:
+        fail(f"the transient stopped at {times[-1]:.2f} ns of {stop:.2f} ns")
+
+    samples = sample_times(first_edge, PERIOD_NS, CLOCKS_AVERAGED)
+    levels = np.interp(samples, times, bit_volts)
+    bits = levels > vdd / 2
+    settled = np.abs(levels - vdd / 2) > 0.4 * vdd
+    if not settled.all():
+        fail(f"{np.count_nonzero(~settled)} bits sampled between the rails")
+
+    (folder / "bits.txt").write_text("".join("1" if bit else "0" for bit in bits) + "\n")
+    mean = bitstream_mean(bits)
+
+    window = (times >= release) & (times <= stop)
+    supply = -np.trapezoid(supply_amps[window], times[window]) / (times[window][-1] - times[window][0])
+    power_mw = supply * vdd * 1e3
+
+    print(f"mean = {mean:.5f}")
+    print(f"mean_error = {abs(mean - vin):.5f}")
+    print(f"power_mw = {power_mw:.4f}")
+    print(f"cpu_s = {cpu_seconds:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

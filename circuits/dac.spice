@@ -1,0 +1,2 @@
+.subckt dac dp dn outp outn vbn vdd vss
+.ends dac

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from model.sndr import FFT_POINTS, BitstreamError, main, read_bitstream, sndr_db
+
+TONE_HZ = 250e3
+CLOCK_HZ = 128e6
+NOISE_BINS = 512 + 1 - 3 - 5    # in-band bins less DC and the tone's five
+
+
+def tone(amplitude, sign=1.0):
+    clocks = np.arange(FFT_POINTS)
+    return sign * amplitude * np.sin(2 * np.pi * TONE_HZ / CLOCK_HZ * clocks + 0.3)
+
+
+def expected_db(signal_power, noise_variance):
+    return 10 * np.log10(signal_power / (noise_variance * 2 * NOISE_BINS / FFT_POINTS))
+
+
+def dithered_bits(amplitude, sign=1.0, seed=7):
+    """One-bit stream whose error is white with variance 1 - A^2/2."""
+    generator = np.random.default_rng(seed)
+    wanted = tone(amplitude, sign)
+    return (generator.random(FFT_POINTS) < (1 + wanted) / 2).astype(int)
+
+
+def write_bits(path, bits):
+    path.write_text("\n".join(str(bit) for bit in bits) + "\n")
+    return path
+
+
+def test_sine_in_white_noise():
+    generator = np.random.default_rng(3)
+    sigma = 0.01
+    samples = tone(0.5) + sigma * generator.standard_normal(FFT_POINTS)
+    assert sndr_db(samples) == pytest.approx(expected_db(0.125, sigma**2), abs=0.5)
+
+
+def test_known_bitstream(tmp_path):
+    amplitude = 0.5
+    bits = read_bitstream(write_bits(tmp_path / "bits.txt", dithered_bits(amplitude)))
+    assert sndr_db(bits) == pytest.approx(expected_db(amplitude**2 / 2, 1 - amplitude**2 / 2), abs=0.5)
+
+
+def test_half_amplitude_loses_six_db(tmp_path):
+    generator = np.random.default_rng(5)
+    noise = 0.01 * generator.standard_normal(FFT_POINTS)
+    full = sndr_db(tone(0.5) + noise)
+    half = sndr_db(tone(0.25) + noise)
+    assert full - half == pytest.approx(6.02, abs=0.3)
+
+
+def test_inverted_tone_gives_same_sndr(tmp_path):
+    upright = read_bitstream(write_bits(tmp_path / "up.txt", dithered_bits(0.5, seed=11)))
+    inverted = read_bitstream(write_bits(tmp_path / "down.txt", 1 - dithered_bits(0.5, seed=11)))
+    assert np.array_equal(inverted, -upright)
+    assert sndr_db(inverted) == pytest.approx(sndr_db(upright), abs=1e-9)
+
+
+def test_bits_map_one_to_plus_one(tmp_path):
+    bits = read_bitstream(write_bits(tmp_path / "ones.txt", [1] * 10 + [0] * (FFT_POINTS - 10)))
+    assert bits[0] == 1.0 and bits[-1] == -1.0
+
+
+def test_truncated_file_fails(tmp_path):
+    path = write_bits(tmp_path / "short.txt", dithered_bits(0.5)[:-1])
+    with pytest.raises(BitstreamError, match="65535 bits"):
+        read_bitstream(path)
+    assert main([str(path)]) == 1
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BitstreamError):
+        read_bitstream(tmp_path / "absent.txt")
+    assert main([str(tmp_path / "absent.txt")]) == 1
+
+
+def test_garbled_file_fails(tmp_path):
+    bits = "".join(map(str, dithered_bits(0.5)))
+    path = tmp_path / "garbled.txt"
+    path.write_text(bits[:1000] + "x2" + bits[1000:])
+    with pytest.raises(BitstreamError, match="other than 0 and 1"):
+        read_bitstream(path)
+    assert main([str(path)]) == 1
+
+
+def test_tone_outside_band_is_refused():
+    with pytest.raises(ValueError):
+        sndr_db(tone(0.5), tone_hz=3e6)
+
+
+def test_command_prints_figure(tmp_path, capsys):
+    path = write_bits(tmp_path / "bits.txt", dithered_bits(0.5))
+    assert main([str(path)]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("sndr_db = ")
+    assert float(printed.split("=")[1]) == pytest.approx(expected_db(0.125, 0.875), abs=0.5)
