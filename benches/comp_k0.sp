@@ -3,7 +3,8 @@ comp_k0: comparator trip points with the direct path held at d = 0 and d = 1
 .param tclk=7.8125n
 .param tstep={tclk/32}
 .param tfirst={4*tstep}
-.param nramp=150
+.param nramp=200
+.param ramp=1 vhold=0
 .param vtrip_lo=-50m vtrip_hi=-20m
 .param vtoggle_lo=20m vtoggle_hi=50m
 .param t1={tfirst+8*tclk}
@@ -31,11 +32,13 @@ rrst rsts rst 50
 
 * INPUT
 * Two slow ramps: the first crosses the d = 0 trip point from below, the second starts
-* where d toggles and crosses the d = 1 trip point.
-vinp inps 0 pwl(0 {vicm+vtrip_lo/2} {t1} {vicm+vtrip_lo/2} {t2} {vicm+vtrip_hi/2}
-+ {t3} {vicm+vtoggle_lo/2} {t4} {vicm+vtoggle_hi/2})
-vinn inns 0 pwl(0 {vicm-vtrip_lo/2} {t1} {vicm-vtrip_lo/2} {t2} {vicm-vtrip_hi/2}
-+ {t3} {vicm-vtoggle_lo/2} {t4} {vicm-vtoggle_hi/2})
+* where d toggles and crosses the d = 1 trip point. The resolution run holds v2 at vhold.
+vinp inps inpc pwl(0 {ramp*vtrip_lo/2} {t1} {ramp*vtrip_lo/2} {t2} {ramp*vtrip_hi/2}
++ {t3} {ramp*vtoggle_lo/2} {t4} {ramp*vtoggle_hi/2})
+vinn inns innc pwl(0 {-ramp*vtrip_lo/2} {t1} {-ramp*vtrip_lo/2} {t2} {-ramp*vtrip_hi/2}
++ {t3} {-ramp*vtoggle_lo/2} {t4} {-ramp*vtoggle_hi/2})
+vinpc inpc 0 {vicm+vhold/2}
+vinnc innc 0 {vicm-vhold/2}
 rinp inps inp 50
 rinn inns inn 50
 
@@ -53,14 +56,14 @@ save v(inp) v(inn) v(bit) v(clk) v(xcomp.q)
 tran $&cs_tstep $&cs_tstop
 linearize v(inp) v(inn) v(bit)
 let v2 = v(inp) - v(inn)
-let bits = v(bit) > ($&cs_vdd / 2)
+let bits = v(bit) gt ($&cs_vdd / 2)
 
 * DECISIONS
 let nclk = floor(($&cs_tstop - $&cs_tfirst) / $&cs_tclk) - 1
 let dec = vector(nclk)
 let vin = vector(nclk)
 let n = 0
-while n < nclk
+while n lt nclk
   let k = 4 + 32 * n
   let vin[n] = v2[k]
   let dec[n] = bits[k + 28]
@@ -72,10 +75,10 @@ let ntrip_start = floor(($&cs_t1 - $&cs_tfirst) / $&cs_tclk)
 let ntrip_stop = floor(($&cs_t2 - $&cs_tfirst) / $&cs_tclk)
 let found0 = 0
 let n = ntrip_start
-while n < ntrip_stop
-  if found0 = 0
-    if dec[n - 1] = 0
-      if dec[n] = 1
+while n lt ntrip_stop
+  if found0 eq 0
+    if dec[n - 1] eq 0
+      if dec[n] eq 1
         let trip0 = 500 * (vin[n - 1] + vin[n])
         let found0 = 1
       end
@@ -90,20 +93,20 @@ let ntoggle_stop = floor(($&cs_t4 - $&cs_tfirst) / $&cs_tclk)
 let found1 = 0
 let nlast = -1
 let n = ntoggle_start
-while n < ntoggle_stop
-  if dec[n - 1] = 1
-    if dec[n] = 0
+while n lt ntoggle_stop
+  if dec[n - 1] eq 1
+    if dec[n] eq 0
       let nlast = n
     end
   end
   let n = n + 1
 end
-if nlast > 0
+if nlast gt 0
   let n = nlast + 1
-  while n < ntoggle_stop
-    if found1 = 0
-      if dec[n - 1] = 1
-        if dec[n] = 1
+  while n lt ntoggle_stop
+    if found1 eq 0
+      if dec[n - 1] eq 1
+        if dec[n] eq 1
           let trip1 = 500 * (vin[nlast] + vin[n])
           let found1 = 1
         end
@@ -114,8 +117,8 @@ if nlast > 0
 end
 
 * FIGURES
-if found0 = 1
-  if found1 = 1
+if found0 eq 1
+  if found1 eq 1
     let vk0 = (trip1 - trip0) / 2
     let offset = (trip0 + trip1) / 2
     echo "trip_d0_mv = $&trip0"
@@ -127,6 +130,28 @@ if found0 = 1
   end
 else
   echo "comp_k0 failed: no trip found with d held at 0"
+end
+
+* RESOLUTION AT 1 MV
+* v2 is held 1 mV above the d = 0 trip point. The decisions then alternate, and every
+* rising q follows a 1 mV decision. The third one is timed.
+if found0 eq 1
+  let vres = trip0 / 1000 + 1m
+  set vres_value = "$&vres"
+  set vmid_value = "$&cs_vdd"
+  alterparam ramp = 0
+  alterparam vhold = $vres_value
+  reset
+  tran 5p 75n
+  let vmid = $vmid_value / 2
+  let res = -1
+  meas tran res trig v(clk) val=$&vmid rise=8 targ v(xcomp.q) val=$&vmid rise=3 > /dev/null
+  if res gt 0
+    let res_ns = res * 1e9
+    echo "res_ns = $&res_ns"
+  else
+    echo "comp_k0 failed: no 1 mV decision timed"
+  end
 end
 .endc
 

@@ -1,2 +1,115 @@
 .subckt bias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd vss
+
+* REFERENCE LOOP
+xref1 refmirror rtop reftail vss sg13_lv_nmos w=8u l=2u ng=2 ; weak inversion, area for offset
+xref2 pgate vref reftail vss sg13_lv_nmos w=8u l=2u ng=2
+xrefload1 refmirror refmirror vdd vdd sg13_lv_pmos w=2u l=2u ; half mirror unit, so its Vsg tracks pgate
+xrefload2 pgate refmirror vdd vdd sg13_lv_pmos w=2u l=2u
+xreftail reftail ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ; 10 uA
+xmain rtop pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ; 8 units of 10 uA, Vsd 0.48 V at 1.08 V
+xcmain pgate vdd cap_cmim w=36u l=36u ; 1.9 pF dominant pole
+
+* REPLICA
+* R_rep is 7.5 kOhm made of 50 units, so R1 + 50 Ohm = R_rep / 1.5 holds unit for unit.
+xrep1 rtop rep1 vss rsil w=1u l=20.545u ; 150 Ohm unit, R1 is 33 of these
+xrep2 rep1 rep2 vss rsil w=1u l=20.545u
+xrep3 rep2 rep3 vss rsil w=1u l=20.545u
+xrep4 rep3 rep4 vss rsil w=1u l=20.545u
+xrep5 rep4 rep5 vss rsil w=1u l=20.545u
+xrep6 rep5 rep6 vss rsil w=1u l=20.545u
+xrep7 rep6 rep7 vss rsil w=1u l=20.545u
+xrep8 rep7 rep8 vss rsil w=1u l=20.545u
+xrep9 rep8 rep9 vss rsil w=1u l=20.545u
+xrep10 rep9 rep10 vss rsil w=1u l=20.545u
+xrep11 rep10 rep11 vss rsil w=1u l=20.545u
+xrep12 rep11 rep12 vss rsil w=1u l=20.545u
+xrep13 rep12 rep13 vss rsil w=1u l=20.545u
+xrep14 rep13 rep14 vss rsil w=1u l=20.545u
+xrep15 rep14 rep15 vss rsil w=1u l=20.545u
+xrep16 rep15 rep16 vss rsil w=1u l=20.545u
+xrep17 rep16 rep17 vss rsil w=1u l=20.545u
+xrep18 rep17 rep18 vss rsil w=1u l=20.545u
+xrep19 rep18 rep19 vss rsil w=1u l=20.545u
+xrep20 rep19 rep20 vss rsil w=1u l=20.545u
+xrep21 rep20 rep21 vss rsil w=1u l=20.545u
+xrep22 rep21 rep22 vss rsil w=1u l=20.545u
+xrep23 rep22 rep23 vss rsil w=1u l=20.545u
+xrep24 rep23 rep24 vss rsil w=1u l=20.545u
+xrep25 rep24 rep25 vss rsil w=1u l=20.545u
+xrep26 rep25 rep26 vss rsil w=1u l=20.545u
+xrep27 rep26 rep27 vss rsil w=1u l=20.545u
+xrep28 rep27 rep28 vss rsil w=1u l=20.545u
+xrep29 rep28 rep29 vss rsil w=1u l=20.545u
+xrep30 rep29 rep30 vss rsil w=1u l=20.545u
+xrep31 rep30 rep31 vss rsil w=1u l=20.545u
+xrep32 rep31 rep32 vss rsil w=1u l=20.545u
+xrep33 rep32 rep33 vss rsil w=1u l=20.545u
+xrep34 rep33 rep34 vss rsil w=1u l=20.545u
+xrep35 rep34 rep35 vss rsil w=1u l=20.545u
+xrep36 rep35 rep36 vss rsil w=1u l=20.545u
+xrep37 rep36 rep37 vss rsil w=1u l=20.545u
+xrep38 rep37 rep38 vss rsil w=1u l=20.545u
+xrep39 rep38 rep39 vss rsil w=1u l=20.545u
+xrep40 rep39 rep40 vss rsil w=1u l=20.545u
+xrep41 rep40 rep41 vss rsil w=1u l=20.545u
+xrep42 rep41 rep42 vss rsil w=1u l=20.545u
+xrep43 rep42 rep43 vss rsil w=1u l=20.545u
+xrep44 rep43 rep44 vss rsil w=1u l=20.545u
+xrep45 rep44 rep45 vss rsil w=1u l=20.545u
+xrep46 rep45 rep46 vss rsil w=1u l=20.545u
+xrep47 rep46 rep47 vss rsil w=1u l=20.545u
+xrep48 rep47 rep48 vss rsil w=1u l=20.545u
+xrep49 rep48 rep49 vss rsil w=1u l=20.545u
+xrep50 rep49 vss vss rsil w=1u l=20.545u
+
+* DAC1 COPY
+xcopy1 copydrain1 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 40 uA, half scale
+xdrop1 copydrain1 copyout1 vss rsil w=0.5u l=370.1u ; 5 kOhm lifts the copy drain to vref like rtop
+xcopyswitch1 copyout1 vdd copytail1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; half of the DAC switch, held on
+xcopysink1 copytail1 vbdac1 vss vss sg13_lv_nmos w=40u l=4u ng=8 ; half of the DAC sink
+xservotail1 servotail1 pgate vdd vdd sg13_lv_pmos w=2u l=2u ; 5 uA, low gm sets a 3 MHz servo
+xservo1a servomirror1 copyout1 servotail1 servotail1 sg13_lv_pmos w=8u l=1u ng=2 ; own well for headroom at 0.4 V input
+xservo1b vbdac1 vgref servotail1 servotail1 sg13_lv_pmos w=8u l=1u ng=2
+xservoload1a servomirror1 servomirror1 vss vss sg13_lv_nmos w=5u l=4u ; sink current density, output sits near vbdac
+xservoload1b vbdac1 servomirror1 vss vss sg13_lv_nmos w=5u l=4u
+xcservo1 vbdac1 copyout1 cap_cmim w=36u l=36u ; 1.9 pF Miller, splits the vbdac and copyout poles
+
+* DAC2 COPY
+xcopy2 copydrain2 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; as DAC1 copy
+xdrop2 copydrain2 copyout2 vss rsil w=0.5u l=370.1u
+xcopyswitch2 copyout2 vdd copytail2 vss sg13_lv_nmos w=2u l=0.13u ng=2
+xcopysink2 copytail2 vbdac2 vss vss sg13_lv_nmos w=40u l=4u ng=8
+xservotail2 servotail2 pgate vdd vdd sg13_lv_pmos w=2u l=2u
+xservo2a servomirror2 copyout2 servotail2 servotail2 sg13_lv_pmos w=8u l=1u ng=2
+xservo2b vbdac2 vgref servotail2 servotail2 sg13_lv_pmos w=8u l=1u ng=2
+xservoload2a servomirror2 servomirror2 vss vss sg13_lv_nmos w=5u l=4u
+xservoload2b vbdac2 servomirror2 vss vss sg13_lv_nmos w=5u l=4u
+xcservo2 vbdac2 copyout2 cap_cmim w=36u l=36u
+
+* 20 UA SINKS
+xfeed ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ; 2 units
+xndiode ngate ngate vss vss sg13_lv_nmos w=8u l=2u ng=4 ; long for output resistance
+xsink1 ibias1 ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
+xsink2 ibias2 ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
+xsink3 ipre ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
+
+* VREF DIVIDER
+* Taps at 0.97, 0.91 and 2/3 of vref draw 10 uA in all. Narrow rsil keeps the 60 kOhm string short.
+xdiv1 vref vk0h vss rsil w=0.5u l=132.38u ; 1.8 kOhm, 3 %
+xdiv2 vk0h divmid1 vss rsil w=0.5u l=132.38u
+xdiv3 divmid1 vk0l vss rsil w=0.5u l=132.38u
+xdiv4 vk0l vgref vss rsil w=0.5u l=1083.2u ; 14.6 kOhm
+xdiv5 vgref divmid2 vss rsil w=0.5u l=1484.4u ; 20 kOhm
+xdiv6 divmid2 vss vss rsil w=0.5u l=1484.4u
+xcvk0h vk0h vss cap_cmim w=26u l=26u ; 1 pF against comparator kickback
+xcvk0l vk0l vss cap_cmim w=26u l=26u
+xcvgref vgref vss cap_cmim w=20u l=20u ; 0.6 pF
+
+* START-UP
+* The kick device pulls pgate down while no current flows, then ngate turns the release device on
+* and holds start near 0 V, so the kick device is off in the running state.
+xstartload start vss vdd vdd sg13_lv_pmos w=0.5u l=20u ; under 1 uA
+xstartrelease start ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ; sinks 10 uA, overpowers the load
+xstartkick pgate start vss vss sg13_lv_nmos w=1u l=1u
+
 .ends bias
