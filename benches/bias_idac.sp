@@ -3,7 +3,7 @@ DAC currents from the bias block at the 0.4 V virtual ground
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
 vddbias vdd vddb 0
-vref vrefsrc 0 {vref}
+vref vrefsrc 0 dc {vref} ac 1
 rvref vrefsrc vref 50
 
 * BIAS BLOCK
@@ -18,6 +18,9 @@ vout1p out1p 0 0.4
 vout1n out1n 0 0.4
 vout2p out2p 0 0.4
 vout2n out2n 0 0.4
+
+* DAC1 current into 5 kOhm, the input-referred scale of integrator1
+hsense sense 0 vout1p 5000
 
 * 20 UA LOADS
 vmeas1 load1 ibias1 0
@@ -99,6 +102,13 @@ meas tran ipre_ua avg sink3 from=18u to=20u
 meas tran bias_idd_ua avg supply from=18u to=20u
 let idac_err_pct = 100 * max(abs(idac1_ua - iref_ua), abs(idac2_ua - iref_ua)) / iref_ua
 echo "idac_err_pct = $&idac_err_pct"
+
+* DAC1 NOISE
+* A .noise estimate with DAC1 held in one state, integrated over the signal band.
+noise v(sense) vref dec 20 1k 1meg
+setplot noise2
+let dac_noise_uv = 1e6 * onoise_total
+echo "dac_noise_uv = $&dac_noise_uv"
 .endc
 
 .end

@@ -1,13 +1,13 @@
 .subckt bias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd vss
 
 * REFERENCE LOOP
-xref1 refmirror rtop reftail vss sg13_lv_nmos w=8u l=2u ng=2 ; weak inversion, area for offset
-xref2 pgate vref reftail vss sg13_lv_nmos w=8u l=2u ng=2
-xrefload1 refmirror refmirror vdd vdd sg13_lv_pmos w=2u l=2u ; half mirror unit, so its Vsg tracks pgate
-xrefload2 pgate refmirror vdd vdd sg13_lv_pmos w=2u l=2u
-xreftail reftail ngate vss vss sg13_lv_nmos w=4u l=2u ng=2 ; 10 uA
-xmain rtop pgate vdd vdd sg13_lv_pmos w=32u l=2u ng=16 ; 8 units of 10 uA, Vsd 0.48 V at 1.08 V
-xcmain pgate vdd cap_cmim w=36u l=36u ; 1.9 pF dominant pole
+xref1 refmirror rtop reftail vss sg13_lv_nmos w=24u l=4u ng=6 ; weak inversion, area for offset and flicker
+xref2 pgate vref reftail vss sg13_lv_nmos w=24u l=4u ng=6
+xrefload1 refmirror refmirror vdd vdd sg13_lv_pmos w=12u l=6u ng=3 ; mirror unit at 10 uA, so its Vsg tracks pgate
+xrefload2 pgate refmirror vdd vdd sg13_lv_pmos w=12u l=6u ng=3
+xreftail reftail ngate vss vss sg13_lv_nmos w=8u l=2u ng=4 ; 20 uA
+xmain rtop pgate vdd vdd sg13_lv_pmos w=96u l=6u ng=24 ; 8 units of 10 uA, long for flicker, Vsd 0.48 V at 1.08 V
+* The gate area of the long mirror devices makes pgate the dominant pole, so no separate capacitor is placed.
 
 * REPLICA
 * R_rep is 7.5 kOhm made of 50 units, so R1 + 50 Ohm = R_rep / 1.5 holds unit for unit.
@@ -63,11 +63,15 @@ xrep49 rep48 rep49 vss rsil w=1u l=20.545u
 xrep50 rep49 vss vss rsil w=1u l=20.545u
 
 * DAC1 COPY
-xcopy1 copydrain1 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; 40 uA, half scale
-xdrop1 copydrain1 copyout1 vss rsil w=0.5u l=370.1u ; 5 kOhm lifts the copy drain to vref like rtop
-xcopyswitch1 copyout1 vdd copytail1 vss sg13_lv_nmos w=2u l=0.13u ng=2 ; half of the DAC switch, held on
-xcopysink1 copytail1 vbdac1 vss vss sg13_lv_nmos w=40u l=4u ng=8 ; half of the DAC sink
-xservotail1 servotail1 pgate vdd vdd sg13_lv_pmos w=2u l=2u ; 5 uA, low gm sets a 3 MHz servo
+* The servo is fast and passes everything upstream of vbdac, so the noise is taken at the source:
+* long PMOS mirror devices for flicker and a double-scale copy, whose noise power at the DAC is halved.
+xcopy1 copydrain1 pgate vdd vdd sg13_lv_pmos w=192u l=6u ng=48 ; twice the DAC current, halves the copy noise power at the DAC
+xdrop1 copydrain1 copyout1 vss rsil w=0.5u l=91.52u ; 1.25 kOhm lifts the copy drain to vref like rtop
+xcopyswitch1 copyout1 vdd copytail1 vss sg13_lv_nmos w=8u l=0.13u ng=8 ; two DAC switches, held on
+xcopysink1 copytail1 vbdac1 vss vss sg13_lv_nmos w=160u l=4u ng=32 ; two DAC sinks
+
+* DAC1 SERVO
+xservotail1 servotail1 pgate vdd vdd sg13_lv_pmos w=6u l=6u ; 5 uA
 xservo1a servomirror1 copyout1 servotail1 servotail1 sg13_lv_pmos w=8u l=1u ng=2 ; own well for headroom at 0.4 V input
 xservo1b vbdac1 vgref servotail1 servotail1 sg13_lv_pmos w=8u l=1u ng=2
 xservoload1a servomirror1 servomirror1 vss vss sg13_lv_nmos w=5u l=4u ; sink current density, output sits near vbdac
@@ -75,11 +79,13 @@ xservoload1b vbdac1 servomirror1 vss vss sg13_lv_nmos w=5u l=4u
 xcservo1 vbdac1 copyout1 cap_cmim w=36u l=36u ; 1.9 pF Miller, splits the vbdac and copyout poles
 
 * DAC2 COPY
-xcopy2 copydrain2 pgate vdd vdd sg13_lv_pmos w=16u l=2u ng=8 ; as DAC1 copy
-xdrop2 copydrain2 copyout2 vss rsil w=0.5u l=370.1u
-xcopyswitch2 copyout2 vdd copytail2 vss sg13_lv_nmos w=2u l=0.13u ng=2
-xcopysink2 copytail2 vbdac2 vss vss sg13_lv_nmos w=40u l=4u ng=8
-xservotail2 servotail2 pgate vdd vdd sg13_lv_pmos w=2u l=2u
+xcopy2 copydrain2 pgate vdd vdd sg13_lv_pmos w=192u l=6u ng=48 ; as DAC1 copy
+xdrop2 copydrain2 copyout2 vss rsil w=0.5u l=91.52u
+xcopyswitch2 copyout2 vdd copytail2 vss sg13_lv_nmos w=8u l=0.13u ng=8
+xcopysink2 copytail2 vbdac2 vss vss sg13_lv_nmos w=160u l=4u ng=32
+
+* DAC2 SERVO
+xservotail2 servotail2 pgate vdd vdd sg13_lv_pmos w=6u l=6u
 xservo2a servomirror2 copyout2 servotail2 servotail2 sg13_lv_pmos w=8u l=1u ng=2
 xservo2b vbdac2 vgref servotail2 servotail2 sg13_lv_pmos w=8u l=1u ng=2
 xservoload2a servomirror2 servomirror2 vss vss sg13_lv_nmos w=5u l=4u
@@ -87,18 +93,18 @@ xservoload2b vbdac2 servomirror2 vss vss sg13_lv_nmos w=5u l=4u
 xcservo2 vbdac2 copyout2 cap_cmim w=36u l=36u
 
 * 20 UA SINKS
-xfeed ngate pgate vdd vdd sg13_lv_pmos w=8u l=2u ng=4 ; 2 units
+xfeed ngate pgate vdd vdd sg13_lv_pmos w=24u l=6u ng=6 ; 2 units
 xndiode ngate ngate vss vss sg13_lv_nmos w=8u l=2u ng=4 ; long for output resistance
 xsink1 ibias1 ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 xsink2 ibias2 ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 xsink3 ipre ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * VREF DIVIDER
-* Taps at 0.97, 0.91 and 2/3 of vref draw 10 uA in all. Narrow rsil keeps the 60 kOhm string short.
-xdiv1 vref vk0h vss rsil w=0.5u l=132.38u ; 1.8 kOhm, 3 %
-xdiv2 vk0h divmid1 vss rsil w=0.5u l=132.38u
-xdiv3 divmid1 vk0l vss rsil w=0.5u l=132.38u
-xdiv4 vk0l vgref vss rsil w=0.5u l=1083.2u ; 14.6 kOhm
+* Taps at 0.985, 0.915 and 2/3 of vref draw 10 uA in all. Narrow rsil keeps the 60 kOhm string short.
+xdiv1 vref vk0h vss rsil w=0.5u l=65.52u ; 0.9 kOhm
+xdiv2 vk0h divmid1 vss rsil w=0.5u l=154.67u ; 2.1 kOhm, two make the 42 mV step
+xdiv3 divmid1 vk0l vss rsil w=0.5u l=154.67u
+xdiv4 vk0l vgref vss rsil w=0.5u l=1105.56u ; 14.9 kOhm
 xdiv5 vgref divmid2 vss rsil w=0.5u l=1484.4u ; 20 kOhm
 xdiv6 divmid2 vss vss rsil w=0.5u l=1484.4u
 xcvk0h vk0h vss cap_cmim w=26u l=26u ; 1 pF against comparator kickback

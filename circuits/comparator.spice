@@ -4,7 +4,7 @@
 xmrstp rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmrstn rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-xmck1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xmck1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    $ opens the retiming latches
 xmck1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmck2p clkd clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmck2n clkd clkb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -19,11 +19,11 @@ xmclep clke enb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2    $ drives latch tail an
 xmclen clke enb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 
 * PREAMPLIFIER BIAS
-xmpb ipre ipre vdd vdd sg13_lv_pmos w=16u l=1u ng=4       $ pin near 0.65 V at 20 uA
+xmpb ipre ipre vdd vdd sg13_lv_pmos w=16u l=1u ng=4       $ ipre pin near 0.68 V at 20 uA
 xmpm nb ipre vdd vdd sg13_lv_pmos w=16u l=1u ng=4         $ 1:1 copy
 xmnb nb nb vss vss sg13_lv_nmos w=8u l=1u ng=2            $ low overdrive, the tails sit under the pairs
 xmta sa nb vss vss sg13_lv_nmos w=32u l=1u ng=8           $ 80 uA, four times the reference
-xmtb sb nb vss vss sg13_lv_nmos w=32u l=1u ng=8           $ equal to mta, so k0 is a voltage ratio
+xmtb sb nb vss vss sg13_lv_nmos w=32u l=1u ng=8           $ same as xmta, so k0 is a voltage ratio
 
 * PREAMPLIFIER PAIRS
 xma1 on inp sa vss sg13_lv_nmos w=16u l=0.5u ng=8          $ near weak inversion for gm and headroom at 0.6 V
@@ -36,6 +36,8 @@ xrlp vdd on vss rsil w=0.5u l=385u                         $ 5 kOhm, 0.4 V drop
 xrln vdd op vss rsil w=0.5u l=385u
 
 * DIRECT PATH SWITCHES
+* Wide devices, because both halves of each gate are barely on at 0.56 V with a 1.08 V
+* supply and pair B must settle well within half a clock.
 xmgp1n gbp d1 vk0l vss sg13_lv_nmos w=3u l=0.13u ng=1
 xmgp1p gbp dbar1 vk0l vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xmgp0n gbp dbar1 vk0h vss sg13_lv_nmos w=3u l=0.13u ng=1
@@ -46,8 +48,9 @@ xmgn0n gbn dbar1 vk0l vss sg13_lv_nmos w=3u l=0.13u ng=1
 xmgn0p gbn d1 vk0l vdd sg13_lv_pmos w=3u l=0.13u ng=1
 
 * STRONGARM LATCH
+* la falls first when inp is above inn, which sets q.
 xmsat st clke vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmsi1 xp op st vss sg13_lv_nmos w=2u l=0.13u ng=2          $ offset is divided by the preamp gain of about 3
+xmsi1 xp op st vss sg13_lv_nmos w=2u l=0.13u ng=2          $ offset is divided by the preamp gain of about 2.4
 xmsi2 xn on st vss sg13_lv_nmos w=2u l=0.13u ng=2
 xmsn1 la lb xp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmsn2 lb la xn vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -71,7 +74,7 @@ xmbb2p resetb lbi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmbb2n resetb lbi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SR LATCH
-xmsq1p q setb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmsq1p q setb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ drives the retiming latch at clk fall
 xmsq2p q qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xmsq1n q setb sq vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xmsq2n sq qb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
@@ -84,7 +87,7 @@ xmsb3n sn2 rstb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * RETIMING LATCHES
 * One latch on q and one on qb, so that dp and dn see the same two stages after the clock.
-xmtq1n q clkb lq vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xmtq1n q clkb lq vss sg13_lv_nmos w=1.5u l=0.13u ng=1    $ on the clk fall to dp path
 xmtq1p q clkd lq vdd sg13_lv_pmos w=1.5u l=0.13u ng=1
 xmiq1p dp_in lq vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
 xmiq1n dp_in lq vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
