@@ -5,8 +5,8 @@ comp_k0: comparator trip points with the direct path held at d = 0 and d = 1
 .param tfirst={4*tstep}
 .param nramp=200
 .param ramp=1 vhold=0
-.param vtrip_lo=-50m vtrip_hi=-20m
-.param vtoggle_lo=20m vtoggle_hi=50m
+.param vtrip_lo=-60m vtrip_hi=-25m
+.param vtoggle_lo=25m vtoggle_hi=60m
 .param t1={tfirst+8*tclk}
 .param t2={t1+nramp*tclk}
 .param t3={t2+4*tclk}
@@ -15,14 +15,15 @@ comp_k0: comparator trip points with the direct path held at d = 0 and d = 1
 .csparam cs_tclk={tclk} cs_tstep={tstep} cs_tfirst={tfirst} cs_tstop={tstop}
 .csparam cs_t1={t1} cs_t2={t2} cs_t3={t3} cs_t4={t4} cs_vdd={vdd}
 
-* SUPPLY AND BIAS
+* SUPPLY, REFERENCE AND BIAS BLOCK
+* The taps and ipre come from the bias block, so the figure is the built direct path.
 vdd vdd 0 {vdd}
 vss vss 0 0
-vk0h k0h 0 0.582
-vk0l k0l 0 0.546
-rk0h k0h vk0h 100
-rk0l k0l vk0l 100
-ipre ipre 0 20u
+vref vrefs 0 {vref}
+rref vrefs vref 50
+xbias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd vss bias
+xload1 ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=0.5u
+xload2 ibias2 ibias2 vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 * CLOCK AND RESET
 vclk clks 0 pulse(0 {vdd} {tfirst-50p} 100p 100p {tclk/2-100p} {tclk})
@@ -44,8 +45,12 @@ rinn inns inn 50
 
 * DEVICE UNDER TEST
 xcomp inp inn clk rst ipre vk0h vk0l bit dp dn vdd vss comparator
-cdp dp 0 20f    $ two DAC switch gates
-cdn dn 0 20f
+xdac1 dp dn dac1p dac1n vbdac1 vdd vss dac
+xdac2 dp dn dac2p dac2n vbdac2 vdd vss dac
+vdac1p dac1p 0 0.4
+vdac1n dac1n 0 0.4
+vdac2p dac2p 0 0.4
+vdac2n dac2n 0 0.4
 cbit bit 0 20f
 
 .options method=gear reltol=1e-4
