@@ -1,7 +1,6 @@
 CONFIG ?= signoff/passo_sigma.toml
 BENCH ?= modulator_dc
 CORNER ?= tt
-VIN ?= 0.5
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -9,9 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-# main job: the whole modulator converting one DC input at tt
+# main job: the whole modulator converting the three DC inputs at tt
 dc:
-	signoff sim $(CONFIG) modulator_dc --corner tt --at vin=$(VIN)
+	signoff sim $(CONFIG) modulator_dc --corner tt --samples 0
 
 # one bench at one corner
 sim:

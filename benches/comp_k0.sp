@@ -150,7 +150,12 @@ if found0 eq 1
   tran 5p 75n
   let vmid = $vmid_value / 2
   let res = -1
-  meas tran res trig v(clk) val=$&vmid rise=8 targ v(xcomp.q) val=$&vmid rise=3 > /dev/null
+  meas tran qrise when v(xcomp.q)=$&vmid rise=3 > /dev/null
+  if qrise gt 0
+    * time after the clock edge that precedes it; edges sit at tfirst + k tclk
+    let since = qrise - $&cs_tfirst
+    let res = since - floor(since / $&cs_tclk) * $&cs_tclk
+  end
   if res gt 0
     let res_ns = res * 1e9
     echo "res_ns = $&res_ns"
