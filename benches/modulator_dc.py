@@ -48,7 +48,7 @@ Cbit bit 0 20f
 .control
 set num_threads=1
 save v(bit) i(Vdd)
-tran 20p {stop}n
+tran 100p {stop}n
 wrdata {data} v(bit) i(Vdd)
 .endc
 .end
