@@ -1,8 +1,8 @@
 .subckt comparator inp inn clk rst ipre vk0h vk0l bit dp dn vdd vss
 
 * CLOCK AND RESET BUFFERS
-xmrstp rstb rst vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
-xmrstn rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xmrstp rstb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    $ also gates the DAC drivers
+xmrstn rstb rst vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
 
 xmck1p clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1    $ opens the retiming latches
 xmck1n clkb clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -106,17 +106,28 @@ xmkb2n lqb clkd kb2 vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xmkb1n kb2 dn_in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * DAC SWITCH DRIVERS
+* NAND with rstb: both DAC switches are on while rst is high, so each DAC sinks half its
+* current from either side and the reset switches carry no differential current.
 xmdpp dp dp_in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2      $ two DAC switch gates and the route
-xmdpn dp dp_in vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmdpr dp rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmdpn dp dp_in dps vss sg13_lv_nmos w=6u l=0.13u ng=4      $ doubled for the series stack
+xmdps dps rstb vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 xmdnp dn dn_in vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xmdnn dn dn_in vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmdnr dn rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmdnn dn dn_in dns vss sg13_lv_nmos w=6u l=0.13u ng=4
+xmdns dns rstb vss vss sg13_lv_nmos w=6u l=0.13u ng=4
 
 * DIRECT PATH SWITCH DRIVERS
-* Taken from dp and dn, off the critical path, with an equal load on each.
-xmsdp dbar1 dp vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ eight switch gates
-xmsdn dbar1 dp vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xmsnp d1 dn vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
-xmsnn d1 dn vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+* Taken from dp_in and dn_in through their own inverters, so reset does not close both
+* halves of the tap switches, with an equal load on each.
+xmrdpp dpr dp_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmrdpn dpr dp_in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmrdnp dnr dn_in vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmrdnn dnr dn_in vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1
+xmsdp dbar1 dpr vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1    $ eight switch gates
+xmsdn dbar1 dpr vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xmsnp d1 dnr vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1
+xmsnn d1 dnr vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 
 * BIT BUFFER
 xmbitp bit dbar1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1      $ 20 fF load

@@ -1,0 +1,32 @@
+# Design failures
+
+Each entry is a fault met while designing a block, with its cause and the fix that went into the circuit. Figures are from the schematic, in the bench named.
+
+## Bias and DAC
+
+- **DAC current 0.42% high (bias_idac, tt).** The DAC-copy switch was narrower than the DAC switch and dropped 13 mV more, and the sink's output resistance is only about 40 kOhm. The copy and the DAC now use identical switches.
+- **DAC servo phase margin of 22 degrees (bias_loop).** The copy drain and vbdac are both high-impedance nodes, so the servo had two close poles. A lower-gm servo with a 1.9 pF Miller capacitor brought it above 70 degrees.
+- **Reference loop offset of about 0.4 mV.** The NMOS input pair has a low output resistance at short L. The pair was lengthened.
+- **Switch drop of 0.16 V at ss_cold.** The DAC switch width was doubled, so the sink keeps its headroom under the 0.4 V virtual ground.
+- **DAC1 noise of 65 uV rms (input-referred, tt).** Both bias loops are wider than 1 MHz, so the noise of the copy PMOS, copy sink, main PMOS, reference amplifier and R_rep reached vbdac unfiltered, each about as large as the sink's own 20 uV. The copies were made twice the DAC scale, the PMOS mirror lengthened to 6 um and the reference amplifier enlarged. DAC1 noise is now 36 uV at tt and 33 uV at ss_hot (bias_idac, dac_noise_uv).
+- **A slow DAC servo did not lower the noise.** With a 210 kHz servo and 20 pF on vbdac the noise was still 46 uV, because the servo's own output current noise is multiplied by gm_dac/(omega C) across the band. A servo below the band would need well over 100 pF, so the fast servo was kept.
+- **19 mV servo offset in that slow servo.** Its weak-inversion 1/16 output mirrors sat at unequal drain voltages. The slow servo was dropped.
+- **Regulation lost at ss_hot with PMOS W/L = 1.** The reference amplifier ran out of headroom and the replica top fell to 0.565 V. W/L = 2 was kept.
+
+## Comparator
+
+- **Hysteresis toward the previous decision (comp_k0).** The SR latch's NAND inputs loaded the two StrongARM outputs differently depending on the stored state, which shrank the direct-path voltage from 36 to 30 mV. Equal two-inverter buffers now sit between the StrongARM latch and the SR latch.
+- **Slow preamplifier at ss_hot.** A 10 kOhm load pole and 1 um direct-path switches at mid-rail gave a 1.5 ns time constant and a 1, 0, 0 pattern at a 1 mV input. The loads are now 5 kOhm with 80 uA tails, and the switches 3 um.
+- **Clock fall to dp of 0.5 ns at ss_hot.** Five stages stood between the retiming latch and the DAC switches. dp and dn are now driven two stages after the retiming latch, with the direct-path switch drivers and the bit buffer taken off them.
+
+- **Integrators not reset to zero (modulator_dc, tt).** While rst was high the SR latch held d at 0, so each DAC sank its whole current from the n-side virtual ground. The virtual-ground reset switch then carried 40 uA and dropped 17 mV, which the OTA amplified, so integrator1 was released at 349 mV and integrator2 at 383 mV differential, and every DC run began with 5 to 14 ones. The DAC drivers are now NAND gates with rstb, so both switches of each DAC conduct during reset and the DAC draws half its current from either side. Both integrators are now released at 0.0 mV.
+
+## Integrators
+
+- **Common mode unstable through the shared bias node.** The output swing coupled through the output sources' Cgd onto the gate line shared with the tail. The output sources now have their own gate node (pbias) with bypass capacitors.
+- **Common mode unstable through the integrating capacitors.** The input common mode follows the output through C1, and the tail's output conductance turned that into first-stage current, a positive loop gain of about 6. Diode plus cross-coupled first-stage loads hold the first-stage common-mode resistance near 1 kOhm.
+- **Common-mode phase margin of -8 degrees.** The CMFB path had poles at 20 to 60 MHz at the sense node and the load gates. The sense pair was made smaller, the sense bypass capacitors larger and the CMFB share lower.
+- **Differential phase margin of 48 degrees.** The input pair capacitance, seen through C1, loaded the output. The pair went from 160 to 80 um and the zero resistor to 0.6 kOhm.
+- **Currents 30 to 40% off their ratios.** Mirrors and references had different finger widths. Every mirror now uses equal finger widths.
+- **Tail in triode at ss_cold with rst held.** The tail and its reference were doubled in width.
+- **False latch state in the loop benches at ss_hot.** Bench inductors from output to virtual ground found a wrong operating point. The benches now hold the DC point with a very slow bench servo into the virtual grounds and nodesets, which leaves the AC loop untouched.
