@@ -37,47 +37,68 @@ Xdac2 dp dn vg2p vg2n vbdac2 vdd 0 dac
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(clk) v(vdd) i(Vprobe) v(bit)
+save v(clk) v(vdd) i(Vprobe)
 tran 5p 110n
-
 let half = v(vdd)[0] / 2
-meas tran i_high MAX i(Vprobe) FROM=62.5n TO=109n
-meas tran i_low MIN i(Vprobe) FROM=62.5n TO=109n
-let rise50 = i_low + 0.5 * (i_high - i_low)
-let rise90 = i_low + 0.9 * (i_high - i_low)
-let fall50 = i_high - 0.5 * (i_high - i_low)
-let fall90 = i_high - 0.9 * (i_high - i_low)
+meas tran edge_a when v(clk)=$&half fall=9 > /dev/null
+meas tran edge_b when v(clk)=$&half fall=10 > /dev/null
+meas tran edge_c when v(clk)=$&half fall=11 > /dev/null
+set edge_a = "$&edge_a"
+set edge_b = "$&edge_b"
+set edge_c = "$&edge_c"
 
-* two consecutive falling edges, one for each direction of the step
-meas tran edge_a WHEN v(clk)=$&half FALL=9
-meas tran edge_b WHEN v(clk)=$&half FALL=10
-meas tran a50r WHEN i(Vprobe)=$&rise50 RISE=1 TD=$&edge_a
-meas tran a50f WHEN i(Vprobe)=$&fall50 FALL=1 TD=$&edge_a
-meas tran b50r WHEN i(Vprobe)=$&rise50 RISE=1 TD=$&edge_b
-meas tran b50f WHEN i(Vprobe)=$&fall50 FALL=1 TD=$&edge_b
-meas tran a90r WHEN i(Vprobe)=$&rise90 RISE=1 TD=$&edge_a
-meas tran a90f WHEN i(Vprobe)=$&fall90 FALL=1 TD=$&edge_a
-meas tran b90r WHEN i(Vprobe)=$&rise90 RISE=1 TD=$&edge_b
-meas tran b90f WHEN i(Vprobe)=$&fall90 FALL=1 TD=$&edge_b
+* uniform 5 ps grid, so sample k sits at k times 5 ps
+linearize i(Vprobe)
+let current = i(Vprobe)
+let step_time = 5p
+let edges = vector(3)
+let edges[0] = $edge_a
+let edges[1] = $edge_b
+let edges[2] = $edge_c
 
-* each edge takes whichever direction comes first after it
-let a50 = (a50r < a50f) ? a50r : a50f
-let b50 = (b50r < b50f) ? b50r : b50f
-let a90 = (a90r < a90f) ? a90r : a90f
-let b90 = (b90r < b90f) ? b90r : b90f
-let delay_a = (a90 - edge_a) * 1e9
-let delay_b = (b90 - edge_b) * 1e9
-let delay = (delay_a > delay_b) ? delay_a : delay_b
-let half_a = (a50 - edge_a) * 1e9
-let half_b = (b50 - edge_b) * 1e9
-let dac50 = (half_a > half_b) ? half_a : half_b
-let alpha = 0.5 + dac50 / 7.8125
-let step_ua = (i_high - i_low) * 1e6
+* The step is timed to the last moment the current is outside 10% (50%) of its new
+* settled value, so a switching glitch cannot shorten the figure.
+let worst90 = 0
+let worst50 = 0
+let smallest = 1
+let edge = 0
+while edge le 1
+  let start = floor(edges[edge] / step_time)
+  let stop = floor(edges[edge + 1] / step_time)
+  let before = current[start - 60]
+  let after = current[stop - 60]
+  let size = abs(after - before)
+  if size lt smallest
+    let smallest = size
+  end
+  let last90 = start
+  let last50 = start
+  let k = start
+  while k lt stop - 60
+    if abs(current[k] - after) gt 0.1 * size
+      let last90 = k
+    end
+    if abs(current[k] - after) gt 0.5 * size
+      let last50 = k
+    end
+    let k = k + 1
+  end
+  let delay90 = (last90 + 1 - start) * step_time * 1e9
+  let delay50 = (last50 + 1 - start) * step_time * 1e9
+  if delay90 gt worst90
+    let worst90 = delay90
+  end
+  if delay50 gt worst50
+    let worst50 = delay50
+  end
+  let edge = edge + 1
+end
+
+let step_ua = smallest * 1e6
+let alpha = 0.5 + worst50 / 7.8125
 echo "step_ua = $&step_ua"
-echo "delay_ns = $&delay"
-echo "delay_a_ns = $&delay_a"
-echo "delay_b_ns = $&delay_b"
-echo "dac50_ns = $&dac50"
+echo "delay_ns = $&worst90"
+echo "dac50_ns = $&worst50"
 echo "alpha = $&alpha"
 .endc
 .end

@@ -27,7 +27,8 @@ xcomp out2p out2n clk rst ipre vk0h vk0l bit dcomp ncomp vdd 0 comparator
 
 * DC SERVOS
 * The integrators have no DC feedback with the DAC held, so an ideal noiseless servo with a
-* 10^4 s time constant supplies the DAC imbalance. At 1 kHz it carries 10^-4 of the capacitor current.
+* 10^4 s time constant supplies the DAC imbalance. At 1 kHz it carries about 1% of the
+* capacitor current, and it scales signal and noise alike.
 eservo1 servo1 0 outp outn 1
 rservo1 servo1 filter1 1 noisy=0
 cservo1 filter1 0 1e4

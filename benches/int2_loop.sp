@@ -39,7 +39,8 @@ ibreakc 0 cmg dc 0 ac 0
 * DC SERVOS
 * The integrators have no DC feedback with the DAC held, so an ideal servo with a 10^4 s
 * time constant supplies the DAC imbalance into the virtual grounds. It leaves the
-* common mode of the virtual grounds to R and the DAC, as in the modulator.
+* common mode of the virtual grounds to R and the DAC, as in the modulator. At 100 kHz, the
+* lowest frequency swept, it carries about 10^-6 of the capacitor current.
 eservo1 servo1 0 outp outn 1
 rservo1 servo1 filter1 1 noisy=0
 cservo1 filter1 0 1e4
