@@ -113,7 +113,10 @@ if $offset gt 0.02
   echo "bias_startup: working point is more than 2 % off the replica current"
 else
   if k ge last
-    echo "bias_startup: DAC current is still outside 1 % at the end of the run"
+    * A bias that never settles prints the run length as a lower bound, so the row fails.
+    let settle_us = 1e6 * time[last]
+    echo "bias_startup: DAC current is still outside 1 % at the end of the run, settle_us is a lower bound"
+    echo "settle_us = $&settle_us"
   else
     let settle_us = 1e6 * time[k + 1]
     echo "settle_us = $&settle_us"

@@ -100,7 +100,8 @@ xsink2 ibias2 ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 xsink3 ipre ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 
 * VREF DIVIDER
-* Taps at 0.985, 0.915 and 2/3 of vref draw 10 uA in all. Narrow rsil keeps the 60 kOhm string short.
+* Taps at 0.985, 0.915 and 2/3 of vref draw 10 uA in all. The 42 mV step is k0 = 1.4 of the
+* 30 mV loop unit, from the loop-search table (doc/loop_search.md). Narrow rsil keeps the 60 kOhm string short.
 xdiv1 vref vk0h vss rsil w=0.5u l=65.52u ; 0.9 kOhm
 xdiv2 vk0h divmid1 vss rsil w=0.5u l=154.67u ; 2.1 kOhm, two make the 42 mV step
 xdiv3 divmid1 vk0l vss rsil w=0.5u l=154.67u

@@ -70,6 +70,8 @@ xrinn32 rinn31 rinn32 vss rsil w=1u l={runit}
 xrinn33 rinn32 vgn vss rsil w=1u l={runit}
 
 * INTEGRATING CAPACITORS
+* C1 = 5 pF, R2 = 5 kOhm and C2 = 6.5 pF make the 30 mV loop unit at the comparator
+* for k0 = 1.4 and k1 = 3.2 of the loop-search table (doc/loop_search.md).
 .param cside=57.68u
 xcintp vgp outn cap_cmim w={cside} l={cside} ; 5 pF
 xcintn vgn outp cap_cmim w={cside} l={cside}
@@ -132,10 +134,10 @@ xmcdiode cmo cmo vss vss sg13_lv_nmos w=3u l=1u ng=2 ; small gate area with the 
 xmatail atail nbias vss vss sg13_lv_nmos w=4u l=1u ; 5 uA, a quarter of xmnbias
 xmasense adiode sense atail vss sg13_lv_nmos w=2u l=1u
 xmaref aout vocm atail vss sg13_lv_nmos w=2u l=1u
-xmadiode adiode adiode vdd vdd sg13_lv_pmos w=1u l=2u ; long for output resistance
-xmamirror aout adiode vdd vdd sg13_lv_pmos w=1u l=2u
+xmadiode adiode adiode vdd vdd sg13_lv_pmos w=4u l=2u ; long for output resistance, wide for headroom at ss_hot
+xmamirror aout adiode vdd vdd sg13_lv_pmos w=4u l=2u
 xcaux aout vdd cap_cmim w=36.5u l=36.5u ; 2 pF, slow pole
-xmainj cmo aout vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ; about 13 uA into cmo, room both ways over corners
+xmainj cmo aout vdd vdd sg13_lv_pmos w=32u l=2u ng=8 ; about 13 uA into cmo, scaled with xmadiode so aout sits near adiode
 
 * RESET
 xmrstbn rstb rst vss vss sg13_lv_nmos w=1u l=0.13u

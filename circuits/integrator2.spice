@@ -6,6 +6,7 @@ xrinp inp vgp vss rsil w=1u l={rlength} ; 5 kOhm
 xrinn inn vgn vss rsil w=1u l={rlength}
 
 * INTEGRATING CAPACITORS
+* 6.5 pF sets k1 = 3.2 of the loop-search table (doc/loop_search.md) with the 80 uA DAC2.
 .param cside=65.77u
 xcintp vgp outn cap_cmim w={cside} l={cside} ; 6.5 pF
 xcintn vgn outp cap_cmim w={cside} l={cside}
@@ -68,10 +69,10 @@ xmcdiode cmo cmo vss vss sg13_lv_nmos w=3u l=1u ng=2 ; small gate area with the 
 xmatail atail nbias vss vss sg13_lv_nmos w=4u l=1u ; 5 uA, a quarter of xmnbias
 xmasense adiode sense atail vss sg13_lv_nmos w=2u l=1u
 xmaref aout vocm atail vss sg13_lv_nmos w=2u l=1u
-xmadiode adiode adiode vdd vdd sg13_lv_pmos w=1u l=2u ; long for output resistance
-xmamirror aout adiode vdd vdd sg13_lv_pmos w=1u l=2u
+xmadiode adiode adiode vdd vdd sg13_lv_pmos w=4u l=2u ; long for output resistance, wide for headroom at ss_hot
+xmamirror aout adiode vdd vdd sg13_lv_pmos w=4u l=2u
 xcaux aout vdd cap_cmim w=36.5u l=36.5u ; 2 pF, slow pole
-xmainj cmo aout vdd vdd sg13_lv_pmos w=8u l=2u ng=2 ; about 13 uA into cmo, room both ways over corners
+xmainj cmo aout vdd vdd sg13_lv_pmos w=32u l=2u ng=8 ; about 13 uA into cmo, scaled with xmadiode so aout sits near adiode
 
 * RESET
 xmrstbn rstb rst vss vss sg13_lv_nmos w=1u l=0.13u
