@@ -19,7 +19,7 @@ Findings
      - Reset by shorting C1 and C2 pulls the OTA inputs to 0.6 V, where the PMOS pair and tail have 0.48 V at 1.08 V, so a DC run can start railed.
      - high
      - Differential reset (outp to outn, vgp to vgn), so each capacitor keeps 0.2 V of common-mode charge. While rst is high both switches of each DAC conduct, so the DAC draws half its current from either side and the reset switches carry no differential current.
-     - ``reset_op`` at ss_cold, 1.08 V: virtual grounds at 0.398 V, outputs at 0.601 V common mode and 0.00 mV differential, every OTA and CMFB device saturated with at least 46.8 mV of margin (integrator2 CMFB tail). Own row ``reset_saturation`` at every corner.
+     - ``reset_op`` at ss_cold, 1.08 V: virtual grounds at 0.397 to 0.398 V, outputs at 0.601 V common mode and 0.00 mV differential, every OTA and CMFB device saturated with at least 46.7 mV of margin (integrator2 CMFB tail). The same bench at ss_hot found the slow CMFB amplifier's sense device 12.5 mV into triode, which was fixed (doc/design_failures.md). Own row ``reset_saturation`` at every corner.
    * - F2
      - The DC error budget had no margin, and the 50 Ohm source and a DAC mirror at the wrong drain voltage added 1 to 4% of gain error.
      - high
@@ -34,12 +34,12 @@ Findings
      - Coefficients searched at one loop delay, and a direct path whose gain followed gm and temperature.
      - high
      - Direct path as pair B matched to pair A, gates switched between two taps of an rsil divider of vref. Min-max loop search over RC and alpha together.
-     - ``python3 -m model.loop --top 20`` (doc/loop_search.md) chose k0 = 1.4 and k1 = 3.2, 62.1 dB worst case against the 63.5 dB aim. ``dac_step`` gives the DAC's 50% time and alpha at every corner. ``comp_k0`` measures the direct-path voltage from the comparator's trip points at 0 C (ss_cold, ff_cold) and 100 C (ss_hot). Own row ``direct_path``.
+     - ``python3 -m model.loop --top 20`` (doc/loop_search.md) chose k0 = 1.4 and k1 = 3.2, 62.1 dB worst case against the 63.5 dB aim. ``dac_step``: the DAC's 50% time is 0.30, 0.435, 0.44 and 0.20 ns at tt, ss_hot, ss_cold and ff_cold, so alpha lies between 0.526 and 0.556, inside the searched range, although ss_hot misses the 0.4 ns aim. ``comp_k0`` measures the direct-path voltage from the comparator's trip points: 41.2 mV at 0 C (ss_cold), 41.1 mV at 100 C (ss_hot) and 41.3 mV at tt, so k0 holds within 0.6% over temperature. Own row ``direct_path``.
    * - F5
      - With every current set by vref over rsil, an OTA1 of 300 MHz at tt falls under 200 MHz at ss_hot.
      - high
      - OTA1 sized at ss_hot, about 1.8 mA.
-     - ``int1_loop`` at every corner: 278 MHz at ss_hot, 468 MHz at tt. ``power`` at tt.
+     - ``int1_loop`` at every corner: 278 MHz at ss_hot, 468 MHz at tt, 646 MHz at ff_cold. ``power`` at tt: 4.48 mW.
    * - F6
      - The CPU time of the whole-modulator runs was never measured.
      - medium
@@ -49,7 +49,7 @@ Findings
      - The noise budget took R1 at 5 kOhm and missed the DAC sink's share.
      - low
      - Budget restated at ss_hot. The bias chain turned out to be the largest share and was reworked (see doc/design_failures.md).
-     - ``int1_noise`` at every corner: 51.6 uV at ss_hot, the worst, against 60 uV. ``bias_idac`` prints the DAC1 share alone (33 uV at ss_hot).
+     - ``int1_noise`` at every corner: 41.1, 51.6, 41.1 and 36.1 uV at tt, ss_hot, ss_cold and ff_cold, against 60 uV, so ss_hot is the worst as expected. ``bias_idac`` prints the DAC1 share alone (33 uV at ss_hot). The ``passives`` deck showed once that rsil makes 4kTR noise (ratio 1.0001 at 27 C) and follows 3114 ppm/K, and that a 10 um sg13_lv_nmos drain carries 9.0 fF of junction capacitance at 0.6 V (tt).
    * - C1
      - A common-mode probe at ginp, ginn measures the loop through C1, not the CMFB loop, so ``int1_pm_cm`` could pass while the outputs ring.
      - high
@@ -59,7 +59,7 @@ Findings
      - Pair B's gates at 0.6 V plus and minus 36 mV give twice the intended k0, and a divider of vref cannot make a tap above vref.
      - high
      - Both taps at or below vref, and Vk0 is their difference (42 mV for k0 = 1.4 of a 30 mV loop unit).
-     - ``comp_k0`` prints the trip points with d held at 0 and at 1 and their half difference, with the taps from the bias block: 41.3 mV at tt. Own row ``direct_path`` (37.8 to 46.2 mV) at every corner. Deriving the model's k0 from it waits for the model.
+     - ``comp_k0`` prints the trip points with d held at 0 and at 1 and their half difference, with the taps from the bias block: 41.1 to 41.3 mV over the four corners. Own row ``direct_path`` (37.8 to 46.2 mV) at every corner. Deriving the model's k0 from it waits for the model.
    * - C3
      - Settling measured against the end of the same run passes a bias that never starts.
      - high

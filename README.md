@@ -17,29 +17,30 @@ The loop is a cascade of integrators with distributed feedback. The comparator d
 
 ## Results
 
-Figures from `signoff run signoff/passo_sigma.toml` (whole run, all four corners and five mismatch samples), on the schematic. No figure here comes from the model or an extracted layout yet.
+Figures from the whole `signoff run signoff/passo_sigma.toml` made by `.ci/run` on a clean clone (four corners, five mismatch samples for the DC error), on the schematic. No figure here comes from the model or an extracted layout yet, and the rows that the specification sets on the extracted layout are held to the schematic until the first integrator is drawn.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| DC error, whole modulator, 256 clocks | 0.03 FS | RESULT_DC | RESULT_DC_WHERE | schematic, modulator_dc |
-| DC error at tt | 0.03 FS | RESULT_DCTT | tt | schematic, modulator_dc |
-| DC error under mismatch | 0.03 FS | RESULT_DCMM | tt, 5 samples | schematic, modulator_dc |
-| Supply power at tt | 7 mW | RESULT_POWER | tt | schematic, modulator_dc |
-| OTA1 unity-gain frequency | 200 MHz | RESULT_UGF | ss_hot | schematic, int1_loop |
-| OTA1 differential phase margin | 50 deg | RESULT_PM1DM | RESULT_PM1DM_WHERE | schematic, int1_loop |
-| OTA1 common-mode phase margin | 50 deg | RESULT_PM1CM | RESULT_PM1CM_WHERE | schematic, int1_loop |
-| OTA2 differential phase margin | 50 deg | RESULT_PM2DM | RESULT_PM2DM_WHERE | schematic, int2_loop |
-| OTA2 common-mode phase margin | 50 deg | RESULT_PM2CM | RESULT_PM2CM_WHERE | schematic, int2_loop |
-| First integrator input noise, 1 kHz to 1 MHz | 60 uV | RESULT_NOISE | ss_hot | schematic, .noise estimate, int1_noise |
-| Clock edge to 90% of DAC step | 1.5 ns | RESULT_DELAY | RESULT_DELAY_WHERE | schematic, dac_step |
-| Bias loop phase margin | 50 deg | RESULT_BIASPM | RESULT_BIASPM_WHERE | schematic, bias_loop |
-| Bias start-up from a 1 us ramp | 5 us | RESULT_START | RESULT_START_WHERE | schematic, bias_startup |
+| DC error, whole modulator, 256 clocks | 0.03 FS | 0.0156 FS | tt, -0.5 FS (every corner at most 0.0156) | schematic, modulator_dc |
+| DC error at tt | 0.03 FS | 0.0156 FS (0.0156, 0, 0.0078 at -0.5, 0, +0.5) | tt | schematic, modulator_dc |
+| DC error under mismatch | 0.03 FS | 0.0234 FS | tt, 5 samples, -0.5 FS | schematic, modulator_dc |
+| Supply power at tt | 7 mW | 4.48 mW | tt | schematic, modulator_dc |
+| OTA1 unity-gain frequency | 200 MHz | 278 MHz (468 at tt) | ss_hot | schematic, int1_loop |
+| OTA1 differential phase margin | 50 deg | 62.3 deg | ff_cold | schematic, int1_loop |
+| OTA1 common-mode phase margin | 50 deg | 76.2 deg | ss_cold | schematic, int1_loop |
+| OTA2 differential phase margin | 50 deg | 61.2 deg | ff_cold | schematic, int2_loop |
+| OTA2 common-mode phase margin | 50 deg | 78.4 deg | ss_cold | schematic, int2_loop |
+| First integrator input noise, 1 kHz to 1 MHz | 60 uV | 51.6 uV | ss_hot | schematic, .noise estimate, int1_noise |
+| Clock edge to 90% of DAC step | 1.5 ns | 0.52 ns | ss_cold | schematic, dac_step |
+| Bias loop phase margin | 50 deg | 70.1 deg | ff_cold | schematic, bias_loop |
+| Bias start-up from a 1 us ramp | 5 us | 1.94 us | ss_hot | schematic, bias_startup |
+| OTA1 unity-gain frequency, stretch | 300 MHz | 278 MHz, missed (gates nothing) | ss_hot | schematic, int1_loop |
 | SNDR, -6 dBFS at 250 kHz | 60 dB | not built | | model |
 | Model against transistors, DC mean | 0.02 FS | not built | | model |
 
 The ideal-loop search (doc/loop_search.md, made by `make loop`) gives 62.1 dB of SQNR in the worst case of RC 0.71 to 1.54 and alpha 0.52 to 0.60 for k0 = 1.4 and k1 = 3.2. This is the loop alone, before noise and jitter. The real-number model, the decimator, the drawn first integrator and the datasheet are not built yet; signoff/pending lists them with every other open item.
 
-One whole-modulator DC run at tt takes about 200 s of CPU on one core (modulator_dc prints cpu_s). The whole CI run took RESULT_CI_WALL on 8 cores.
+One whole-modulator DC run at tt takes 201 to 206 s of CPU on one core (cpu_s of modulator_dc in the same CI run), under the 4 minute aim. The whole CI run took 849 s of wall time on 8 cores.
 
 ## Use
 

@@ -28,5 +28,11 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **Common-mode phase margin of -8 degrees.** The CMFB path had poles at 20 to 60 MHz at the sense node and the load gates. The sense pair was made smaller, the sense bypass capacitors larger and the CMFB share lower.
 - **Differential phase margin of 48 degrees.** The input pair capacitance, seen through C1, loaded the output. The pair went from 160 to 80 um and the zero resistor to 0.6 kOhm.
 - **Currents 30 to 40% off their ratios.** Mirrors and references had different finger widths. Every mirror now uses equal finger widths.
-- **Tail in triode at ss_cold with rst held.** The tail and its reference were doubled in width.
+- **Tail in triode at ss_cold with rst held.** The tail and its reference were doubled in width, which left it 2 mV from the edge. The tail, its reference and the feed device were then made 1.5 times wider again and the input pair twice as wide, for a lower vdsat and source-gate voltage. The tail margin is now at least 50 mV (reset_op).
+- **Output common mode 40 to 70 mV below vocm.** The CMFB loop had only 13 to 18 dB of gain. A slow auxiliary amplifier now compares the sense node with vocm, integrates the error on 2 pF and trims the current into cmo, which raises the DC loop gain to 30 to 36 dB without raising the first-stage common-mode resistance.
+- **Common-mode margin of 20 to 43 degrees after re-centring the CMFB loads.** The 2 um loads put a pole on cmg near the crossover. The loads are now 1 um long with a quarter of the gate area.
+- **A 47 dB peak near 10 MHz with smaller first-stage loads.** The tail loop (output, C1, virtual ground, tail, first stage) came close to unity gain. The loads were restored and the DC gain taken from the slow path instead.
+- **Outputs driven to -0.6 V during reset at ss_cold.** The DAC current through the narrow virtual-ground switch held the OTA far off balance. The reset switches were made four times wider and a switch shorts the first-stage outputs while rst is high.
+- **ibias pin at 0.91 V at ff_cold.** A bias diode of twice the width lowered the pin's compliance. It is 1.5 times wider instead.
+- **Slow CMFB amplifier in triode at ss_hot (reset_op).** The sense device of the integrators' slow CMFB amplifier sat 12.5 mV into triode, because its PMOS diode load took a large source-gate voltage at ss 1.08 V. The diode and mirror were made four times wider and the injection device scaled with them, so its gate still sits near the diode voltage. The margin is now at least 44 mV at every corner and the output common mode stays within 2 mV of vocm.
 - **False latch state in the loop benches at ss_hot.** Bench inductors from output to virtual ground found a wrong operating point. The benches now hold the DC point with a very slow bench servo into the virtual grounds and nodesets, which leaves the AC loop untouched.
