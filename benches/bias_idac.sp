@@ -31,57 +31,9 @@ xload2 load2 load2 vdd vdd sg13_lv_pmos w=4u l=0.5u
 xload3 load3 load3 vdd vdd sg13_lv_pmos w=4u l=0.5u
 
 * REPLICA COPY
+.include benches/replica_copy.spice
 vcopy refcopy 0 {vref}
-xrcopy1 refcopy copy1 0 rsil w=1u l=20.545u
-xrcopy2 copy1 copy2 0 rsil w=1u l=20.545u
-xrcopy3 copy2 copy3 0 rsil w=1u l=20.545u
-xrcopy4 copy3 copy4 0 rsil w=1u l=20.545u
-xrcopy5 copy4 copy5 0 rsil w=1u l=20.545u
-xrcopy6 copy5 copy6 0 rsil w=1u l=20.545u
-xrcopy7 copy6 copy7 0 rsil w=1u l=20.545u
-xrcopy8 copy7 copy8 0 rsil w=1u l=20.545u
-xrcopy9 copy8 copy9 0 rsil w=1u l=20.545u
-xrcopy10 copy9 copy10 0 rsil w=1u l=20.545u
-xrcopy11 copy10 copy11 0 rsil w=1u l=20.545u
-xrcopy12 copy11 copy12 0 rsil w=1u l=20.545u
-xrcopy13 copy12 copy13 0 rsil w=1u l=20.545u
-xrcopy14 copy13 copy14 0 rsil w=1u l=20.545u
-xrcopy15 copy14 copy15 0 rsil w=1u l=20.545u
-xrcopy16 copy15 copy16 0 rsil w=1u l=20.545u
-xrcopy17 copy16 copy17 0 rsil w=1u l=20.545u
-xrcopy18 copy17 copy18 0 rsil w=1u l=20.545u
-xrcopy19 copy18 copy19 0 rsil w=1u l=20.545u
-xrcopy20 copy19 copy20 0 rsil w=1u l=20.545u
-xrcopy21 copy20 copy21 0 rsil w=1u l=20.545u
-xrcopy22 copy21 copy22 0 rsil w=1u l=20.545u
-xrcopy23 copy22 copy23 0 rsil w=1u l=20.545u
-xrcopy24 copy23 copy24 0 rsil w=1u l=20.545u
-xrcopy25 copy24 copy25 0 rsil w=1u l=20.545u
-xrcopy26 copy25 copy26 0 rsil w=1u l=20.545u
-xrcopy27 copy26 copy27 0 rsil w=1u l=20.545u
-xrcopy28 copy27 copy28 0 rsil w=1u l=20.545u
-xrcopy29 copy28 copy29 0 rsil w=1u l=20.545u
-xrcopy30 copy29 copy30 0 rsil w=1u l=20.545u
-xrcopy31 copy30 copy31 0 rsil w=1u l=20.545u
-xrcopy32 copy31 copy32 0 rsil w=1u l=20.545u
-xrcopy33 copy32 copy33 0 rsil w=1u l=20.545u
-xrcopy34 copy33 copy34 0 rsil w=1u l=20.545u
-xrcopy35 copy34 copy35 0 rsil w=1u l=20.545u
-xrcopy36 copy35 copy36 0 rsil w=1u l=20.545u
-xrcopy37 copy36 copy37 0 rsil w=1u l=20.545u
-xrcopy38 copy37 copy38 0 rsil w=1u l=20.545u
-xrcopy39 copy38 copy39 0 rsil w=1u l=20.545u
-xrcopy40 copy39 copy40 0 rsil w=1u l=20.545u
-xrcopy41 copy40 copy41 0 rsil w=1u l=20.545u
-xrcopy42 copy41 copy42 0 rsil w=1u l=20.545u
-xrcopy43 copy42 copy43 0 rsil w=1u l=20.545u
-xrcopy44 copy43 copy44 0 rsil w=1u l=20.545u
-xrcopy45 copy44 copy45 0 rsil w=1u l=20.545u
-xrcopy46 copy45 copy46 0 rsil w=1u l=20.545u
-xrcopy47 copy46 copy47 0 rsil w=1u l=20.545u
-xrcopy48 copy47 copy48 0 rsil w=1u l=20.545u
-xrcopy49 copy48 copy49 0 rsil w=1u l=20.545u
-xrcopy50 copy49 0 0 rsil w=1u l=20.545u
+xrcopy refcopy 0 replica_copy
 
 .control
 set num_threads=1

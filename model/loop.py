@@ -65,7 +65,8 @@ def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None):
     A case is a dict with k0, k1, rho, alpha, gain and ugf_t (OTA unity-gain
     frequency times T, in cycles). A tone is used unless dc is given.
     """
-    tone_step = 2 * np.pi * TONE_CYCLES_PER_CLOCK
+    # a DC input is the tone state held still
+    tone_step = 2 * np.pi * TONE_CYCLES_PER_CLOCK if dc is None else 0.0
     first_maps, first_dacs, second_maps, second_dacs = [], [], [], []
     for case in cases:
         ugf = 2 * np.pi * case["ugf_t"]
@@ -85,20 +86,9 @@ def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None):
 
     state = np.zeros((len(cases), 6))
     if dc is None:
-        state[:, 4] = 0.0
         state[:, 5] = amplitude
     else:
         state[:, 4] = dc
-
-    # The tone states carry u directly: with dc, sine stays at dc only if the
-    # oscillator is off, so the DC run zeroes its rotation below.
-    if dc is not None:
-        first_maps[:, 4, :] = 0
-        first_maps[:, 4, 4] = 1
-        first_maps[:, 5, :] = 0
-        second_maps[:, 4, :] = 0
-        second_maps[:, 4, 4] = 1
-        second_maps[:, 5, :] = 0
 
     bits = np.empty((len(cases), clocks))
     previous = -np.ones(len(cases))

@@ -72,7 +72,7 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, bias, and the level above, modulator |
-| benches/ | ngspice decks, and the command bench modulator_dc.py |
+| benches/ | ngspice decks, the command bench modulator_dc.py, and replica_copy.spice, the bench copy of R_rep |
 | model/ | loop search (loop.py), bitstream SNDR (sndr.py), DC bitstream mean (dc.py) |
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | Python tests, and planted faults in tests/faults/ |
