@@ -44,7 +44,7 @@ Findings
      - The CPU time of the whole-modulator runs was never measured.
      - medium
      - Each ``modulator_dc`` run starts from the operating point with rst held, saves only the bit and supply current, and takes 100 ps print steps.
-     - ``modulator_dc`` prints ``cpu_s``. One tt run took about 200 s of CPU on one core. The CI wall time is in the README.
+     - ``modulator_dc`` prints ``cpu_s``. In the CI run of the README, one tt run took 211 to 214 s of CPU on one core, under the 4 minute aim. The CI wall time is in the README.
    * - F7
      - The noise budget took R1 at 5 kOhm and missed the DAC sink's share.
      - low

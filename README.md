@@ -40,7 +40,7 @@ Figures from the whole `signoff run signoff/passo_sigma.toml` made by `.ci/run` 
 
 The ideal-loop search (doc/loop_search.md, made by `make loop`) gives 62.1 dB of SQNR in the worst case of RC 0.71 to 1.54 and alpha 0.52 to 0.60 for k0 = 1.4 and k1 = 3.2. This is the loop alone, before noise and jitter. The real-number model, the decimator, the drawn first integrator and the datasheet are not built yet; signoff/pending lists them with every other open item.
 
-One whole-modulator DC run at tt takes 201 to 206 s of CPU on one core (cpu_s of modulator_dc in the same CI run), under the 4 minute aim. The whole CI run took 849 s of wall time on 8 cores.
+One whole-modulator DC run at tt takes 211 to 214 s of CPU on one core (cpu_s of modulator_dc in the same CI run), under the 4 minute aim. The whole CI run took 908 s of wall time on 8 cores.
 
 ## Use
 

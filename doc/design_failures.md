@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a fault met while designing a block, with its cause and the fix that went into the circuit. Figures are from the schematic, in the bench named.
+Each entry is a fault met while designing a block, with its cause and the fix that went into the circuit. Every figure is from the schematic: from the bench named where one is, otherwise from the block's own scratch decks run while it was designed, which are not kept.
 
 ## Bias and DAC
 
