@@ -19,7 +19,7 @@ CLOCKS_IN_RESET = 8
 CLOCKS_AVERAGED = 256
 EDGE_NS = 0.1
 
-DECK = """modulator DC conversion at {corner}
+DECK = """modulator {title} at {corner}
 .include {header}
 .include {netlist}
 .include {root}/circuits/modulator.spice
@@ -29,11 +29,7 @@ Vdd vdd 0 {vdd}
 Vref vref_source 0 {vref}
 Rref vref_source vref 50
 
-* DC INPUT, 50 OHM PER SIDE
-Vinp inp_source 0 {vinp}
-Rinp inp_source inp 50
-Vinn inn_source 0 {vinn}
-Rinn inn_source inn 50
+{inputs}
 
 * CLOCK AND RESET, 50 OHM WITH 100 PS EDGES
 Vclk clk_source 0 PULSE(0 {vdd} {clock_delay}n {edge}n {edge}n {high}n {period}n)
@@ -54,9 +50,15 @@ wrdata {data} v(bit) i(Vdd)
 .end
 """
 
+DC_INPUTS = """* DC INPUT, 50 OHM PER SIDE
+Vinp inp_source 0 {vinp}
+Rinp inp_source inp 50
+Vinn inn_source 0 {vinn}
+Rinn inn_source inn 50"""
+
 
 def fail(message):
-    print(f"modulator_dc: {message}", file=sys.stderr)
+    print(f"{Path(sys.argv[0]).stem}: {message}", file=sys.stderr)
     sys.exit(1)
 
 
@@ -70,32 +72,46 @@ def environment_number(name):
         fail(f"{name} is not a number: {text!r}")
 
 
-def main():
+def bench_setup():
+    """Run folder, kit files and supplies of the corner, as signoff sets them."""
     folder = Path(os.environ.get("SIGNOFF_DIR") or fail("SIGNOFF_DIR is not set"))
     header = os.environ.get("SIGNOFF_HEADER") or fail("SIGNOFF_HEADER is not set")
     netlist = os.environ.get("SIGNOFF_NETLIST") or fail("SIGNOFF_NETLIST is not set")
-    vdd = environment_number("SIGNOFF_VDD")
-    vref = environment_number("SIGNOFF_VREF")
-    vicm = environment_number("SIGNOFF_VICM")
-    vin = environment_number("SIGNOFF_VIN")
+    return {
+        "folder": folder,
+        "header": header,
+        "netlist": netlist,
+        "vdd": environment_number("SIGNOFF_VDD"),
+        "vref": environment_number("SIGNOFF_VREF"),
+        "vicm": environment_number("SIGNOFF_VICM"),
+    }
+
+
+def simulate(setup, name, title, inputs, clocks):
+    """Run the modulator from reset for the given clocks after release.
+
+    Returns time (ns), v(bit), i(Vdd), the edge and release times (ns) and the
+    CPU seconds of ngspice.
+    """
+    folder = setup["folder"]
 
     # Rising edges fall on whole periods after the clock delay, and rst falls
     # in the low phase a quarter period before the first edge that counts.
     clock_delay = PERIOD_NS / 2
     first_edge = clock_delay + CLOCKS_IN_RESET * PERIOD_NS
     release = first_edge - PERIOD_NS / 4
-    stop = first_edge + (CLOCKS_AVERAGED + 0.5) * PERIOD_NS
+    stop = first_edge + (clocks + 0.5) * PERIOD_NS
 
-    data = folder / "modulator_dc.data"
-    deck = folder / "modulator_dc.sp"
+    data = folder / f"{name}.data"
+    deck = folder / f"{name}.sp"
     deck.write_text(DECK.format(
-        corner=os.environ.get("SIGNOFF_CORNER", "?"), header=header, netlist=netlist, root=ROOT,
-        vdd=vdd, vref=vref, vinp=vicm + vin * FULL_SCALE_V / 2, vinn=vicm - vin * FULL_SCALE_V / 2,
+        title=title, corner=os.environ.get("SIGNOFF_CORNER", "?"), header=setup["header"],
+        netlist=setup["netlist"], root=ROOT, vdd=setup["vdd"], vref=setup["vref"], inputs=inputs,
         clock_delay=clock_delay, edge=EDGE_NS, high=PERIOD_NS / 2 - EDGE_NS, period=PERIOD_NS,
         release=release, release_end=release + EDGE_NS, stop=stop, data=data))
 
     started = os.times()
-    log = folder / "modulator_dc.log"
+    log = folder / f"{name}.log"
     with open(log, "w") as handle:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     finished = os.times()
@@ -110,28 +126,46 @@ def main():
     table = np.loadtxt(data)
     if table.ndim != 2 or table.shape[1] < 4:
         fail(f"{data.name} does not hold time, v(bit) and i(Vdd)")
-    times, bit_volts, supply_amps = table[:, 0] * 1e9, table[:, 1], table[:, 3]
+    times = table[:, 0] * 1e9
     if times[-1] < stop - 0.01:
         fail(f"the transient stopped at {times[-1]:.2f} ns of {stop:.2f} ns")
+    return {"times": times, "bit_volts": table[:, 1], "supply_amps": table[:, 3], "first_edge": first_edge,
+            "release": release, "stop": stop, "cpu_seconds": cpu_seconds}
 
-    samples = sample_times(first_edge, PERIOD_NS, CLOCKS_AVERAGED)
-    levels = np.interp(samples, times, bit_volts)
-    bits = levels > vdd / 2
+
+def sample_bits(run, clocks, vdd):
+    """One bit a clock, each read just before the next rising edge."""
+    samples = sample_times(run["first_edge"], PERIOD_NS, clocks)
+    levels = np.interp(samples, run["times"], run["bit_volts"])
     settled = np.abs(levels - vdd / 2) > 0.4 * vdd
     if not settled.all():
         fail(f"{np.count_nonzero(~settled)} bits sampled between the rails")
+    return levels > vdd / 2
 
+
+def write_bits(folder, bits):
     (folder / "bits.txt").write_text("".join("1" if bit else "0" for bit in bits) + "\n")
+
+
+def main():
+    setup = bench_setup()
+    vin = environment_number("SIGNOFF_VIN")
+    inputs = DC_INPUTS.format(vinp=setup["vicm"] + vin * FULL_SCALE_V / 2, vinn=setup["vicm"] - vin * FULL_SCALE_V / 2)
+    run = simulate(setup, "modulator_dc", "DC conversion", inputs, CLOCKS_AVERAGED)
+
+    bits = sample_bits(run, CLOCKS_AVERAGED, setup["vdd"])
+    write_bits(setup["folder"], bits)
     mean = bitstream_mean(bits)
 
-    window = (times >= release) & (times <= stop)
-    supply = -np.trapezoid(supply_amps[window], times[window]) / (times[window][-1] - times[window][0])
-    power_mw = supply * vdd * 1e3
+    times = run["times"]
+    window = (times >= run["release"]) & (times <= run["stop"])
+    supply = -np.trapezoid(run["supply_amps"][window], times[window]) / (times[window][-1] - times[window][0])
+    power_mw = supply * setup["vdd"] * 1e3
 
     print(f"mean = {mean:.5f}")
     print(f"mean_error = {abs(mean - vin):.5f}")
     print(f"power_mw = {power_mw:.4f}")
-    print(f"cpu_s = {cpu_seconds:.1f}")
+    print(f"cpu_s = {run['cpu_seconds']:.1f}")
     return 0
 
 

@@ -13,6 +13,7 @@ BAND_HZ = 1e6
 # and the first three bins (DC and its lobe) are left out of the noise.
 TONE_HALF_WIDTH = 2
 DC_BINS = 3
+HARMONICS_EXCLUDED = (2, 3, 4)
 
 
 class BitstreamError(ValueError):
@@ -45,8 +46,8 @@ def spectrum(samples):
     return np.abs(np.fft.rfft(samples * window)) ** 2
 
 
-def sndr_db(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=None):
-    """Tone power over all other in-band power, in dB.
+def tone_spectrum(samples, clock_hz, band_hz, tone_hz):
+    """Power per bin, the tone bin and the last in-band bin.
 
     The tone bin is the largest in-band bin above DC unless tone_hz is given.
     """
@@ -66,6 +67,15 @@ def sndr_db(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=None):
         tone = int(round(tone_hz / clock_hz * count))
         if not DC_BINS + TONE_HALF_WIDTH <= tone <= band_edge - TONE_HALF_WIDTH:
             raise ValueError(f"tone at bin {tone} is not inside the band")
+    return power, tone, band_edge
+
+
+def sndr_db(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=None):
+    """Tone power over all other in-band power, in dB.
+
+    The tone bin is the largest in-band bin above DC unless tone_hz is given.
+    """
+    power, tone, band_edge = tone_spectrum(samples, clock_hz, band_hz, tone_hz)
 
     signal_bins = np.arange(tone - TONE_HALF_WIDTH, tone + TONE_HALF_WIDTH + 1)
     noise_mask = np.zeros(len(power), dtype=bool)
@@ -77,6 +87,66 @@ def sndr_db(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=None):
     if noise <= 0:
         return float("inf")
     return 10 * np.log10(signal / noise)
+
+
+def harmonic_bins(tone, order, count):
+    """Bins of the order-th harmonic's main lobe, folded about the Nyquist bin."""
+    centre = order * tone % count
+    if centre > count // 2:
+        centre = count - centre
+    bins = np.arange(centre - TONE_HALF_WIDTH, centre + TONE_HALF_WIDTH + 1)
+    return np.unique(np.clip(bins, 0, count // 2))
+
+
+def harmonics_dbc(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=None):
+    """H2 and H3 in dBc: lobe power at 2 f and 3 f over the tone's lobe power."""
+    power, tone, _ = tone_spectrum(samples, clock_hz, band_hz, tone_hz)
+    count = 2 * (len(power) - 1)
+    signal = power[tone - TONE_HALF_WIDTH:tone + TONE_HALF_WIDTH + 1].sum()
+    if signal <= 0:
+        raise ValueError("no tone in the record")
+
+    figures = []
+    for order in (2, 3):
+        harmonic = power[harmonic_bins(tone, order, count)].sum()
+        figures.append(10 * np.log10(harmonic / signal) if harmonic > 0 else -np.inf)
+    return tuple(figures)
+
+
+def snr_db(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=None):
+    """SNDR with the in-band lobes of H2 to H4 left out of the noise."""
+    power, tone, band_edge = tone_spectrum(samples, clock_hz, band_hz, tone_hz)
+    count = 2 * (len(power) - 1)
+
+    signal_bins = np.arange(tone - TONE_HALF_WIDTH, tone + TONE_HALF_WIDTH + 1)
+    noise_mask = np.zeros(len(power), dtype=bool)
+    noise_mask[DC_BINS:band_edge + 1] = True
+    noise_mask[signal_bins] = False
+    noise_bins = np.count_nonzero(noise_mask)
+    for order in HARMONICS_EXCLUDED:
+        noise_mask[harmonic_bins(tone, order, count)] = False
+
+    # The noise left is scaled back to the bin count of sndr_db, so that a
+    # record without harmonics gives the same figure from both.
+    kept = np.count_nonzero(noise_mask)
+    if kept == 0:
+        raise ValueError("no noise bins left in the band")
+    signal = power[signal_bins].sum()
+    noise = power[noise_mask].sum() * noise_bins / kept
+    if noise <= 0:
+        return float("inf")
+    return 10 * np.log10(signal / noise)
+
+
+def tone_figures(samples, clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=None):
+    """sndr_db, snr_db, h2_dbc and h3_dbc of one tone record."""
+    h2, h3 = harmonics_dbc(samples, clock_hz, band_hz, tone_hz)
+    return {
+        "sndr_db": sndr_db(samples, clock_hz, band_hz, tone_hz),
+        "snr_db": snr_db(samples, clock_hz, band_hz, tone_hz),
+        "h2_dbc": h2,
+        "h3_dbc": h3,
+    }
 
 
 def main(argv=None):

@@ -1,8 +1,21 @@
+import numpy as np
 import pytest
 
-from model.loop import run_loop, search, worst_case
+from model.loop import (BAND_FRACTION, FULL_SCALE_V, TONE_CYCLES_PER_CLOCK, amplitudes, dac2_current_ua,
+                        direct_gain, jitter_sequence, main, noise_sequence, predict, run_loop, score, search,
+                        worst_case)
+from model.sndr import sndr_db
 
 NOMINAL = {"k0": 1.4, "k1": 3.2, "rho": 1.0, "alpha": 0.56, "gain": 178.0, "ugf_t": 1.56}
+CLOCKS = 2**14
+
+
+def tone_sndr(bits):
+    return sndr_db(bits, clock_hz=1.0, band_hz=BAND_FRACTION, tone_hz=TONE_CYCLES_PER_CLOCK)
+
+
+def floor_db(noise_power):
+    return 10 * np.log10(0.5**2 / 2 / noise_power)
 
 
 @pytest.mark.parametrize("dc", [0.25, -0.5])
@@ -34,3 +47,163 @@ def test_direct_path_restores_the_textbook_loop():
 def test_alpha_outside_the_period_is_refused():
     with pytest.raises(ValueError):
         run_loop([dict(NOMINAL, alpha=1.2)], 16)
+
+
+# NOISE AND JITTER
+
+def test_noise_sequence_has_its_band_power():
+    # no loop: a tone plus the sequence, against the rms given for the band
+    clocks = np.arange(2**16)
+    tone = 0.5 * np.sin(2 * np.pi * TONE_CYCLES_PER_CLOCK * clocks)
+    noise = noise_sequence(1000.0, 2**16, seed=3)
+    expected = floor_db((1000e-6 / FULL_SCALE_V) ** 2)
+    assert tone_sndr(tone + noise) == pytest.approx(expected, abs=0.6)
+
+
+def test_loop_noise_sets_the_floor():
+    noise = noise_sequence(3000.0, CLOCKS, seed=5)
+    bits, _ = run_loop([NOMINAL], CLOCKS, noise=noise)
+    expected = floor_db((3000e-6 / FULL_SCALE_V) ** 2)
+    assert tone_sndr(bits[0]) == pytest.approx(expected, abs=1.0)
+
+    # the loop passes the noise as it passes the tone
+    tone = 0.5 * np.sin(2 * np.pi * TONE_CYCLES_PER_CLOCK * np.arange(CLOCKS))
+    assert tone_sndr(bits[0]) == pytest.approx(tone_sndr(tone + noise), abs=0.3)
+
+
+def test_doubled_noise_loses_six_db():
+    low, _ = run_loop([NOMINAL], CLOCKS, noise=noise_sequence(2000.0, CLOCKS, seed=9))
+    high, _ = run_loop([NOMINAL], CLOCKS, noise=noise_sequence(4000.0, CLOCKS, seed=9))
+    assert tone_sndr(low[0]) - tone_sndr(high[0]) == pytest.approx(6.02, abs=0.3)
+
+
+def test_jitter_sets_the_nrz_floor():
+    # Each edge moves (d[n] - d[n-1]) dt / T of charge into the first integrator.
+    rms_ps = 100.0
+    bits, _ = run_loop([NOMINAL], CLOCKS, jitter=jitter_sequence(rms_ps, CLOCKS, seed=4))
+    steps = np.mean(np.diff(bits[0].astype(float)) ** 2)
+    expected = floor_db(steps * (rms_ps * 1e-3 / 7.8125) ** 2 * 2 * BAND_FRACTION)
+    assert tone_sndr(bits[0]) == pytest.approx(expected, abs=1.0)
+
+
+def test_jitter_lowers_the_sndr():
+    clean, _ = run_loop([NOMINAL], CLOCKS)
+    jittered, _ = run_loop([NOMINAL], CLOCKS, jitter=jitter_sequence(50.0, CLOCKS))
+    assert tone_sndr(jittered[0]) < tone_sndr(clean[0]) - 6
+
+
+def test_seeds_repeat():
+    assert np.array_equal(noise_sequence(51.6, 100), noise_sequence(51.6, 100))
+    assert np.array_equal(jitter_sequence(5.0, 100), jitter_sequence(5.0, 100))
+    assert not np.array_equal(noise_sequence(51.6, 100, seed=1), noise_sequence(51.6, 100, seed=2))
+
+
+def test_negative_noise_or_jitter_is_refused():
+    with pytest.raises(ValueError):
+        noise_sequence(-1.0, 16)
+    with pytest.raises(ValueError):
+        jitter_sequence(-1.0, 16)
+    with pytest.raises(ValueError):
+        run_loop([NOMINAL], 16, noise=np.zeros(15))
+
+
+# DIRECT-PATH SCALING
+
+def test_direct_gain_follows_rc():
+    assert direct_gain(1.4, 1.54, "fixed") == pytest.approx(1.4)
+    assert direct_gain(1.4, 1.54, "track") == pytest.approx(1.4 / 1.54)
+    assert direct_gain(1.4, 0.71, "track2") == pytest.approx(1.4 / 0.71**2)
+    with pytest.raises(ValueError):
+        direct_gain(1.4, 1.0, "tracking")
+
+
+@pytest.mark.parametrize("scaling, power", [("fixed", 0), ("track", 1), ("track2", 2)])
+@pytest.mark.parametrize("rho", [0.71, 1.54])
+def test_scaled_loop_is_a_nominal_loop(scaling, power, rho):
+    # Without leakage, the comparator only sees the sign, so the loop at rho with
+    # k0 / rho^p is the nominal loop with k0 rho^(2 - p) and k1 rho. Rounding
+    # may flip a bit near a tie, a wrong scaling flips many.
+    ideal = dict(NOMINAL, k0=1.3, k1=2.2, gain=np.inf)
+    scaled, _ = run_loop([dict(ideal, rho=rho, scaling=scaling)], 4096)
+    nominal, _ = run_loop([dict(ideal, k0=1.3 * rho ** (2 - power), k1=2.2 * rho)], 4096)
+    assert np.count_nonzero(scaled != nominal) < 40
+
+
+def test_tracking_direct_path_holds_the_worst_case():
+    settings = {"gain": 178.0, "ugf_t": 2.34, "clocks": CLOCKS, "nominal": (0.71, 0.52)}
+    fixed = search([1.4], [2.0], [0.71, 1.54], [0.52, 0.60], scaling="fixed", **settings)[0]
+    track = search([1.4], [2.0], [0.71, 1.54], [0.52, 0.60], scaling="track", **settings)[0]
+    assert track["worst_db"] > fixed["worst_db"] + 4
+
+
+# SEARCH
+
+def test_search_picks_the_worst_corner_in_both_orders():
+    settings = {"gain": 178.0, "ugf_t": 2.34, "clocks": 2**13, "nominal": (1.0, 0.56)}
+    forward = search([1.4], [2.0], [1.0, 1.54], [0.56], **settings)[0]
+    backward = search([1.4], [2.0], [1.54, 1.0], [0.56], **settings)[0]
+    alone = {rho: search([1.4], [2.0], [rho], [0.56], **dict(settings, nominal=(rho, 0.56)))[0]["worst_db"]
+             for rho in (1.0, 1.54)}
+    assert alone[1.0] != pytest.approx(alone[1.54], abs=0.5)
+    worst_rho = min(alone, key=alone.get)
+    for row in (forward, backward):
+        assert row["worst_db"] == pytest.approx(alone[worst_rho])
+        assert row["worst_rho"] == worst_rho
+        assert row["nominal_db"] == pytest.approx(alone[1.0])
+
+
+def test_amplitudes_sit_half_a_db_apart():
+    low, middle, high = amplitudes()
+    assert middle == 0.5
+    assert 20 * np.log10(high / low) == pytest.approx(1.0)
+
+
+def test_each_case_keeps_its_amplitude():
+    cases = [dict(NOMINAL, amplitude=0.5), dict(NOMINAL, amplitude=0.25)]
+    bits, _ = run_loop(cases, CLOCKS)
+    tone = np.sin(2 * np.pi * TONE_CYCLES_PER_CLOCK * np.arange(CLOCKS))
+    correlation = bits @ tone / (CLOCKS / 2)
+    assert correlation == pytest.approx([0.5, 0.25], abs=0.01)
+
+
+@pytest.mark.parametrize("grids", [
+    ([], [2.0], [1.0], [0.56]),
+    ([1.4], [], [1.0], [0.56]),
+    ([1.4], [2.0], [], [0.56]),
+    ([1.4], [2.0], [1.0], []),
+])
+def test_empty_grid_is_refused(grids):
+    with pytest.raises(ValueError):
+        search(*grids, gain=178.0, ugf_t=2.34, clocks=64, nominal=(1.0, 0.56))
+
+
+def test_bad_cases_are_refused():
+    for alpha in (0.0, 1.0, -0.1):
+        with pytest.raises(ValueError):
+            run_loop([dict(NOMINAL, alpha=alpha)], 16)
+    with pytest.raises(ValueError):
+        run_loop([dict(NOMINAL, rho=0.0)], 16)
+    with pytest.raises(ValueError):
+        run_loop([], 16)
+    with pytest.raises(ValueError):
+        score([(1.4, 2.0)], [(1.0, 0.56, 0.5)], 178.0, 2.34, 64, nominal=(1.54, 0.56, 0.5))
+    with pytest.raises(ValueError):
+        score([(1.4, 2.0)], [(1.0, 0.56, 0.5)], 178.0, 2.34, 64, nominal=(1.0, 0.56, 0.5), scaling="volts")
+
+
+# CIRCUIT RATIOS AND PREDICTION
+
+def test_dac2_current_names_the_circuit_ratio():
+    assert dac2_current_ua(3.2) == pytest.approx(80.0)
+    assert dac2_current_ua(2.0) == pytest.approx(50.0)
+
+
+def test_prediction_of_the_transistor_record(capsys):
+    figures = predict(1.4, 3.2, 1.0, 0.56, "fixed", 10 ** (45 / 20), 300 / 128)
+    assert figures["sndr_db"] > 55
+    assert figures["snr_db"] > figures["sndr_db"] - 0.5
+    assert figures["h2_dbc"] < -70
+    assert main(["--predict", "--rho", "1.0", "--alpha", "0.56"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["sndr_db"]) == pytest.approx(figures["sndr_db"], abs=0.01)
+    assert {"snr_db", "h2_dbc", "h3_dbc"} <= printed.keys()

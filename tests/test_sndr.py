@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from model.sndr import FFT_POINTS, BitstreamError, main, read_bitstream, sndr_db
+from model.sndr import (FFT_POINTS, BitstreamError, harmonic_bins, harmonics_dbc, main, read_bitstream, snr_db,
+                        sndr_db, tone_figures)
 
 TONE_HZ = 250e3
 CLOCK_HZ = 128e6
@@ -95,3 +96,54 @@ def test_command_prints_figure(tmp_path, capsys):
     printed = capsys.readouterr().out
     assert printed.startswith("sndr_db = ")
     assert float(printed.split("=")[1]) == pytest.approx(expected_db(0.125, 0.875), abs=0.5)
+
+
+# HARMONICS
+
+def harmonic(order, level_dbc, amplitude=0.5, phase=0.7):
+    clocks = np.arange(FFT_POINTS)
+    return amplitude * 10 ** (level_dbc / 20) * np.sin(2 * np.pi * order * TONE_HZ / CLOCK_HZ * clocks + phase)
+
+
+def test_known_harmonics():
+    generator = np.random.default_rng(13)
+    samples = tone(0.5) + harmonic(2, -60) + harmonic(3, -70) + 1e-5 * generator.standard_normal(FFT_POINTS)
+    for record in (samples, -samples):
+        h2, h3 = harmonics_dbc(record)
+        assert h2 == pytest.approx(-60, abs=0.5)
+        assert h3 == pytest.approx(-70, abs=0.5)
+
+
+def test_inverted_tone_gives_same_harmonics(tmp_path):
+    generator = np.random.default_rng(17)
+    wanted = tone(0.5) + harmonic(2, -20)
+    upright = (generator.random(FFT_POINTS) < (1 + wanted) / 2).astype(int)
+    up = read_bitstream(write_bits(tmp_path / "up.txt", upright))
+    down = read_bitstream(write_bits(tmp_path / "down.txt", 1 - upright))
+    assert harmonics_dbc(up)[0] == pytest.approx(-20, abs=3.0)
+    assert harmonics_dbc(down) == pytest.approx(harmonics_dbc(up), abs=1e-9)
+    assert tone_figures(down) == pytest.approx(tone_figures(up), abs=1e-9)
+
+
+def test_snr_leaves_out_the_harmonics():
+    generator = np.random.default_rng(19)
+    sigma = 0.001
+    clean = tone(0.5) + sigma * generator.standard_normal(FFT_POINTS)
+    distorted = clean + harmonic(2, -50) + harmonic(4, -55)
+    floor = expected_db(0.125, sigma**2)
+    assert sndr_db(distorted) == pytest.approx(-10 * np.log10(10**-5 + 10**-5.5 + 10 ** (-floor / 10)), abs=0.3)
+    assert snr_db(distorted) == pytest.approx(floor, abs=0.5)
+    assert snr_db(clean) == pytest.approx(sndr_db(clean), abs=0.2)
+
+
+def test_harmonic_folds_about_nyquist():
+    assert list(harmonic_bins(10, 2, 64)) == [18, 19, 20, 21, 22]
+    assert list(harmonic_bins(20, 2, 64)) == [22, 23, 24, 25, 26]
+    assert list(harmonic_bins(11, 3, 64)) == [29, 30, 31, 32]
+
+
+def test_harmonics_of_short_record_are_refused():
+    with pytest.raises(ValueError):
+        harmonics_dbc(tone(0.5)[:1000])
+    with pytest.raises(ValueError):
+        snr_db(tone(0.5)[:1000])
