@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all dc sim loop test pytest signoff clean
+.PHONY: all dc sim loop tone crossings layout test pytest signoff clean
 
 all: test
 
@@ -17,9 +17,34 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 loop:
-	$(PYTHON) -m model.loop --top 20 > doc/loop_search.md
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m model.loop --top 20 > doc/loop_search.md
 
-test: pytest signoff
+# whole transistor modulator on a -6 dBFS tone for 2^12 clocks, outside CI, then the
+# ideal loop's prediction for the same record at the corner's RC and loop delay
+RHO ?= 1.0
+ALPHA ?= 0.54
+tone:
+	mkdir -p build/tone
+	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "modulator_tone"' \
+	  'command = "python3 benches/modulator_tone.py"' \
+	  'cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "bias"]' 'minutes = 600'; } > build/tone/passo_tone.toml
+	signoff sim build/tone/passo_tone.toml modulator_tone --corner $(CORNER) --samples 0
+	$(PYTHON) -m model.loop --predict --rho $(RHO) --alpha $(ALPHA) --k0 1.3 --k1 2.2 --scaling track
+
+# short block benches at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) benches/crossings.py --jobs 3
+
+# integrator1 drawn by batch Magic from the kit's generators; Magic exits 0 even when the
+# script fails, so the GDS itself is the test
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/integrator1.gds
+	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1 || true
+	@test -s build/layout/integrator1.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS came out" >&2; exit 1; }
+
+test: pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -7,7 +7,8 @@ vref vrefsrc 0 dc {vref} ac 1
 rvref vrefsrc vref 50
 
 * BIAS BLOCK
-xbias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vddb 0 bias
+xbias vref ibias1 ibias2 ipre ik0 vbdac1 vbdac2 vddb 0 bias
+rik0 ik0 0 24k $ the comparator's tap hold at the operating point
 
 * DAC CELLS
 rdp vdd dp 100
@@ -52,7 +53,10 @@ meas tran ibias1_ua avg sink1 from=18u to=20u
 meas tran ibias2_ua avg sink2 from=18u to=20u
 meas tran ipre_ua avg sink3 from=18u to=20u
 meas tran bias_idd_ua avg supply from=18u to=20u
-let idac_err_pct = 100 * max(abs(idac1_ua - iref_ua), abs(idac2_ua - iref_ua)) / iref_ua
+* DAC2's switched part is 11/16 of DAC1 (k1 = 2.2)
+let err1 = abs(idac1_ua - iref_ua) / iref_ua
+let err2 = abs(idac2_ua - 0.6875 * iref_ua) / (0.6875 * iref_ua)
+let idac_err_pct = 100 * max(err1, err2)
 echo "idac_err_pct = $&idac_err_pct"
 
 * DAC1 NOISE

@@ -1,19 +1,24 @@
-Bias start-up from a 1 us supply ramp
+Bias start-up from a supply ramp
+.include circuits/wires.spice
 
 * SUPPLY AND REFERENCE
 * The dc value serves the operating point, the ramp serves the transient.
-vdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+.param ramp_us = 1
+.csparam ramp = {ramp_us * 1u}
+vdd vdd 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
 vref vrefsrc 0 {vref}
 rvref vrefsrc vref 50
 
 * BIAS BLOCK
-xbias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd 0 bias
+xbias vref ibias1 ibias2 ipre ik0 vbdac1 vbdac2 vdd 0 bias
+rik0 ik0 0 24k $ the comparator's tap hold at the operating point
 
 * DAC CELLS
 rdp vdd dp 100
 rdn dn 0 100
 xdac1 dp dn out1p out1n vbdac1 vdd 0 dac
 xdac2 dp dn out2p out2n vbdac2 vdd 0 dac
+xdac2fixed out2p out2n vbdac2 vdd 0 dac_fixed
 vout1p out1p 0 0.4
 vout1n out1n 0 0.4
 vout2p out2p 0 0.4
@@ -23,6 +28,9 @@ vout2n out2n 0 0.4
 xload1 ibias1 ibias1 vdd vdd sg13_lv_pmos w=4u l=0.5u
 xload2 ibias2 ibias2 vdd vdd sg13_lv_pmos w=4u l=0.5u
 xload3 ipre ipre vdd vdd sg13_lv_pmos w=4u l=0.5u
+
+* ROUTES
+xwires out1p out1n 0 0 out2p out2n 0 0 vbdac1 vbdac2 ibias1 ibias2 ipre ik0 vref 0 0 0 wires
 
 * REPLICA COPY
 .include benches/replica_copy.spice
@@ -45,7 +53,9 @@ let offset = abs(idac_op_ua - iref_ua) / iref_ua
 set offset = $&offset
 
 * RAMP
-tran 10n 10u
+* The run lasts 10 us past the end of the ramp, twice the time allowed to settle.
+let stop = ramp + 10u
+tran 10n $&stop
 linearize
 let err1 = abs(-1e6 * vout1p#branch - $target1) / $target1
 let err2 = abs(-1e6 * vout2p#branch - $target2) / $target2
@@ -67,12 +77,19 @@ else
   if k ge last
     * A bias that never settles prints the run length as a lower bound, so the row fails.
     let settle_us = 1e6 * time[last]
-    echo "bias_startup: DAC current is still outside 1 % at the end of the run, settle_us is a lower bound"
-    echo "settle_us = $&settle_us"
+    echo "bias_startup: DAC current is still outside 1 % at the end of the run, both figures are lower bounds"
   else
     let settle_us = 1e6 * time[k + 1]
-    echo "settle_us = $&settle_us"
   end
+
+  * settle_us counts from the start of the ramp, after_ramp_us from its end. A bias that is
+  * already within 1 % when the supply arrives gives zero.
+  let after_ramp_us = settle_us - 1e6 * ramp
+  if after_ramp_us lt 0
+    let after_ramp_us = 0
+  end
+  echo "settle_us = $&settle_us"
+  echo "after_ramp_us = $&after_ramp_us"
 end
 .endc
 

@@ -1,4 +1,5 @@
 clock edge to DAC current step, both directions
+.include circuits/wires.spice
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -9,7 +10,8 @@ Rref vref_source vref 50
 * rising edges at 3.90625 ns + k T, falling edges half a period later
 Vclk clk_source 0 PULSE(0 {vdd} 3.90625n 100p 100p 3.80625n 7.8125n)
 Rclk clk_source clk 50
-Vrst rst 0 0
+* rst holds the direct-path taps through the operating point and falls before the second edge.
+Vrst rst 0 PWL(0 {vdd} 9.7n {vdd} 9.8n 0)
 
 * COMPARATOR INPUT
 * +-100 mV, toggled at each falling edge so every decision flips the DAC
@@ -23,16 +25,20 @@ Vinp inp_source 0 {vicm}
 Rinp inp_source inp 50
 Vinn inn_source 0 {vicm}
 Rinn inn_source inn 50
-Xbias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd 0 bias
+Xbias vref ibias1 ibias2 ipre ik0 vbdac1 vbdac2 vdd 0 bias
 Xint1 inp inn vg1p vg1n vg1p vg1n v1p v1n cm1 cm1 vref ibias1 rst vdd 0 integrator1
 Xint2 v1p v1n vg2p vg2n vg2p vg2n int2p int2n cm2 cm2 vref ibias2 rst vdd 0 integrator2
-Xcmp v2p v2n clk rst ipre vk0h vk0l bit dp dn vdd 0 comparator
+Xcmp v2p v2n clk rst ipre ik0 bit dp dn vdd 0 comparator
 Cbit bit 0 20f
 
 * DAC1 CURRENT PROBE
 Vprobe vg1p dac1p 0
 Xdac1 dp dn dac1p vg1n vbdac1 vdd 0 dac
 Xdac2 dp dn vg2p vg2n vbdac2 vdd 0 dac
+Xdac2fixed vg2p vg2n vbdac2 vdd 0 dac_fixed
+
+* ROUTES
+Xwires vg1p vg1n v1p v1n vg2p vg2n v2p v2n vbdac1 vbdac2 ibias1 ibias2 ipre ik0 vref rst clk 0 wires
 
 .options method=gear reltol=1e-4
 .control

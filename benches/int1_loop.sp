@@ -1,4 +1,5 @@
 int1_loop: integrator1 differential and common-mode loop gains in place
+.include circuits/wires.spice
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -16,16 +17,20 @@ rsourcen sourcen inn 50
 vdp dp 0 {vdd}
 vdn dn 0 0
 vrst rst 0 0
+vrstcomp rstcomp 0 {vdd}
 vclk clocksource 0 0
 rclk clocksource clk 50
 
 * BLOCKS
-xbias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd 0 bias
+xbias vref ibias1 ibias2 ipre ik0 vbdac1 vbdac2 vdd 0 bias
 xdac1 dp dn vgp vgn vbdac1 vdd 0 dac
 xint1 inp inn vgp vgn ginp ginn outp outn cmo cmg vref ibias1 rst vdd1 0 integrator1
 xdac2 dp dn vg2p vg2n vbdac2 vdd 0 dac
+xdac2fixed vg2p vg2n vbdac2 vdd 0 dac_fixed
 xint2 outp outn vg2p vg2n vg2p vg2n out2p out2n cm2 cm2 vref ibias2 rst vdd2 0 integrator2
-xcomp out2p out2n clk rst ipre vk0h vk0l bit dcomp ncomp vdd 0 comparator
+xcomp out2p out2n clk rstcomp ipre ik0 bit dcomp ncomp vdd 0 comparator
+* ROUTES
+xwires vgp vgn outp outn vg2p vg2n out2p out2n vbdac1 vbdac2 ibias1 ibias2 ipre ik0 vref rst clk 0 wires
 
 * LOOP BREAKS
 * Series voltage and shunt current injection at each break (Tian), both zero at DC.

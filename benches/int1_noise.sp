@@ -1,4 +1,5 @@
 int1_noise: integrator1 input-referred noise with R1 and DAC1
+.include circuits/wires.spice
 
 * SUPPLIES AND REFERENCE
 vsupply vdd 0 {vdd}
@@ -14,16 +15,20 @@ rsourcen sourcen inn 50
 vdp dp 0 {vdd}
 vdn dn 0 0
 vrst rst 0 0
+vrstcomp rstcomp 0 {vdd}
 vclk clocksource 0 0
 rclk clocksource clk 50
 
 * BLOCKS
-xbias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd 0 bias
+xbias vref ibias1 ibias2 ipre ik0 vbdac1 vbdac2 vdd 0 bias
 xdac1 dp dn vgp vgn vbdac1 vdd 0 dac
 xint1 inp inn vgp vgn vgp vgn outp outn cm1 cm1 vref ibias1 rst vdd 0 integrator1
 xdac2 dp dn vg2p vg2n vbdac2 vdd 0 dac
+xdac2fixed vg2p vg2n vbdac2 vdd 0 dac_fixed
 xint2 outp outn vg2p vg2n vg2p vg2n out2p out2n cm2 cm2 vref ibias2 rst vdd 0 integrator2
-xcomp out2p out2n clk rst ipre vk0h vk0l bit dcomp ncomp vdd 0 comparator
+xcomp out2p out2n clk rstcomp ipre ik0 bit dcomp ncomp vdd 0 comparator
+* ROUTES
+xwires vgp vgn outp outn vg2p vg2n out2p out2n vbdac1 vbdac2 ibias1 ibias2 ipre ik0 vref rst clk 0 wires
 
 * DC SERVOS
 * The integrators have no DC feedback with the DAC held, so an ideal noiseless servo with a

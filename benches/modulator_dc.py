@@ -40,7 +40,7 @@ Rrst rst_source rst 50
 Xdut inp inn clk rst vref bit vdd 0 modulator
 Cbit bit 0 20f
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 save v(bit) i(Vdd)

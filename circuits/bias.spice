@@ -1,4 +1,4 @@
-.subckt bias vref ibias1 ibias2 ipre vk0h vk0l vbdac1 vbdac2 vdd vss
+.subckt bias vref ibias1 ibias2 ipre ik0 vbdac1 vbdac2 vdd vss
 
 * REFERENCE LOOP
 xref1 refmirror rtop reftail vss sg13_lv_nmos w=24u l=4u ng=6 ; weak inversion, area for offset and flicker
@@ -79,7 +79,7 @@ xservoload1b vbdac1 servomirror1 vss vss sg13_lv_nmos w=5u l=4u
 xcservo1 vbdac1 copyout1 cap_cmim w=36u l=36u ; 1.9 pF Miller, splits the vbdac and copyout poles
 
 * DAC2 COPY
-xcopy2 copydrain2 pgate vdd vdd sg13_lv_pmos w=192u l=6u ng=48 ; as DAC1 copy
+xcopy2 copydrain2 pgate vdd vdd sg13_lv_pmos w=132u l=6u ng=33 ; twice the switched DAC2 current, 55 uA for k1 = 2.2
 xdrop2 copydrain2 copyout2 vss rsil w=0.5u l=91.52u
 xcopyswitch2 copyout2 vdd copytail2 vss sg13_lv_nmos w=8u l=0.13u ng=8
 xcopysink2 copytail2 vbdac2 vss vss sg13_lv_nmos w=160u l=4u ng=32
@@ -99,18 +99,14 @@ xsink1 ibias1 ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 xsink2 ibias2 ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 xsink3 ipre ngate vss vss sg13_lv_nmos w=8u l=2u ng=4
 
-* VREF DIVIDER
-* Taps at 0.985, 0.915 and 2/3 of vref draw 10 uA in all. The 42 mV step is k0 = 1.4 of the
-* 30 mV loop unit, from the loop-search table (doc/loop_search.md). Narrow rsil keeps the 60 kOhm string short.
-xdiv1 vref vk0h vss rsil w=0.5u l=65.52u ; 0.9 kOhm
-xdiv2 vk0h divmid1 vss rsil w=0.5u l=154.67u ; 2.1 kOhm, two make the 42 mV step
-xdiv3 divmid1 vk0l vss rsil w=0.5u l=154.67u
-xdiv4 vk0l vgref vss rsil w=0.5u l=1105.56u ; 14.9 kOhm
-xdiv5 vgref divmid2 vss rsil w=0.5u l=1484.4u ; 20 kOhm
-xdiv6 divmid2 vss vss rsil w=0.5u l=1484.4u
-xcvk0h vk0h vss cap_cmim w=26u l=26u ; 1 pF against comparator kickback
-xcvk0l vk0l vss cap_cmim w=26u l=26u
+* SERVO REFERENCE
+xdiv1 vref vgref vss rsil w=0.5u l=1484.4u ; 20 kOhm, two thirds of vref
+xdiv2 vgref divmid vss rsil w=0.5u l=1484.4u
+xdiv3 divmid vss vss rsil w=0.5u l=1484.4u
 xcvgref vgref vss cap_cmim w=20u l=20u ; 0.6 pF
+
+* DIRECT-PATH CURRENT
+xik ik0 pgate vdd vdd sg13_lv_pmos w=12u l=6u ng=3 ; one 10 uA unit, sets Vk0 with the comparator's switched capacitor
 
 * START-UP
 * The kick device pulls pgate down while no current flows, then ngate turns the release device on

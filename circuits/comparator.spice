@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk rst ipre vk0h vk0l bit dp dn vdd vss
+.subckt comparator inp inn clk rst ipre ik0 bit dp dn vdd vss
 
 * CLOCK AND RESET BUFFERS
 xmrstp rstb rst vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    $ also gates the DAC drivers
@@ -34,6 +34,69 @@ xmb2 op gbn sb vss sg13_lv_nmos w=16u l=0.5u ng=8
 * Load resistors carry the vref/rsil current, so the 0.4 V drop holds over corners.
 xrlp vdd on vss rsil w=0.5u l=385u                         $ 5 kOhm, 0.4 V drop
 xrln vdd op vss rsil w=0.5u l=385u
+
+* DIRECT PATH TAPS
+* Vk0 is the drop of ik0 (vref over rsil) across a switched-capacitor resistor, so it follows
+* T/(RC) like the integrators. The capacitor sits between ik0 and vk0base, near 0.15 V, where the
+* NMOS switches are strong; matched PMOS followers lift both nodes to the taps and supply pair B's
+* gate charge, so the switched capacitor never sees the data.
+xrbase vk0base vss vss rsil w=0.5u l=1113u                   $ 15 kOhm, ik0 sets vk0base near 0.15 V
+xcsc sca vk0base cap_cmim w=37.8u l=37.8u                    $ about 2.2 pF, k0 = 1.3 at tt
+xchold ik0 vk0base cap_cmim w=65.4u l=65.4u                  $ three times csc against ripple
+xtran sca phtran ik0 vss sg13_lv_nmos w=10u l=0.13u ng=2      $ settles csc in the shortest window, ff_cold
+xclear sca phclear vk0base vss sg13_lv_nmos w=10u l=0.13u ng=2
+xtrandum ik0 phtranb ik0 vss sg13_lv_nmos w=5u l=0.13u        $ half-size dummies on the held side
+xcleardum vk0base phclearb vk0base vss sg13_lv_nmos w=5u l=0.13u
+xfollowh vss ik0 vk0h vk0h sg13_lv_pmos w=80u l=2u ng=16      $ own well, weak inversion for gm and Vgs matching
+xfollowl vss vk0base vk0l vk0l sg13_lv_pmos w=80u l=2u ng=16
+xsourceh vk0h ipre vdd vdd sg13_lv_pmos w=128u l=4u ng=32     $ 40 uA, long for matching and output resistance
+xsourcel vk0l ipre vdd vdd sg13_lv_pmos w=128u l=4u ng=32
+
+* TAP HOLD IN RESET
+* A switched capacitor has no DC path, so while rst is high the transfer stops and ik0 flows
+* through rhold instead, which holds Vk0 at its nominal 39 mV from the operating point on.
+xrhold ik0 holdmid vss rsil w=0.5u l=283u                     $ 3.9 kOhm with the switch
+xhold holdmid rst vk0base vss sg13_lv_nmos w=10u l=0.13u ng=2
+
+* TRANSFER PHASES
+* The charge moves while clk is low, from about 0.5 ns after the falling edge to about
+* 1.5 ns at tt and 2.4 ns at ss_hot, so the taps are settled when the latch decides.
+xsck1p sclkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1       $ own buffer on the ungated clock
+xsck1n sclkb clk vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xsdl1p sdel1 sclkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1     $ slow falling edge only
+xsdl1n sdel1 sclkb vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+xcdel1 sdel1 vss cap_cmim w=4u l=4u
+xsdl2p sdel2 sdel1 vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1    $ slow rising edge only
+xsdl2n sdel2 sdel1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xcdel2 sdel2 vss cap_cmim w=4u l=4u
+xsdl3p sdelb sdel2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xsdl3n sdelb sdel2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xswin1p swinb sclkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ window: clk low, delay not run out, rst low
+xswin2p swinb sdelb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xswin3p swinb rstb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xswin1n swinb sclkb swin1 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xswin2n swin1 sdelb swin2 vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xswin3n swin2 rstb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1
+xswinp swin swinb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xswinn swin swinb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Cross-coupled NOR gates keep the transfer and clear phases from overlapping.
+xntr1p ntr1 swinb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xntr2p phtran cleard ntr1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xntr1n phtran swinb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xntr2n phtran cleard vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xncl1p ncl1 swin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xncl2p phclear trand ncl1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xncl1n phclear swin vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xncl2n phclear trand vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrb1p phtranb phtran vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrb1n phtranb phtran vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xtrb2p trand phtranb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xtrb2n trand phtranb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xclb1p phclearb phclear vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xclb1n phclearb phclear vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xclb2p cleard phclearb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xclb2n cleard phclearb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * DIRECT PATH SWITCHES
 * Wide devices, because both halves of each gate are barely on at 0.56 V with a 1.08 V
@@ -74,10 +137,15 @@ xmbb2p resetb lbi vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xmbb2n resetb lbi vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * SR LATCH
+* The dummies on q copy the reset devices on qb, so both outputs have the same drive and load.
+* Otherwise qb recovers more slowly from the retiming latch's charge at clk fall, and the DAC
+* switch that turns off on a rising d lags the one on a falling d.
 xmsq1p q setb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1   $ drives the retiming latch at clk fall
 xmsq2p q qb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+xmsq3p q vdd vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1    $ dummy, always off
 xmsq1n q setb sq vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-xmsq2n sq qb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xmsq2n sq qb sq2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+xmsq3n sq2 vdd vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1  $ dummy, always on
 xmsb1p qb resetb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xmsb2p qb q vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xmsb3p qb rstb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1

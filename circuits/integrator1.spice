@@ -114,8 +114,41 @@ xccp zp firstn cap_cmim w=19u l=19u ; 0.54 pF, sets the unity-gain frequency wit
 xccn zn firstp cap_cmim w=19u l=19u
 
 * COMMON-MODE FEEDBACK
-xrsensep outp sense vss rsil w=0.5u l=1485u ; 20 kOhm
-xrsensen outn sense vss rsil w=0.5u l=1485u
+* Each 20 kOhm sense resistor is 16 series units, as drawn. The unit is 91.56 um rather
+* than 1485/16 um so that the two extra contacts a unit keep the total at 20 kOhm.
+.param sunit=91.56u
+xrsensep1 outp rsensep1 vss rsil w=0.5u l={sunit}
+xrsensep2 rsensep1 rsensep2 vss rsil w=0.5u l={sunit}
+xrsensep3 rsensep2 rsensep3 vss rsil w=0.5u l={sunit}
+xrsensep4 rsensep3 rsensep4 vss rsil w=0.5u l={sunit}
+xrsensep5 rsensep4 rsensep5 vss rsil w=0.5u l={sunit}
+xrsensep6 rsensep5 rsensep6 vss rsil w=0.5u l={sunit}
+xrsensep7 rsensep6 rsensep7 vss rsil w=0.5u l={sunit}
+xrsensep8 rsensep7 rsensep8 vss rsil w=0.5u l={sunit}
+xrsensep9 rsensep8 rsensep9 vss rsil w=0.5u l={sunit}
+xrsensep10 rsensep9 rsensep10 vss rsil w=0.5u l={sunit}
+xrsensep11 rsensep10 rsensep11 vss rsil w=0.5u l={sunit}
+xrsensep12 rsensep11 rsensep12 vss rsil w=0.5u l={sunit}
+xrsensep13 rsensep12 rsensep13 vss rsil w=0.5u l={sunit}
+xrsensep14 rsensep13 rsensep14 vss rsil w=0.5u l={sunit}
+xrsensep15 rsensep14 rsensep15 vss rsil w=0.5u l={sunit}
+xrsensep16 rsensep15 sense vss rsil w=0.5u l={sunit}
+xrsensen1 outn rsensen1 vss rsil w=0.5u l={sunit}
+xrsensen2 rsensen1 rsensen2 vss rsil w=0.5u l={sunit}
+xrsensen3 rsensen2 rsensen3 vss rsil w=0.5u l={sunit}
+xrsensen4 rsensen3 rsensen4 vss rsil w=0.5u l={sunit}
+xrsensen5 rsensen4 rsensen5 vss rsil w=0.5u l={sunit}
+xrsensen6 rsensen5 rsensen6 vss rsil w=0.5u l={sunit}
+xrsensen7 rsensen6 rsensen7 vss rsil w=0.5u l={sunit}
+xrsensen8 rsensen7 rsensen8 vss rsil w=0.5u l={sunit}
+xrsensen9 rsensen8 rsensen9 vss rsil w=0.5u l={sunit}
+xrsensen10 rsensen9 rsensen10 vss rsil w=0.5u l={sunit}
+xrsensen11 rsensen10 rsensen11 vss rsil w=0.5u l={sunit}
+xrsensen12 rsensen11 rsensen12 vss rsil w=0.5u l={sunit}
+xrsensen13 rsensen12 rsensen13 vss rsil w=0.5u l={sunit}
+xrsensen14 rsensen13 rsensen14 vss rsil w=0.5u l={sunit}
+xrsensen15 rsensen14 rsensen15 vss rsil w=0.5u l={sunit}
+xrsensen16 rsensen15 sense vss rsil w=0.5u l={sunit}
 xcsensep outp sense cap_cmim w=11.5u l=11.5u ; 0.2 pF, bypasses the resistor capacitance
 xcsensen outn sense cap_cmim w=11.5u l=11.5u
 xmctail ctail nbias vss vss sg13_lv_nmos w=48u l=1u ng=12 ; 60 uA

@@ -21,6 +21,14 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 
 - **Integrators not reset to zero (modulator_dc, tt).** While rst was high the SR latch held d at 0, so each DAC sank its whole current from the n-side virtual ground. The virtual-ground reset switch then carried 40 uA and dropped 17 mV, which the OTA amplified, so integrator1 was released at 349 mV and integrator2 at 383 mV differential, and every DC run began with 5 to 14 ones. The DAC drivers are now NAND gates with rstb, so both switches of each DAC conduct during reset and the DAC draws half its current from either side. Both integrators are now released at 0.0 mV.
 
+## Direct path that tracks RC
+
+- **Switched capacitor at the tap voltage could not settle.** A complementary 10 um switch at 0.55 V has 6.1 kOhm at ss_cold and 1.08 V (scratch deck), so 1.9 pF would need tens of nanoseconds. The capacitor now sits between ik0 and vk0base near 0.15 V, where NMOS switches have 0.85 V of gate drive, and two matched PMOS followers lift both nodes to the taps.
+- **Operating point lost at ss_cold in the comparator bench.** With the hold switch in series with rhold, gmin and source stepping both failed in a bench of the bias block and comparator alone. A 1 TOhm shunt on every node (gshunt=1e-12) in comp_k0 lets it converge. The whole modulator converges at ss_cold without it (reset_op).
+- **Taps 25% low on alternate clocks (comp_k0, tt).** The first followers ran on a few microamps, so a tap pulled down by pair B's switch charge came back at only a few mV/ns. The follower sources now carry 40 uA.
+- **Taps 7 to 10% below the capacitor voltage.** Pair B's switched gates move charge from vk0h to vk0l on every toggle, which acts as a data-dependent resistor across the taps, and 1 pF tap capacitors added a lag behind the capacitor's ramp. The tap capacitors were removed and the followers made stronger. The taps now follow the capacitor within 1% at tt.
+- **k0 read 11% low at ss_hot (comp_k0).** With a 100 mV input pattern the slow preamplifier at ss_hot carried part of one clock's input into the next decision. The pattern is now 15 mV above Vk0, and the thresholds agree with the taps.
+
 ## Integrators
 
 - **Common mode unstable through the shared bias node.** The output swing coupled through the output sources' Cgd onto the gate line shared with the tail. The output sources now have their own gate node (pbias) with bypass capacitors.
