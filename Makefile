@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: test
 
 # main job: the whole modulator converting the three DC inputs at tt
-dc:
+dc: layout
 	signoff sim $(CONFIG) modulator_dc --corner tt --samples 0
 
 # one bench at one corner
@@ -27,8 +27,8 @@ tone:
 	mkdir -p build/tone
 	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "modulator_tone"' \
 	  'command = "python3 benches/modulator_tone.py"' \
-	  'cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "bias"]' 'minutes = 600'; } > build/tone/passo_tone.toml
-	signoff sim build/tone/passo_tone.toml modulator_tone --corner $(CORNER) --samples 0
+	  'cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "bias"]' 'minutes = 600'; } > build/tone/tone_$(CORNER).toml
+	signoff sim build/tone/tone_$(CORNER).toml modulator_tone --corner $(CORNER) --samples 0 --schematic
 	$(PYTHON) -m model.loop --predict --rho $(RHO) --alpha $(ALPHA) --k0 1.3 --k1 2.2 --scaling track
 
 # short block benches at the crossings of the ranges, outside CI
@@ -36,13 +36,19 @@ crossings:
 	$(PYTHON) benches/crossings.py --jobs 3
 
 # integrator1 drawn by batch Magic from the kit's generators; Magic exits 0 even when the
-# script fails, so the GDS itself is the test
+# script fails, so the GDS itself is the test. Its extraction is then reduced to the
+# schematic's devices with all of Magic's wiring, which the models configuration simulates.
+# A GDS that fails LVS is kept for the lvs check (and its planted fault) to judge, and the
+# models configuration then fails for want of the reduced netlist.
 layout:
 	mkdir -p build/layout
 	rm -f build/layout/integrator1.gds
 	magic -dnull -noconsole -rcfile $${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
 	  layout/integrator1.tcl < /dev/null > build/layout/magic.log 2>&1 || true
 	@test -s build/layout/integrator1.gds || { tail -20 build/layout/magic.log; echo "layout: no GDS came out" >&2; exit 1; }
+	rm -f build/extracted/integrator1_reduced.spice
+	@if signoff extract signoff/integrator1.toml integrator1; then $(PYTHON) layout/reduce.py; \
+	else echo "layout: integrator1 does not extract, so there is no reduced netlist" >&2; fi
 
 test: pytest layout signoff
 

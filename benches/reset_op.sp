@@ -20,7 +20,9 @@ Rrst rst_source rst 50
 Xdut inp inn clk rst vref bit vdd 0 modulator
 Cbit bit 0 20f
 
-.options method=gear reltol=1e-4
+* KLU, because Sparse loses this operating point at ss_cold once integrator1 carries its
+* wiring capacitance. The deck runs no .noise, which KLU would break.
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 op
