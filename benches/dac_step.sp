@@ -100,6 +100,8 @@ while edge le 1
   let edge = edge + 1
 end
 
+* Both times count from the falling clock edge that launches the DAC (the fall= measures), so
+* delay_ns is the 1.5 ns figure and alpha is half a period plus the 50% time.
 let step_ua = smallest * 1e6
 let alpha = 0.5 + worst50 / 7.8125
 echo "step_ua = $&step_ua"
