@@ -40,11 +40,18 @@ Xdac2fixed vg2p vg2n vbdac2 vdd 0 dac_fixed
 * ROUTES
 Xwires vg1p vg1n v1p v1n vg2p vg2n v2p v2n vbdac1 vbdac2 ibias1 ibias2 ipre ik0 vref rst clk 0 wires
 
-.options method=gear reltol=1e-4
+* KLU, because Sparse loses the operating point at ss_cold with rst held and the drawn
+* integrator1's wiring. The deck runs no .noise, which KLU would break.
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(clk) v(vdd) i(Vprobe)
 tran 5p 110n
+* A failed transient leaves no time vector, and the edge search below would never end.
+if length(time) lt 1000
+  echo "dac_step failed: the transient did not run"
+  quit 1
+end
 let half = v(vdd)[0] / 2
 meas tran edge_a when v(clk)=$&half fall=9 > /dev/null
 meas tran edge_b when v(clk)=$&half fall=10 > /dev/null

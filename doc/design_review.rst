@@ -67,3 +67,91 @@ Findings
      - Fault ``tests/faults/no_startup_kick.patch`` removes the start-up kick device, and ``bias_startup`` must fail on it.
 
 Two suspicions were not counted as faults. A race between the SR latch and the retiming latch at the same edge is covered by the comparator's clock-to-output delay: the retiming latch closes 37 to 73 ps after the clock rises, and q moves at least 0.24 ns after (ff_cold). The headroom of the OTA input pair and tail at ss_cold is covered by ``reset_op``.
+
+Second round: a direct path that tracks RC
+------------------------------------------
+
+The loop search was rerun over three tone amplitudes with the first integrator's noise and the DAC jitter inside the loop, the plan's fallback of a direct path scaled as T/(RC) was adopted, and the changed plan was read once more against the whole design. The table keeps those findings and the run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - S1
+     - One tone amplitude hid the loop's worst case. k0 = 1.4 and k1 = 3.2 with a direct path fixed in volts reach 60.5 dB at RC 1.54 and 58.7 dB over five noise seeds, under the 60 dB row.
+     - high
+     - Min-max over RC, loop delay and three amplitudes with 51.6 uV of input noise and 5 ps of DAC jitter in the loop. Vk0 follows T/(RC). k0 = 1.3, k1 = 2.2 were chosen for the best worst case over five seeds.
+     - ``make loop`` (doc/loop_search.md): 62.6 dB worst case, 61.9 dB over five seeds, 64.8 dB nominal. The transistor tone runs are in doc/tone.md.
+   * - S2
+     - The transistor tone at ss_hot showed a second harmonic at -61.4 dBc that the ideal loop does not have.
+     - high
+     - Open. The plan's fix is to match the DAC's two edges within about 10 ps of effective skew at every corner. A bench of the rising against the falling transition charge (benches/dac_skew.sp) is being written, and no circuit change for the second harmonic is in yet.
+     - Pending key ``dac_edge_skew``. The transistor tone runs of doc/tone.md print H2 and H3 for the current circuits.
+   * - D8
+     - The switched capacitor has no DC path, so the taps start near a rail and pair B saturates.
+     - high
+     - While rst is high the transfer stops and ik0 flows through a 3.9 kOhm rsil hold resistor, which sets Vk0 at its nominal 39 mV from the operating point on. The switched capacitor takes over at release.
+     - Own row ``tap_settling`` (two-clock mean within 1% of the settled Vk0, at most 16 clocks) at every corner: D8_RUN. The DC runs average from release, so the first clocks run while the taps settle.
+   * - D9
+     - A charge transfer during clk high lands in the latch's decision window.
+     - high
+     - The transfer phase is gated to clk low. It opens after the clear phase closes and shuts after a delay chain of two slow inverters, well before the rising edge.
+     - Own row ``transfer_window`` (at least 1 ns between the end of the transfer and the rising edge): D9_RUN.
+   * - D10
+     - Tracking pays only with k1 near 2, and lowering R2 or C2 costs OTA2 headroom.
+     - high
+     - R2 and C2 kept. DAC2 switches 55 uA (k1 = 2.2) and a fixed sink of two 13.75 uA halves from the same gate reference (dac_fixed) keeps the second virtual ground near 0.4 V. The DAC2 copy in the bias block is 11 units of 10 uA.
+     - ``int2_loop`` and ``reset_op`` at every corner. The loop table's k1 = 2.2 names the same 55 uA.
+   * - D11
+     - A small switched capacitor does not track, because pair B's switched gates draw a data-dependent charge from the taps.
+     - high
+     - I_k = 10 uA into about 2.2 pF, with a 3 times larger hold capacitor. The capacitor works near 0.15 V, where NMOS switches with half-size dummies are strong (a complementary switch at the tap voltage has 6.1 kOhm at ss_cold), and two matched PMOS followers on 40 uA lift both nodes to the taps and carry pair B's gate charge. This scales as T/(RC) like the plan's circuit.
+     - Own rows ``direct_path`` (5 mismatch samples) and ``direct_path_corners``: k0 times the corner's RC over nominal within 10% of 1.3. D11_RUN
+   * - D12
+     - A DC tap difference misses the tap at the decision instant and pair B's loading.
+     - high
+     - ``comp_k0`` drives the comparator with an input pattern that makes d toggle at 1 and at 0.5 per clock, ramps an offset through each threshold after the taps settle, and divides half the threshold shift by the 30.05 mV loop unit at v2.
+     - ``comp_k0`` at every corner and sample. D12_RUN
+
+Review repairs
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - Inter-block routes carried no capacitance on the schematic.
+     - medium
+     - circuits/wires.spice holds estimated route loads from a one-row floorplan at 0.15 fF/um (virtual grounds 9 fF, integrator outputs 23 fF, DAC gate references 45 and 68 fF, bias lines 45 to 90 fF, vref and rst 90 fF, clk 30 fF). modulator.spice and every bench that places several blocks include it.
+     - Every bench of the modulator configuration.
+   * - R2
+     - The 1.5 ns row's reference edge was not stated.
+     - low
+     - ``dac_step`` states that its 90% and 50% times count from the falling clock edge that launches the DAC, and alpha is half a period plus the 50% time.
+     - ``dac_step`` at every corner.
+   * - R3
+     - The DAC copy servos are feedback amplifiers without a row.
+     - medium
+     - Open. ``bias_loop`` prints the DAC1 servo's margin (pm_dac_deg) but no row holds it, and the DAC2 servo's margin is not printed.
+     - Pending key ``bias_servo_margin``.
+   * - R4
+     - Start-up was shown for one supply ramp only.
+     - medium
+     - Open. ``bias_startup`` covers the locked 1 us ramp only.
+     - Pending key ``bias_startup_ramps``.
+   * - R5
+     - The comparator offset had no row.
+     - medium
+     - ``comp_k0`` prints the offset as the mean of the two thresholds. The loop divides a comparator offset by the two integrators' DC gain before it reaches the input, so the DC budget's 3 mV input share allows far more than any preamplifier makes. The row holds 10 mV, which keeps both thresholds on their own side of zero at the smallest Vk0 (24 mV, ss_hot).
+     - Own row ``comparator_offset`` with 5 mismatch samples. R5_RUN

@@ -1,68 +1,63 @@
 # Passo-Sigma
 
-Passo-Sigma is a second-order, single-bit, continuous-time delta-sigma modulator on IHP SG13G2. It digitizes a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz bitstream, for a 1 MHz band at an oversampling ratio of 64. It runs from 1.08 to 1.32 V over 0 to 100 C, and takes its clock and a 0.6 V reference from outside. A direct path around the comparator compensates the half-period excess loop delay. Every circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim.
+Passo-Sigma is a second-order, single-bit, continuous-time delta-sigma modulator on IHP SG13G2. It digitizes a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz bitstream, for a 1 MHz band at an oversampling ratio of 64. It runs from 1.08 to 1.32 V over 0 to 100 C, and takes its clock and a 0.6 V reference from outside. A direct path around the comparator compensates the half-period excess loop delay, and its gain follows the integrators' RC product. Every circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim.
 
 ```
            R1        C1                 R2        C2
  inp/inn --/\/\--+---||---+     +--/\/\--+---||---+
                  |  OTA1  |-----+        |  OTA2  |------> preamp pair A --+
                  |        | v1           |        | v2                     +--> StrongARM --> SR --> retiming --+--> bit
-               DAC1                    DAC2           preamp pair B ------+     (clk rise)          (clk fall)  |
+               DAC1                 DAC2 + fixed sink  preamp pair B -----+     (clk rise)          (clk fall)  |
                  ^                       ^              (taps vk0h/vk0l)                                        |
                  +-----------------------+--------------------+---------------------- d, dp, dn ----------------+
- bias: vref forced across an rsil replica of R1 sets both DAC currents, every block's bias, and the vk0 taps
+ bias: vref forced across an rsil replica of R1 sets both DAC currents, every block's bias, and ik0 = 10 uA
+ direct path: ik0 across a switched capacitor (Vk0 = ik0 T / C_sc), lifted to the taps by matched PMOS followers
 ```
 
-The loop is a cascade of integrators with distributed feedback. The comparator decides at the rising clock edge, and a latch transparent while the clock is low passes the decision to both NRZ current-steering DACs and to pair B at the falling edge. The loop delay is therefore half a period plus the DAC switching time. Pair B, matched to pair A and switched between two taps of an rsil divider of vref, adds k0 times the decision at the comparator input, so k0 is a resistor ratio. Full scale is the DAC current times the input resistance, and the DAC current is vref over an rsil replica of R1, so the gain tracks process without trim.
+The loop is a cascade of integrators with distributed feedback. The comparator decides at the rising clock edge, and a latch transparent while the clock is low passes the decision to both NRZ current-steering DACs and to pair B at the falling edge. The loop delay is therefore half a period plus the DAC switching time. Pair B, matched to pair A, is switched by the decision between two taps Vk0 apart, which adds k0 = 1.3 times the decision at the comparator input. Vk0 is a 10 uA copy of vref over rsil flowing through a switched-capacitor resistor of cmim, so k0 moves as T/(RC) with the integrators' own coefficients. While rst is high the switched capacitor stops and a rsil hold resistor sets Vk0 at its nominal value. k1 = 2.2 comes from the switched part of DAC2 (55 uA), and a fixed sink from the same gate reference carries the rest of the 80 uA, so both virtual grounds sit at 0.4 V. Full scale is the DAC current times the input resistance, and the DAC current is vref over an rsil replica of R1, so the gain tracks process without trim.
 
 ## Results
 
-Figures from the whole `signoff run signoff/passo_sigma.toml` made by `.ci/run` on a clean clone (four corners, five mismatch samples for the DC error), on the schematic. No figure here comes from the model or an extracted layout yet, and the rows that the specification sets on the extracted layout are held to the schematic until the first integrator is drawn.
+RESULTS_TABLE
 
-| Row | Limit | Worst figure | Where | Source |
-|---|---|---|---|---|
-| DC error, whole modulator, 256 clocks | 0.03 FS | 0.0156 FS | tt, -0.5 FS (every corner at most 0.0156) | schematic, modulator_dc |
-| DC error at tt | 0.03 FS | 0.0156 FS (0.0156, 0, 0.0078 at -0.5, 0, +0.5) | tt | schematic, modulator_dc |
-| DC error under mismatch | 0.03 FS | 0.0234 FS | tt, 5 samples, -0.5 FS | schematic, modulator_dc |
-| Supply power at tt | 7 mW | 4.48 mW | tt | schematic, modulator_dc |
-| OTA1 unity-gain frequency | 200 MHz | 278 MHz (468 at tt) | ss_hot | schematic, int1_loop |
-| OTA1 differential phase margin | 50 deg | 62.3 deg | ff_cold | schematic, int1_loop |
-| OTA1 common-mode phase margin | 50 deg | 76.2 deg | ss_cold | schematic, int1_loop |
-| OTA2 differential phase margin | 50 deg | 61.2 deg | ff_cold | schematic, int2_loop |
-| OTA2 common-mode phase margin | 50 deg | 78.4 deg | ss_cold | schematic, int2_loop |
-| First integrator input noise, 1 kHz to 1 MHz | 60 uV | 51.6 uV | ss_hot | schematic, .noise estimate, int1_noise |
-| Clock edge to 90% of DAC step | 1.5 ns | 0.52 ns | ss_cold | schematic, dac_step |
-| Bias loop phase margin | 50 deg | 70.1 deg | ff_cold | schematic, bias_loop |
-| Bias start-up from a 1 us ramp | 5 us | 1.94 us | ss_hot | schematic, bias_startup |
-| OTA1 unity-gain frequency, stretch | 300 MHz | 278 MHz, missed (gates nothing) | ss_hot | schematic, int1_loop |
-| SNDR, -6 dBFS at 250 kHz | 60 dB | not built | | model |
-| Model against transistors, DC mean | 0.02 FS | not built | | model |
+The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The real-number SystemVerilog model, whose figure the sndr row takes, is not built yet.
 
-The ideal-loop search (doc/loop_search.md, made by `make loop`) gives 62.1 dB of SQNR in the worst case of RC 0.71 to 1.54 and alpha 0.52 to 0.60 for k0 = 1.4 and k1 = 3.2. This is the loop alone, before noise and jitter. The real-number model, the decimator, the drawn first integrator and the datasheet are not built yet; signoff/pending lists them with every other open item.
+The transistor tone runs (`make tone`) are recorded in doc/tone.md beside the loop's prediction for the same record, and the block benches at the crossings of the ranges (`make crossings`) in doc/crossings.md.
 
-One whole-modulator DC run at tt takes 211 to 214 s of CPU on one core (cpu_s of modulator_dc in the same CI run), under the 4 minute aim. The whole CI run took 908 s of wall time on 8 cores.
+CPU_SENTENCE
 
 ## Use
 
-Set up the Python packages and run the main job, the whole modulator converting DC inputs of -0.5, 0 and +0.5 of full scale at tt:
+Set up the Python packages and run the main job, the whole modulator converting DC inputs of -0.5, 0 and +0.5 of full scale at tt (it draws and extracts integrator1 first):
 
 ```
 python3 -m pip install -r requirements.txt && make dc
 ```
 
-Run the tests, which are the Python tests and then `signoff run` on each configuration in signoff/:
+`make dc` prints the three DC figures and power and then exits 2, because signoff sim finds no model_gap line. The model that prints it is not built yet, and its row stands in signoff/pending.
+
+Run the tests, which are the Python tests, the layout build and then `signoff run` on each configuration in signoff/:
 
 ```
 make test
 ```
 
-`make sim BENCH=int1_loop CORNER=ss_hot` runs one bench at one corner, and `make loop` remakes the loop-search table.
+Other targets:
+
+| Target | What it runs |
+|---|---|
+| `make sim BENCH=int1_loop CORNER=ss_hot` | one bench at one corner |
+| `make layout` | integrator1 from layout/integrator1.tcl, its extraction and the reduced netlist in build/ |
+| `make loop` | the loop-search table, doc/loop_search.md |
+| `make tone CORNER=tt` | the whole transistor modulator on a -6 dBFS 250 kHz tone for 2^12 clocks (schematic, outside CI), then the loop's prediction (set RHO and ALPHA for the corner) |
+| `make crossings` | the short block benches at the five crossings of the ranges, doc/crossings.md |
 
 ## Tools
 
 The project needs:
 - `signoff`, the sign-off command, which judges every row of the specification over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
+- Magic and netgen for the layout of integrator1, and KLayout's Python module for its picture.
 - Python 3.11 with numpy and pytest (requirements.txt).
 
 `.ci/run` installs what is missing and calls `make test`.
@@ -71,9 +66,10 @@ The project needs:
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, bias, and the level above, modulator |
-| benches/ | ngspice decks, the command bench modulator_dc.py, and replica_copy.spice, the bench copy of R_rep |
-| model/ | loop search (loop.py), bitstream SNDR (sndr.py), DC bitstream mean (dc.py) |
-| signoff/ | the configuration, the locked limits and the pending list |
+| circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, dac_fixed, bias, the level above (modulator) and the estimated routes between blocks (wires) |
+| benches/ | ngspice decks, the command benches modulator_dc.py and modulator_tone.py, the crossing runner and replica_copy.spice, the bench copy of R_rep |
+| layout/ | the Magic script of integrator1, its picture script and the netlist reduction |
+| model/ | loop search (loop.py), bitstream SNDR and harmonics (sndr.py), DC bitstream mean (dc.py) |
+| signoff/ | the models configuration, integrator1's analog configuration, the locked limits and the pending list |
 | tests/ | Python tests, and planted faults in tests/faults/ |
-| doc/ | design review, design failures, loop-search table |
+| doc/ | design review, design failures, loop-search table, tone and crossing records, layout picture |
