@@ -40,7 +40,9 @@ Rrst rst_source rst 50
 Xdut inp inn clk rst vref bit vdd 0 modulator
 Cbit bit 0 20f
 
-.options method=gear reltol=1e-3
+* KLU, because the default solver stops with "timestep too small" at vref in some mismatch
+* samples. The deck runs no .noise, which KLU would break.
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 save v(bit) i(Vdd)

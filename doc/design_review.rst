@@ -96,12 +96,12 @@ The loop search was rerun over three tone amplitudes with the first integrator's
      - The switched capacitor has no DC path, so the taps start near a rail and pair B saturates.
      - high
      - While rst is high the transfer stops and ik0 flows through a 3.9 kOhm rsil hold resistor, which sets Vk0 at its nominal 39 mV from the operating point on. The switched capacitor takes over at release.
-     - Own row ``tap_settling`` (two-clock mean within 1% of the settled Vk0, at most 16 clocks) at every corner: D8_RUN. The DC runs average from release, so the first clocks run while the taps settle.
+     - Own row ``tap_settling`` (two-clock mean within 1% of the settled Vk0, at most 16 clocks) at every corner: 11 clocks at tt and 12 at ss_hot (comp_k0 in the CI run), 2 at ss_cold and 14 at ff_cold (single runs). The DC runs average from release, so the first clocks run while the taps settle.
    * - D9
      - A charge transfer during clk high lands in the latch's decision window.
      - high
      - The transfer phase is gated to clk low. It opens after the clear phase closes and shuts after a delay chain of two slow inverters, well before the rising edge.
-     - Own row ``transfer_window`` (at least 1 ns between the end of the transfer and the rising edge): D9_RUN.
+     - Own row ``transfer_window`` (at least 1 ns between the end of the transfer and the rising edge): 2.46 ns at tt, 1.46 ns at ss_hot. The transfer opens 0.46 ns and shuts 1.45 ns after the falling edge at tt, and shuts 2.44 ns after it at ss_hot.
    * - D10
      - Tracking pays only with k1 near 2, and lowering R2 or C2 costs OTA2 headroom.
      - high
@@ -111,12 +111,12 @@ The loop search was rerun over three tone amplitudes with the first integrator's
      - A small switched capacitor does not track, because pair B's switched gates draw a data-dependent charge from the taps.
      - high
      - I_k = 10 uA into about 2.2 pF, with a 3 times larger hold capacitor. The capacitor works near 0.15 V, where NMOS switches with half-size dummies are strong (a complementary switch at the tap voltage has 6.1 kOhm at ss_cold), and two matched PMOS followers on 40 uA lift both nodes to the taps and carry pair B's gate charge. This scales as T/(RC) like the plan's circuit.
-     - Own rows ``direct_path`` (5 mismatch samples) and ``direct_path_corners``: k0 times the corner's RC over nominal within 10% of 1.3. D11_RUN
+     - Own rows ``direct_path`` (5 mismatch samples) and ``direct_path_corners``: k0 times the corner's RC over nominal within 10% of 1.3. k0 times rho is 1.310 and 1.298 at tt (d toggling at 1 and 0.5 per clock), 1.224 and 1.230 at ss_hot, and 1.282 to 1.315 over five samples. The switched capacitor settles in about five of its time constants at ss_cold (estimate from the switch resistance), fewer than the plan's eight, and the tracking figures are the evidence that this is enough.
    * - D12
      - A DC tap difference misses the tap at the decision instant and pair B's loading.
      - high
      - ``comp_k0`` drives the comparator with an input pattern that makes d toggle at 1 and at 0.5 per clock, ramps an offset through each threshold after the taps settle, and divides half the threshold shift by the 30.05 mV loop unit at v2.
-     - ``comp_k0`` at every corner and sample. D12_RUN
+     - ``comp_k0`` at every corner and sample. The model will take k0 = shift / 30.05 mV from this bench.
 
 Review repairs
 --------------
@@ -154,4 +154,4 @@ Review repairs
      - The comparator offset had no row.
      - medium
      - ``comp_k0`` prints the offset as the mean of the two thresholds. The loop divides a comparator offset by the two integrators' DC gain before it reaches the input, so the DC budget's 3 mV input share allows far more than any preamplifier makes. The row holds 10 mV, which keeps both thresholds on their own side of zero at the smallest Vk0 (24 mV, ss_hot).
-     - Own row ``comparator_offset`` with 5 mismatch samples. R5_RUN
+     - Own row ``comparator_offset`` with 5 mismatch samples. 0.25 mV nominal, -7.8 to 3.3 mV over five samples (sigma 4.9 mV) at tt.

@@ -18,13 +18,42 @@ The loop is a cascade of integrators with distributed feedback. The comparator d
 
 ## Results
 
-RESULTS_TABLE
+Figures from the run of `.ci/run` on a clean clone of this round (four corners, five mismatch samples where a row asks for them). Rows on the first integrator come from its drawn layout: the reduced netlist of `make layout`, which is the schematic's devices with every wiring capacitor of Magic's extraction. The other blocks are schematics. No figure here comes from the SystemVerilog model, which is not built yet.
+
+| Row | Limit | Worst figure | Where | Source, bench |
+|---|---|---|---|---|
+| DC error, whole modulator, 256 clocks | 0.03 FS | 0.0078 FS | every corner, mostly at -0.5 FS | extracted integrator1, modulator_dc |
+| DC error at tt | 0.03 FS | 0.0078 FS (0.0078, 0, 0.0078 at -0.5, 0, +0.5) | tt | extracted integrator1, modulator_dc |
+| DC error under mismatch | 0.03 FS | 0.0078 FS in the samples that ran | tt, 5 samples | extracted integrator1, modulator_dc (see below) |
+| Supply power at tt | 7 mW | 4.64 mW | tt, sample 4 (4.58 nominal) | extracted integrator1, modulator_dc |
+| OTA1 unity-gain frequency | 200 MHz | 235 MHz (383 at tt) | ss_hot | extracted, int1_loop |
+| OTA1 differential phase margin | 50 deg | 55.7 deg | ff_cold | extracted, int1_loop |
+| OTA1 common-mode phase margin | 50 deg | 64.8 deg | ff_cold | extracted, int1_loop |
+| OTA2 differential phase margin | 50 deg | 60.7 deg | ff_cold | schematic, int2_loop |
+| OTA2 common-mode phase margin | 50 deg | 79.3 deg | ss_cold | schematic, int2_loop |
+| First integrator input noise, 1 kHz to 1 MHz | 60 uV | 51.7 uV | ss_hot | extracted, .noise estimate, int1_noise |
+| Clock edge to 90% of DAC step (from the falling edge that launches the DAC) | 1.5 ns | 0.51 ns, alpha 0.556 | ss_hot | extracted integrator1, dac_step |
+| Bias loop phase margin | 50 deg | 68.3 deg | ff_cold | schematic, bias_loop |
+| Bias start-up from a 1 us ramp | 5 us | 1.94 us | ss_hot | schematic, bias_startup |
+| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.310 | ss_hot to tt | schematic, comp_k0 |
+| Direct path under mismatch (own) | 1.17 to 1.43 | 1.282 to 1.315 | tt, 5 samples | schematic, comp_k0 |
+| Comparator offset (own) | 10 mV | 7.8 mV | tt, 5 samples | schematic, comp_k0 |
+| Tap settling from release (own) | 16 clocks | 12 clocks | ss_hot | schematic, comp_k0 |
+| Transfer ends before the rising edge (own) | 1 ns | 1.46 ns | ss_hot | schematic, comp_k0 |
+| DAC current against vref over R_rep (own) | 0.5 % | 0.32 % | ss_hot | schematic, bias_idac |
+| Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
+| integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 217 MHz | ss_hot | extracted, int1_alone |
+| OTA1 unity-gain frequency, stretch | 300 MHz | 235 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
+| SNDR, -6 dBFS at 250 kHz | 60 dB | not built | | model |
+| Model against transistors, DC mean | 0.02 FS | not built | | model |
+
+The comp_k0 figures at ss_cold and ff_cold and dac_step at ss_cold were still running when this table was written. From single-bench runs of the same circuits, comp_k0 gave k0 times rho of 1.30 and 1.35 (scaled from a run before the last 4% trim of the capacitor) and dac_step gave 0.345 ns at ss_cold. In that CI run two of the fifteen mismatch DC runs (tt, 0 FS, samples 1 and 4) stopped with "timestep too small" at vref. The deck now uses KLU, which carried the same two samples past the point where they stopped, but the fifteen samples were not rerun in full. integrator1's own configuration passed DRC, LVS, extraction, its own row and its layout fault (SIGNOFF PASS).
 
 The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The real-number SystemVerilog model, whose figure the sndr row takes, is not built yet.
 
 The transistor tone runs (`make tone`) are recorded in doc/tone.md beside the loop's prediction for the same record, and the block benches at the crossings of the ranges (`make crossings`) in doc/crossings.md.
 
-CPU_SENTENCE
+One whole-modulator DC run at tt took 571 to 676 s of CPU on one core in that run (cpu_s of modulator_dc, at reltol 1e-3 and with the other runs beside it), more than twice the 4 minute aim, because the switched-capacitor direct path and its followers doubled the work per clock. The whole CI run takes about an hour of wall time on 8 cores, against the 30 minute aim.
 
 ## Use
 
