@@ -40,9 +40,10 @@ Rrst rst_source rst 50
 Xdut inp inn clk rst vref bit vdd 0 modulator
 Cbit bit 0 20f
 
-* KLU, because the default solver stops with "timestep too small" at vref in some mismatch
-* samples. The deck runs no .noise, which KLU would break.
-.options method=gear reltol=1e-3 klu
+* reltol 1e-3 halved the CPU time but stopped some mismatch samples with "timestep too small"
+* at vref, with either solver. KLU holds the operating point with the drawn integrator1 at
+* ss_cold. The deck runs no .noise, which KLU would break.
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(bit) i(Vdd)

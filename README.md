@@ -47,7 +47,7 @@ Figures from a run of `.ci/run` on a clean clone of this round (four corners, fi
 | SNDR, -6 dBFS at 250 kHz | 60 dB | not built | | model |
 | Model against transistors, DC mean | 0.02 FS | not built | | model |
 
-The comp_k0 figures at ss_cold and ff_cold did not complete in that run. dac_step rerun alone with KLU gives 0.24, 0.355, 0.345 and 0.17 ns at tt, ss_hot, ss_cold and ff_cold, up to 0.15 ns less than the same deck with the default solver gave in the CI run at tt and ss_hot; the cause of that difference was not found, and the table keeps the larger figure. From single-bench runs of the same circuits, comp_k0 gave k0 times rho of 1.30 and 1.35 at ss_cold and ff_cold (scaled from a run before the last 4% trim of the capacitor). In that CI run two of the fifteen mismatch DC runs (tt, 0 FS, samples 1 and 4) stopped with "timestep too small" at vref. The deck now uses KLU, which carried the same two samples past the point where they stopped, but the fifteen samples were not rerun in full. integrator1's own configuration passed DRC, LVS, extraction, its own row and its layout fault (SIGNOFF PASS).
+The comp_k0 figures at ss_cold and ff_cold did not complete in that run. dac_step rerun alone with KLU gives 0.24, 0.355, 0.345 and 0.17 ns at tt, ss_hot, ss_cold and ff_cold, up to 0.15 ns less than the same deck with the default solver gave in the CI run at tt and ss_hot; the cause of that difference was not found, and the table keeps the larger figure. From single-bench runs of the same circuits, comp_k0 gave k0 times rho of 1.30 and 1.35 at ss_cold and ff_cold (scaled from a run before the last 4% trim of the capacitor). In that CI run two of the fifteen mismatch DC runs (tt, 0 FS, samples 1 and 4) stopped with "timestep too small" at vref. A rerun with KLU at the same reltol of 1e-3 stopped sample 2 the same way, so the DC deck is back at the reltol of 1e-4 that the first circuit's runs used, now with KLU. That setting was not rerun over the fifteen samples before this round closed, and one DC run then takes about twice the CPU time quoted below. integrator1's own configuration passed DRC, LVS, extraction, its own row and its layout fault (SIGNOFF PASS).
 
 The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The real-number SystemVerilog model, whose figure the sndr row takes, is not built yet.
 

@@ -28,7 +28,7 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **Taps 25% low on alternate clocks (comp_k0, tt).** The first followers ran on a few microamps, so a tap pulled down by pair B's switch charge came back at only a few mV/ns. The follower sources now carry 40 uA.
 - **Taps 7 to 10% below the capacitor voltage.** Pair B's switched gates move charge from vk0h to vk0l on every toggle, which acts as a data-dependent resistor across the taps, and 1 pF tap capacitors added a lag behind the capacitor's ramp. The tap capacitors were removed and the followers made stronger. The taps now follow the capacitor within 1% at tt.
 - **k0 read 11% low at ss_hot (comp_k0).** With a 100 mV input pattern the slow preamplifier at ss_hot carried part of one clock's input into the next decision. The pattern is now 15 mV above Vk0, and the thresholds agree with the taps.
-- **Operating points lost once integrator1 carried its wiring (CI run, ss_cold).** dac_step with rst held found no operating point at ss_cold and its edge search then looped on empty vectors, and two mismatch samples of the DC run stopped with "timestep too small" at vref. dac_step, reset_op and modulator_dc now use the KLU solver (none of them runs .noise), and dac_step stops when its transient did not run.
+- **Operating points lost once integrator1 carried its wiring (CI run, ss_cold).** dac_step with rst held found no operating point at ss_cold and its edge search then looped on empty vectors, and two mismatch samples of the DC run stopped with "timestep too small" at vref at reltol 1e-3 (one again with KLU). dac_step, reset_op and modulator_dc now use the KLU solver (none of them runs .noise), dac_step stops when its transient did not run, and the DC deck is back at reltol 1e-4.
 
 ## Integrators
 
