@@ -1,4 +1,5 @@
 DAC1 transition charge, rising against falling, as an equivalent skew
+.include circuits/wires.spice
 
 * SUPPLY AND REFERENCE
 Vdd vdd 0 {vdd}
@@ -16,10 +17,14 @@ Vrst rst_source 0 PWL(0 {vdd} 18.96n {vdd} 19.06n 0)
 Rrst rst_source rst 50
 
 * COMPARATOR INPUT
-* +-100 mV differential, changed at falling edges, in runs of one or two equal decisions
+* +-100 mV differential, changed at falling edges, in runs of one or two equal decisions. The
+* pairs leave integrator1 swinging about zero (+1, 0, -1, 0 steps). Alternating decisions leave
+* it on one side (0, -1, 0, -1), so they are run in both polarities (pol) and averaged, and the
+* integrator's state adds no odd part to the even part measured here.
 .param run = 2
-Vcmpp cmp_p 0 PULSE({vicm - 0.05} {vicm + 0.05} 7.8125n 100p 100p {run * 7.8125n - 100p} {run * 15.625n})
-Vcmpn cmp_n 0 PULSE({vicm + 0.05} {vicm - 0.05} 7.8125n 100p 100p {run * 7.8125n - 100p} {run * 15.625n})
+.param pol = 1
+Vcmpp cmp_p 0 PULSE({vicm - pol * 0.05} {vicm + pol * 0.05} 7.8125n 100p 100p {run * 7.8125n - 100p} {run * 15.625n})
+Vcmpn cmp_n 0 PULSE({vicm + pol * 0.05} {vicm - pol * 0.05} 7.8125n 100p 100p {run * 7.8125n - 100p} {run * 15.625n})
 Rcmpp cmp_p v2p 50
 Rcmpn cmp_n v2n 50
 
@@ -39,8 +44,12 @@ Vprobep vg1p dac1p 0
 Vproben vg1n dac1n 0
 Xdac1 dp dn dac1p dac1n vbdac1 vdd 0 dac
 Xdac2 dp dn vg2p vg2n vbdac2 vdd 0 dac
+Xdac2fixed vg2p vg2n vbdac2 vdd 0 dac_fixed
 
-.options method=gear reltol=1e-4
+* ROUTES
+Xwires vg1p vg1n v1p v1n vg2p vg2n v2p v2n vbdac1 vbdac2 ibias1 ibias2 ipre ik0 vref rst clk 0 wires
+
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(vdd) v(clk) v(dp) v(dn) i(Vprobep) i(Vproben)
@@ -168,48 +177,66 @@ set dp_off_ps = "$&dp_off_ps"
 set dn_on_ps = "$&dn_on_ps"
 set dn_off_ps = "$&dn_off_ps"
 
-* ALTERNATING DECISIONS
+* ALTERNATING DECISIONS, BOTH POLARITIES
 alterparam run = 1
-reset
-tran 5p 125n
-let first = $first
-let clocks = $clocks
-let half = v(vdd)[0] / 2
-let id = i(Vprobep) - i(Vproben)
-let edges = vector(clocks + 1)
-let k = 0
-while k le clocks
-  let n = first + k
-  meas tran edge when v(clk)=$&half fall=$&n > /dev/null
-  let edges[k] = edge
-  let k = k + 1
-end
-let changes = 0
-let previous = 0
-let k = 0
-while k le clocks
-  let stop = edges[k]
-  let late = stop - 1n
-  meas tran settled avg id from=$&late to=$&stop > /dev/null
-  if k gt 0
-    if settled * previous lt 0
-      let changes = changes + 1
-    end
+set toggles = 0
+set changes_ok = 1
+foreach polarity 1 -1
+  alterparam pol = $polarity
+  reset
+  tran 5p 125n
+  let first = $first
+  let clocks = $clocks
+  let half = v(vdd)[0] / 2
+  let id = i(Vprobep) - i(Vproben)
+  let edges = vector(clocks + 1)
+  let k = 0
+  while k le clocks
+    let n = first + k
+    meas tran edge when v(clk)=$&half fall=$&n > /dev/null
+    let edges[k] = edge
+    let k = k + 1
   end
-  let previous = settled
-  let k = k + 1
+  let changes = 0
+  let previous = 0
+  let k = 0
+  while k le clocks
+    let stop = edges[k]
+    let late = stop - 1n
+    meas tran settled avg id from=$&late to=$&stop > /dev/null
+    if k gt 0
+      if settled * previous lt 0
+        let changes = changes + 1
+      end
+    end
+    let previous = settled
+    let k = k + 1
+  end
+  if changes ne clocks
+    set changes_ok = 0
+    echo "dac_skew: the alternating run of polarity $polarity made $&changes changes of d in $clocks clocks"
+  end
+  let start = edges[0]
+  let stop = edges[clocks]
+  meas tran toggle_total integ id from=$&start to=$&stop > /dev/null
+  let sum = $toggles + toggle_total / 2
+  set toggles = "$&sum"
+  let one = -1e12 * (toggle_total - ($pairs_total)) / $pairs / ($step)
+  if $polarity gt 0
+    set skew_pos = "$&one"
+  else
+    set skew_neg = "$&one"
+  end
 end
-let start = edges[0]
-let stop = edges[clocks]
-meas tran toggle_total integ id from=$&start to=$&stop > /dev/null
 
 * FIGURES
 * Alternating decisions make twice the transitions of decisions in pairs with the same number
 * of ones, so the charge difference is the even part of clocks / 4 transition pairs. skew_ps is
 * signed, positive when a rising d (dp up, dn down) delivers its charge later than a falling d.
+* skew_pos_ps and skew_neg_ps are the two polarities of the alternating run alone.
 if $pairs_ok eq 1
-  if changes eq $clocks
-    let skew_ps = -1e12 * (toggle_total - ($pairs_total)) / $pairs / ($step)
+  if $changes_ok eq 1
+    let skew_ps = -1e12 * ($toggles - ($pairs_total)) / $pairs / ($step)
     echo "step_ua = $step_ua"
     echo "rise_ps = $rise_ps"
     echo "fall_ps = $fall_ps"
@@ -217,9 +244,11 @@ if $pairs_ok eq 1
     echo "dn_off_ps = $dn_off_ps"
     echo "dn_on_ps = $dn_on_ps"
     echo "dp_off_ps = $dp_off_ps"
+    echo "skew_pos_ps = $skew_pos"
+    echo "skew_neg_ps = $skew_neg"
     echo "skew_ps = $&skew_ps"
   else
-    echo "dac_skew failed: the alternating run made $&changes changes of d in $clocks clocks"
+    echo "dac_skew failed: an alternating run did not change d on every clock"
   end
 else
   echo "dac_skew failed: the paired run did not give $pairs rises and $pairs falls in $clocks clocks"

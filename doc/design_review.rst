@@ -143,13 +143,13 @@ Review repairs
    * - R3
      - The DAC copy servos are feedback amplifiers without a row.
      - medium
-     - Open. ``bias_loop`` prints the DAC1 servo's margin (pm_dac_deg) but no row holds it, and the DAC2 servo's margin is not printed.
-     - Pending key ``bias_servo_margin``.
+     - ``bias_loop`` breaks both copy servos at their reference input and prints each servo's unity-gain frequency and phase margin (pm_dac1_deg, pm_dac2_deg).
+     - Own rows ``bias_servo_dac1`` and ``bias_servo_dac2`` (at least 50 deg) at every corner. At tt (single run): 80.1 deg at 3.0 MHz and 78.6 deg at 3.0 MHz. The other corners are in the CI run (README).
    * - R4
      - Start-up was shown for one supply ramp only.
      - medium
-     - Open. ``bias_startup`` covers the locked 1 us ramp only.
-     - Pending key ``bias_startup_ramps``.
+     - ``bias_startup`` ramps the supply of the bias block alone over 1 us (the locked row), then over 100 us and over 10 ns in the same deck, and prints the time to both DAC currents within 1% for each.
+     - Own rows ``bias_startup_slow`` (at most 5 us after the end of a 100 us ramp) and ``bias_startup_fast`` (at most 5 us from the start of a 10 ns ramp) at every corner. At tt (single run): the bias is within 1% at 84.3 us, before the 100 us ramp ends, and 0.48 us after the 10 ns ramp starts.
    * - R5
      - The comparator offset had no row.
      - medium

@@ -326,8 +326,12 @@ set vdd_y [expr {$rowP_ring_top + 1.9}]
 track vss/vss vss $vss_y 3.0
 track vdd/vdd vdd $vdd_y 3.0
 
+# The capacitor channel: each zero node runs beside its own output (across its Rz) and its own
+# first-stage node (across its Cc), so the two compensation networks carry the same wiring; with
+# zp beside ibias instead, zp carried 10 fF more than zn and the DAC edges were 3.7 ps apart
+# (dac_skew).
 set y [expr {$vdd_y + 2.3}]
-foreach net {firstn zp ibias pbias aout outp sense outn zn firstp} {
+foreach net {firstn zp outp ibias aout pbias sense outn zn firstp} {
     track caps/$net $net $y 0.4
     set y [expr {$y + 0.9}]
 }
@@ -442,9 +446,11 @@ foreach {name drain gate source} {
 
 # JUMPERS
 # The integrator nodes join their halves in the left margin, where they also meet C1 and R1;
-# the bias and CMFB nets join in the gap of the PMOS row.
+# the bias and CMFB nets join in the gap of the PMOS row. The links run in mirror order
+# (outn vgp vgn outp), so that each virtual ground has the output of its own C1 on one side
+# and the other virtual ground on the other.
 
-foreach net {vgp outn vgn outp firstp firstn} margin_x {1.0 1.7 2.4 3.1 4.5 5.9} {
+foreach net {outn vgp vgn outp firstp firstn} margin_x {1.0 1.7 2.4 3.1 4.5 5.9} {
     set link_x($net) $margin_x
     link $margin_x low/$net up/$net
 }
@@ -555,6 +561,9 @@ foreach net {vgp vgn} k {1 2} rise {2.5 3.5} {
 foreach net {outp outn} {
     vwire m4 $link_x($net) $bus($net) [ytrack low/$net] 0.3
 }
+# outp comes up from below C1 beside vgn; outn's link runs down to the same level beside vgp,
+# so the two outputs carry the same wiring to their virtual grounds (dac_skew).
+vwire m4 $link_x(outn) [expr {$bus(outp) - 0.15}] $bus(outn) 0.3
 
 # CMFB SENSE RESISTORS
 # Each 1.5 mm resistor is sixteen series units, the two strings side by side with the sense

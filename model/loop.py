@@ -15,9 +15,10 @@ from model.sndr import sndr_db, tone_figures
 #   x1' = (u + n - d) / rho - x1 / (A rho)    y1 follows x1 through the OTA pole
 #   x2' = (y1 - k1 d) / rho - x2 / (A rho)    y2 follows x2 through the OTA pole
 #   comparator at t = nT:  d[n] = sign(y2 - k0' d[n-1])
-#   DAC: d[n-1] until nT + alpha T + dt[n], then d[n]
-# n is the first integrator's input-referred noise, held for one clock, and
-# dt the clock jitter that both DACs see on the same edge.
+#   DAC: d[n-1] until nT + alpha T + dt[n] + s [d[n] > d[n-1]], then d[n]
+# n is the first integrator's input-referred noise, held for one clock, dt the
+# clock jitter that both DACs see on the same edge, and s the edge skew: the
+# extra delay of a rising d against a falling one, as dac_skew measures it.
 
 CLOCK_HZ = 128e6
 CLOCK_PERIOD_NS = 1e9 / CLOCK_HZ
@@ -155,14 +156,15 @@ def clock_maps(k1, rho, gain, ugf, alpha, tone_step):
     }
 
 
-def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitter=None):
+def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitter=None, skew=0.0):
     """Bitstreams (+1/-1, int8) and peak |y1|, |y2| of the loop for each case.
 
     A case is a dict with k0, k1, rho, alpha, gain and ugf_t (OTA unity-gain
     frequency times T, in cycles), and optionally its own amplitude and the
     direct-path scaling (fixed in volts unless given). A tone is used unless dc
     is given. noise (loop units) and jitter (fractions of T) hold one value a
-    clock, shared by every case.
+    clock, shared by every case. skew (a fraction of T) delays every rising d
+    against a falling one.
     """
     if not cases:
         raise ValueError("no cases to run")
@@ -218,7 +220,8 @@ def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitte
         state = (np.einsum("ijc,jc->ic", loop_map, state)
                  + sine_drive * sine[clock] + cosine_drive * cosine[clock]
                  + previous_map * previous + decision_map * decision
-                 + noise_map * noise[clock] + kick_map * ((previous - decision) * jitter[clock]))
+                 + noise_map * noise[clock]
+                 + kick_map * ((previous - decision) * (jitter[clock] + skew * (decision > previous))))
         np.maximum(peak, np.abs(state[[1, 3]]), out=peak)
         previous = decision
     return np.ascontiguousarray(bits.T), peak.T
@@ -286,11 +289,11 @@ def search(k0_grid, k1_grid, rho_grid, alpha_grid, gain, ugf_t, clocks, nominal=
     return score(pairs, corners, gain, ugf_t, clocks, nominal, scaling, noise, jitter)
 
 
-def predict(k0, k1, rho, alpha, scaling, gain, ugf_t, clocks=2**12, amplitude=TONE_AMPLITUDE):
+def predict(k0, k1, rho, alpha, scaling, gain, ugf_t, clocks=2**12, amplitude=TONE_AMPLITUDE, skew_ps=0.0):
     """Tone figures of the loop without noise or jitter, for one record."""
     case = {"k0": k0, "k1": k1, "rho": rho, "alpha": alpha, "gain": gain, "ugf_t": ugf_t,
             "scaling": scaling, "amplitude": amplitude}
-    bits, peak = run_loop([case], clocks)
+    bits, peak = run_loop([case], clocks, skew=skew_ps / (1e3 * CLOCK_PERIOD_NS))
     figures = tone_figures(bits[0], clock_hz=CLOCK_HZ, band_hz=BAND_HZ, tone_hz=TONE_HZ)
     figures["peak_y1"], figures["peak_y2"] = peak[0]
     return figures
@@ -381,13 +384,15 @@ def main(argv=None):
     parser.add_argument("--k1", type=float, default=FIRST_CIRCUIT[1])
     parser.add_argument("--rho", type=float, default=1.0)
     parser.add_argument("--alpha", type=float, default=0.56)
+    parser.add_argument("--skew-ps", type=float, default=0.0,
+                        help="--predict only: DAC edge skew, a rising d later than a falling one")
     args = parser.parse_args(argv)
     gain = 10 ** (args.gain_db / 20)
     ugf_t = args.ugf_mhz * 1e6 / CLOCK_HZ
 
     if args.predict:
         figures = predict(args.k0, args.k1, args.rho, args.alpha, args.scaling or "fixed", gain, ugf_t,
-                          args.clocks or 2**12)
+                          args.clocks or 2**12, skew_ps=args.skew_ps)
         for name, value in figures.items():
             print(f"{name} = {value:.2f}")
         return 0

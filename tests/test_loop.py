@@ -207,3 +207,22 @@ def test_prediction_of_the_transistor_record(capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["sndr_db"]) == pytest.approx(figures["sndr_db"], abs=0.01)
     assert {"snr_db", "h2_dbc", "h3_dbc"} <= printed.keys()
+
+
+def test_edge_skew_makes_the_second_harmonic():
+    # an NRZ DAC whose rising edge lags its falling edge by D adds an H2 of
+    # about 0.25 D / T against a -6 dBFS tone
+    gain, ugf_t = 10 ** (45 / 20), 300 / 128
+    clean = predict(1.3, 2.2, 1.0, 0.54, "track", gain, ugf_t, clocks=2**13)
+    skewed = predict(1.3, 2.2, 1.0, 0.54, "track", gain, ugf_t, clocks=2**13, skew_ps=20.0)
+    expected = 20 * np.log10(0.25 * 20.0 / 7812.5)
+    assert clean["h2_dbc"] < -80
+    assert skewed["h2_dbc"] == pytest.approx(expected, abs=3)
+    assert skewed["sndr_db"] < clean["sndr_db"] - 3
+
+
+def test_edge_skew_of_either_sign_gives_the_same_harmonic():
+    gain, ugf_t = 10 ** (45 / 20), 300 / 128
+    late = predict(1.3, 2.2, 1.0, 0.54, "track", gain, ugf_t, clocks=2**13, skew_ps=15.0)
+    early = predict(1.3, 2.2, 1.0, 0.54, "track", gain, ugf_t, clocks=2**13, skew_ps=-15.0)
+    assert late["h2_dbc"] == pytest.approx(early["h2_dbc"], abs=2)
