@@ -90,8 +90,8 @@ The loop search was rerun over three tone amplitudes with the first integrator's
    * - S2
      - The transistor tone at ss_hot showed a second harmonic at -61.4 dBc that the ideal loop does not have.
      - high
-     - Open. The plan's fix is to match the DAC's two edges within about 10 ps of effective skew at every corner. A bench of the rising against the falling transition charge (benches/dac_skew.sp) is being written, and no circuit change for the second harmonic is in yet.
-     - Pending key ``dac_edge_skew``. The transistor tone runs of doc/tone.md print H2 and H3 for the current circuits.
+     - Cause, shown by ``dac_skew`` (the charge of alternating decisions against pairs, in both polarities, as an equivalent skew): the SR latch's q lacked devices to match the reset devices on qb, so the switch turning off on a rising d lagged. Without the dummies on q the skew is +12.4 ps at ss_hot and +3.6 ps at tt, an H2 of about -65 dBc at ss_hot on the loop model. With them the gate edges of dp and dn agree within 0.1 ps. Drawing integrator1 then added -3.7 ps at tt through unequal wiring on the zero nodes zp and zn (found by mirror-averaging each pair of nets in the reduced netlist), and the capacitor channel was reordered. The loop model takes the skew (``--skew-ps``) and gives H2 under -70 dBc at every corner's RC for 7 ps.
+     - Own row ``dac_edge_skew`` (-7 to 7 ps) at every corner, extracted integrator1: -4.5 ps at tt, -2.3 ps at ss_hot, -2.8 ps at ss_cold, -2.0 ps at ff_cold (single runs of this round), which the loop model turns into -75, -79, -78 and -84 dBc. The transistor tone runs of doc/tone.md print H2 and H3 on the schematic.
    * - D8
      - The switched capacitor has no DC path, so the taps start near a rail and pair B saturates.
      - high
