@@ -91,12 +91,12 @@ The loop search was rerun over three tone amplitudes with the first integrator's
      - The transistor tone at ss_hot showed a second harmonic at -61.4 dBc that the ideal loop does not have.
      - high
      - Cause, shown by ``dac_skew`` (the charge of alternating decisions against pairs, in both polarities, as an equivalent skew): the SR latch's q lacked devices to match the reset devices on qb, so the switch turning off on a rising d lagged. Without the dummies on q the skew is +12.4 ps at ss_hot and +3.6 ps at tt, an H2 of about -65 dBc at ss_hot on the loop model. With them the gate edges of dp and dn agree within 0.1 ps. Drawing integrator1 then added -3.7 ps at tt through unequal wiring on the zero nodes zp and zn (found by mirror-averaging each pair of nets in the reduced netlist), and the capacitor channel was reordered. The loop model takes the skew (``--skew-ps``) and gives H2 under -70 dBc at every corner's RC for 7 ps.
-     - Own row ``dac_edge_skew`` (-7 to 7 ps) at every corner, extracted integrator1: -4.5 ps at tt, -2.3 ps at ss_hot, -2.8 ps at ss_cold, -2.0 ps at ff_cold (single runs of this round), which the loop model turns into -75, -79, -78 and -84 dBc. The transistor tone runs of doc/tone.md print H2 and H3 on the schematic.
+     - Own row ``dac_edge_skew`` (-7 to 7 ps) at every corner, extracted integrator1: -4.5 ps at tt, -2.3 ps at ss_hot, -2.8 ps at ss_cold, -2.0 ps at ff_cold (single runs of this round), which the loop model turns into -75, -79, -78 and -84 dBc over 2^14 clocks. The transistor tone runs of doc/tone.md print H2 and H3 on the schematic.
    * - D8
      - The switched capacitor has no DC path, so the taps start near a rail and pair B saturates.
      - high
      - While rst is high the transfer stops and ik0 flows through a 3.9 kOhm rsil hold resistor, which sets Vk0 at its nominal 39 mV from the operating point on. The switched capacitor takes over at release.
-     - Own row ``tap_settling`` (two-clock mean within 1% of the settled Vk0, at most 16 clocks) at every corner: 11 clocks at tt and 12 at ss_hot (comp_k0 in the CI run), 2 at ss_cold and 14 at ff_cold (single runs). The DC runs average from release, so the first clocks run while the taps settle.
+     - Own row ``tap_settling`` (two-clock mean within 1% of the settled Vk0, at most 16 clocks) at every corner: 11 clocks at tt, 12 at ss_hot, 6 at ss_cold and 14 at ff_cold (comp_k0 in the CI run). The DC runs average from release, so the first clocks run while the taps settle.
    * - D9
      - A charge transfer during clk high lands in the latch's decision window.
      - high
@@ -111,7 +111,7 @@ The loop search was rerun over three tone amplitudes with the first integrator's
      - A small switched capacitor does not track, because pair B's switched gates draw a data-dependent charge from the taps.
      - high
      - I_k = 10 uA into about 2.2 pF, with a 3 times larger hold capacitor. The capacitor works near 0.15 V, where NMOS switches with half-size dummies are strong (a complementary switch at the tap voltage has 6.1 kOhm at ss_cold), and two matched PMOS followers on 40 uA lift both nodes to the taps and carry pair B's gate charge. This scales as T/(RC) like the plan's circuit.
-     - Own rows ``direct_path`` (5 mismatch samples) and ``direct_path_corners``: k0 times the corner's RC over nominal within 10% of 1.3. k0 times rho is 1.310 and 1.298 at tt (d toggling at 1 and 0.5 per clock), 1.224 and 1.230 at ss_hot, and 1.282 to 1.315 over five samples. The switched capacitor settles in about five of its time constants at ss_cold (estimate from the switch resistance), fewer than the plan's eight, and the tracking figures are the evidence that this is enough.
+     - Own rows ``direct_path`` (5 mismatch samples) and ``direct_path_corners``: k0 times the corner's RC over nominal within 10% of 1.3. k0 times rho is 1.310 and 1.298 at tt (d toggling at 1 and 0.5 per clock), 1.224 and 1.230 at ss_hot, 1.298 and 1.303 at ss_cold, 1.343 and 1.347 at ff_cold, and 1.282 to 1.315 over five samples (CI run). The switched capacitor settles in about five of its time constants at ss_cold (estimate from the switch resistance), fewer than the plan's eight, and the tracking figures are the evidence that this is enough.
    * - D12
      - A DC tap difference misses the tap at the decision instant and pair B's loading.
      - high

@@ -18,42 +18,49 @@ The loop is a cascade of integrators with distributed feedback. The comparator d
 
 ## Results
 
-Figures from a run of `.ci/run` on a clean clone of this round (four corners, five mismatch samples where a row asks for them). That run did not end in a verdict on the rows: dac_step at ss_cold lost its operating point and looped on a failed measure, its process was stopped and its 1.8 GB log removed by hand, and signoff then failed on the missing log. Both causes were mended afterwards (KLU and a guard on the failed transient in dac_step, KLU in the DC deck) and the benches concerned were rerun alone, but the whole run was not repeated. Rows on the first integrator come from its drawn layout: the reduced netlist of `make layout`, which is the schematic's devices with every wiring capacitor of Magic's extraction. The other blocks are schematics. No figure here comes from the SystemVerilog model, which is not built yet.
+Figures from one run of `.ci/run` on a clean clone of this round, with an empty HOME: four corners, five mismatch samples where a row asks for them. It ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for passo_sigma, every failed row standing in signoff/pending. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics. No figure here comes from the SystemVerilog model, which is not built yet.
 
 | Row | Limit | Worst figure | Where | Source, bench |
 |---|---|---|---|---|
-| DC error, whole modulator, 256 clocks | 0.03 FS | 0.0078 FS | every corner, mostly at -0.5 FS | extracted integrator1, modulator_dc |
-| DC error at tt | 0.03 FS | 0.0078 FS (0.0078, 0, 0.0078 at -0.5, 0, +0.5) | tt | extracted integrator1, modulator_dc |
-| DC error under mismatch | 0.03 FS | 0.0078 FS in the samples that ran | tt, 5 samples | extracted integrator1, modulator_dc (see below) |
-| Supply power at tt | 7 mW | 4.64 mW | tt, sample 4 (4.58 nominal) | extracted integrator1, modulator_dc |
-| OTA1 unity-gain frequency | 200 MHz | 235 MHz (383 at tt) | ss_hot | extracted, int1_loop |
-| OTA1 differential phase margin | 50 deg | 55.7 deg | ff_cold | extracted, int1_loop |
-| OTA1 common-mode phase margin | 50 deg | 64.8 deg | ff_cold | extracted, int1_loop |
+| DC error, whole modulator, 256 clocks | 0.03 FS | 0.0078 FS | every corner, at -0.5 FS | extracted integrator1, modulator_dc |
+| DC error at tt | 0.03 FS | 0.0078 FS (0.0078, 0, 0 at -0.5, 0, +0.5) | tt | extracted integrator1, modulator_dc |
+| DC error under mismatch | 0.03 FS | 0.0078 FS | tt, 5 samples | extracted integrator1, modulator_dc |
+| Supply power at tt | 7 mW | 4.59 mW | tt | extracted integrator1, modulator_dc |
+| OTA1 unity-gain frequency | 200 MHz | 234 MHz (381 at tt) | ss_hot | extracted, int1_loop |
+| OTA1 differential phase margin | 50 deg | 55.8 deg | ff_cold | extracted, int1_loop |
+| OTA1 common-mode phase margin | 50 deg | 66.9 deg | ff_cold | extracted, int1_loop |
 | OTA2 differential phase margin | 50 deg | 60.7 deg | ff_cold | schematic, int2_loop |
 | OTA2 common-mode phase margin | 50 deg | 79.3 deg | ss_cold | schematic, int2_loop |
 | First integrator input noise, 1 kHz to 1 MHz | 60 uV | 51.7 uV | ss_hot | extracted, .noise estimate, int1_noise |
 | Clock edge to 90% of DAC step (from the falling edge that launches the DAC) | 1.5 ns | 0.51 ns, alpha 0.556 | ss_hot | extracted integrator1, dac_step |
 | Bias loop phase margin | 50 deg | 68.3 deg | ff_cold | schematic, bias_loop |
-| Bias start-up from a 1 us ramp | 5 us | 1.94 us | ss_hot | schematic, bias_startup |
-| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.310 | ss_hot to tt | schematic, comp_k0 |
+| Bias start-up from a 1 us ramp | 5 us | 1.96 us | ss_hot | schematic, bias_startup |
+| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.347 | ss_hot to ff_cold | schematic, comp_k0 |
 | Direct path under mismatch (own) | 1.17 to 1.43 | 1.282 to 1.315 | tt, 5 samples | schematic, comp_k0 |
-| Comparator offset (own) | 10 mV | 7.8 mV | tt, 5 samples | schematic, comp_k0 |
-| Tap settling from release (own) | 16 clocks | 12 clocks | ss_hot | schematic, comp_k0 |
+| Comparator offset (own) | 10 mV | -7.8 mV | tt, 5 samples | schematic, comp_k0 |
+| Tap settling from release (own) | 16 clocks | 14 clocks | ff_cold | schematic, comp_k0 |
 | Transfer ends before the rising edge (own) | 1 ns | 1.46 ns | ss_hot | schematic, comp_k0 |
+| DAC edge skew, rising against falling (own) | 7 ps | -4.5 ps | tt | extracted integrator1, dac_skew |
 | DAC current against vref over R_rep (own) | 0.5 % | 0.32 % | ss_hot | schematic, bias_idac |
+| DAC1 copy servo phase margin (own) | 50 deg | 79.1 deg | ff_cold | schematic, bias_loop |
+| DAC2 copy servo phase margin (own) | 50 deg | 77.4 deg | ff_cold | schematic, bias_loop |
+| Bias start-up after a 100 us ramp (own) | 5 us | 0 us (settled before the ramp ends) | every corner | schematic, bias_startup |
+| Bias start-up from a 10 ns ramp (own) | 5 us | 0.83 us | ss_hot | schematic, bias_startup |
 | Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
-| integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 217 MHz | ss_hot | extracted, int1_alone |
-| OTA1 unity-gain frequency, stretch | 300 MHz | 235 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
+| integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 216 MHz | ss_hot | extracted, int1_alone |
+| OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
 | SNDR, -6 dBFS at 250 kHz | 60 dB | not built | | model |
 | Model against transistors, DC mean | 0.02 FS | not built | | model |
 
-The comp_k0 figures at ss_cold and ff_cold did not complete in that run. dac_step rerun alone with KLU gives 0.24, 0.355, 0.345 and 0.17 ns at tt, ss_hot, ss_cold and ff_cold, up to 0.15 ns less than the same deck with the default solver gave in the CI run at tt and ss_hot; the cause of that difference was not found, and the table keeps the larger figure. From single-bench runs of the same circuits, comp_k0 gave k0 times rho of 1.30 and 1.35 at ss_cold and ff_cold (scaled from a run before the last 4% trim of the capacitor). In that CI run two of the fifteen mismatch DC runs (tt, 0 FS, samples 1 and 4) stopped with "timestep too small" at vref. A rerun with KLU at the same reltol of 1e-3 stopped sample 2 the same way, so the DC deck is back at the reltol of 1e-4 that the first circuit's runs used, now with KLU. That setting was not rerun over the fifteen samples before this round closed, and one DC run then takes about twice the CPU time quoted below. integrator1's own configuration passed DRC, LVS, extraction, its own row and its layout fault (SIGNOFF PASS).
+The whole CI run took 4571 s of wall time on 8 cores, against the 30 minute aim, with three transistor tone runs and the crossing runs beside it at a lower priority. One whole-modulator DC run with the extracted integrator1 took 793 to 1056 s of CPU on one core (cpu_s of modulator_dc, at reltol 1e-4 with KLU), most of it in the switched-capacitor direct path and its followers. Every one of the fifteen mismatch DC runs completed at this setting.
 
-The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The real-number SystemVerilog model, whose figure the sndr row takes, is not built yet.
+dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
+
+The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The real-number SystemVerilog model, whose figure the sndr row takes, is not built yet. The loop model also takes the DAC's edge skew (`python3 -m model.loop --predict --skew-ps S`), and with the skews of dac_skew it gives H2 of -75 dBc at tt and -79, -78 and -84 dBc at ss_hot, ss_cold and ff_cold (records of 2^14 clocks, RC over nominal 1.0, 1.53, 1.53 and 0.72).
+
+The first integrator's noise was not lowered toward 45 uV in this round. The noise summary of int1_noise at ss_hot (the same deck with ngspice's per-device summary, run once) puts 55% of the noise power in the bias block's DAC1 reference (the main mirror 18%, the copy sink and the copy 10% each, the reference pair and loads the rest), 19% in the DAC1 sink, 15% in OTA1 and 11% in R1. Reaching 45 uV needs the DAC current's noise power about halved, which means about twice the overdrive on the long mirror devices. xmain has 0.48 V of source-drain voltage at 1.08 V, so that needs a new reference arrangement, not a resize, and was left for a later round.
 
 The transistor tone runs (`make tone`) are recorded in doc/tone.md beside the loop's prediction for the same record, and the block benches at the crossings of the ranges (`make crossings`) in doc/crossings.md.
-
-One whole-modulator DC run at tt took 571 to 676 s of CPU on one core in that run (cpu_s of modulator_dc, at reltol 1e-3 and with the other runs beside it), more than twice the 4 minute aim, because the switched-capacitor direct path and its followers doubled the work per clock. The whole CI run takes about an hour of wall time on 8 cores, against the 30 minute aim.
 
 ## Use
 

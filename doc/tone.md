@@ -8,6 +8,8 @@
 | ss_hot | 1.53 | 0.556 | 1.23 | 67.6 dB / -82.4 dBc / -72.3 dBc | not finished |
 | ff_cold | 0.72 | 0.526 | 1.35 | 67.0 dB / -85.5 dBc / -73.2 dBc | not finished |
 
-The three runs started together on the circuits of the commit that added the tracking direct path, before the DAC's edge asymmetry was treated (signoff/pending, `dac_edge_skew`). They ran beside the CI run, at a lower priority. One run takes about 0.9 to 1.5 s of CPU a clock on this machine, so 2^12 clocks take one to two hours, more than the 50 minutes planned.
+The three runs of this round started together on the circuits of this round (the SR-latch dummies in the comparator, the split DAC2, the tracking direct path) at 05:02, beside the block runs and later beside the CI run at a lower priority. One whole-modulator run now costs about 3 to 4 s of CPU a clock at reltol 1e-4 with KLU (the DC runs of the CI run took 793 to 1056 s for 264 clocks), so 2^12 clocks need about four hours of CPU, far more than the 50 minutes planned.
 
-None of the three runs had finished when this round closed, after about 70 minutes of CPU each, so no transistor figure stands here yet. They are to be rerun with `make tone CORNER=tt`, `CORNER=ss_hot RHO=1.53 ALPHA=0.556` and `CORNER=ff_cold RHO=0.72 ALPHA=0.526` on the circuits that land, and this table completed, misses included.
+None of the three runs had finished when this round closed, so no transistor figure stands here yet. Their commands are `make tone CORNER=tt RHO=1.0 ALPHA=0.538`, `make tone CORNER=ss_hot RHO=1.53 ALPHA=0.556` and `make tone CORNER=ff_cold RHO=0.72 ALPHA=0.526`.
+
+Until they finish, the second harmonic rests on the edge-skew bench and the loop model. dac_skew gives -1.5 ps on the schematic at tt, which the loop model turns into an H2 below -80 dBc, and -4.5 ps with integrator1 extracted (-75 dBc).
