@@ -86,12 +86,12 @@ The loop search was rerun over three tone amplitudes with the first integrator's
      - One tone amplitude hid the loop's worst case. k0 = 1.4 and k1 = 3.2 with a direct path fixed in volts reach 60.5 dB at RC 1.54 and 58.7 dB over five noise seeds, under the 60 dB row.
      - high
      - Min-max over RC, loop delay and three amplitudes with 51.6 uV of input noise and 5 ps of DAC jitter in the loop. Vk0 follows T/(RC). k0 = 1.3, k1 = 2.2 were chosen for the best worst case over five seeds.
-     - ``make loop`` (doc/loop_search.md): 62.6 dB worst case, 61.9 dB over five seeds, 64.8 dB nominal. The transistor tone runs are in doc/tone.md.
+     - ``make loop`` (doc/loop_search.md): 62.6 dB worst case, 61.9 dB over five seeds, 64.8 dB nominal. The transistor tone runs (doc/tone.md, schematic, no noise or jitter) give 70.1, 65.6 and 71.6 dB at tt, ss_hot and ff_cold.
    * - S2
      - The transistor tone at ss_hot showed a second harmonic at -61.4 dBc that the ideal loop does not have.
      - high
      - Cause, shown by ``dac_skew`` (the charge of alternating decisions against pairs, in both polarities, as an equivalent skew): the SR latch's q lacked devices to match the reset devices on qb, so the switch turning off on a rising d lagged. Without the dummies on q the skew is +12.4 ps at ss_hot and +3.6 ps at tt, an H2 of about -65 dBc at ss_hot on the loop model. With them the gate edges of dp and dn agree within 0.1 ps. Drawing integrator1 then added -3.7 ps at tt through unequal wiring on the zero nodes zp and zn (found by mirror-averaging each pair of nets in the reduced netlist), and the capacitor channel was reordered. The loop model takes the skew (``--skew-ps``) and gives H2 under -70 dBc at every corner's RC for 7 ps.
-     - Own row ``dac_edge_skew`` (-7 to 7 ps) at every corner, extracted integrator1: -4.5 ps at tt, -2.3 ps at ss_hot, -2.8 ps at ss_cold, -2.0 ps at ff_cold (single runs of this round), which the loop model turns into -75, -79, -78 and -84 dBc over 2^14 clocks. The transistor tone runs of doc/tone.md print H2 and H3 on the schematic.
+     - Own row ``dac_edge_skew`` (-7 to 7 ps) at every corner, extracted integrator1: -4.5 ps at tt, -2.3 ps at ss_hot, -2.8 ps at ss_cold, -2.0 ps at ff_cold (single runs of this round), which the loop model turns into -75, -79, -78 and -84 dBc over 2^14 clocks. The transistor tone runs on the schematic (doc/tone.md) give H2 of -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold.
    * - D8
      - The switched capacitor has no DC path, so the taps start near a rail and pair B saturates.
      - high

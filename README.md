@@ -60,7 +60,7 @@ The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair
 
 The first integrator's noise was not lowered toward 45 uV in this round. The noise summary of int1_noise at ss_hot (the same deck with ngspice's per-device summary, run once) puts 55% of the noise power in the bias block's DAC1 reference (the main mirror 18%, the copy sink and the copy 10% each, the reference pair and loads the rest), 19% in the DAC1 sink, 15% in OTA1 and 11% in R1. Reaching 45 uV needs the DAC current's noise power about halved, which means about twice the overdrive on the long mirror devices. xmain has 0.48 V of source-drain voltage at 1.08 V, so that needs a new reference arrangement, not a resize, and was left for a later round.
 
-The transistor tone runs (`make tone`) are recorded in doc/tone.md beside the loop's prediction for the same record. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md) held every row. The least margins there are int1_pm_cm at 54.1 deg and int1_pm_dm at 55.8 deg (ss devices, bcs passives, 0 C, 1.08 V), the transfer window at 1.95 ns at the same crossing, and the edge skew at -5.5 ps (ff devices, bcs passives, 100 C, 1.08 V).
+The transistor tone runs (`make tone`, schematic, no noise or jitter, 2^12 clocks) are recorded in doc/tone.md beside the loop's prediction for the same record. They give an SNDR of 70.1, 65.6 and 71.6 dB and an H2 of -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md) held every row. The least margins there are int1_pm_cm at 54.1 deg and int1_pm_dm at 55.8 deg (ss devices, bcs passives, 0 C, 1.08 V), the transfer window at 1.95 ns at the same crossing, and the edge skew at -5.5 ps (ff devices, bcs passives, 100 C, 1.08 V).
 
 ## Use
 

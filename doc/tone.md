@@ -1,15 +1,15 @@
 # Transistor tone runs
 
-`make tone CORNER=...` runs the whole modulator on transistors (schematic, devices silent in transient, no jitter) on a -6 dBFS 250 kHz tone for 2^12 clocks after 8 reset clocks, and measures the bitstream with model/sndr.py (Hann window, 1 MHz band). ngspice's devices make no noise in a transient, so these figures hold no thermal noise. Beside each run stands the ideal loop's prediction for the same record, from `python3 -m model.loop --predict --rho RHO --alpha ALPHA --k0 K0 --k1 2.2 --scaling track`, with the corner's RC over nominal from comp_k0, alpha from dac_step and the tracked k0 (k0 times rho) from comp_k0.
+`make tone CORNER=...` runs the whole modulator on transistors (schematic, devices silent in transient, no jitter) on a -6 dBFS 250 kHz tone for 2^12 clocks after 8 reset clocks, and measures the bitstream with model/sndr.py (Hann window, 1 MHz band). ngspice's devices make no noise in a transient, so these figures hold no thermal noise. Beside each run stands the ideal loop's prediction for the same record, from `python3 -m model.loop --predict --rho RHO --alpha ALPHA --k0 K0 --k1 2.2 --scaling track`. RHO (RC over nominal) and K0 (k0 times rho, the mean of the two toggle rates) are from comp_k0 and ALPHA from dac_step, all from the CI run of this round.
 
-| Corner | rho | alpha | k0 times rho | Loop prediction SNDR / H2 / H3 | Transistors SNDR / SNR / H2 / H3 |
-|---|---|---|---|---|---|
-| tt | 1.00 | 0.538 | 1.30 | 70.2 dB / -94.8 dBc / -78.4 dBc | not finished |
-| ss_hot | 1.53 | 0.556 | 1.23 | 67.6 dB / -82.4 dBc / -72.3 dBc | not finished |
-| ff_cold | 0.72 | 0.526 | 1.35 | 67.0 dB / -85.5 dBc / -73.2 dBc | not finished |
+| Corner | rho | alpha | k0 times rho | Loop prediction SNDR / SNR / H2 / H3 | Transistors SNDR / SNR / H2 / H3 | CPU |
+|---|---|---|---|---|---|---|
+| tt | 1.000 | 0.536 | 1.30 | 75.2 dB / 78.9 dB / -92.1 dBc / -81.9 dBc | 70.1 dB / 71.0 dB / -82.0 dBc / -74.2 dBc | 11568 s |
+| ss_hot | 1.528 | 0.556 | 1.23 | 68.3 dB / 70.4 dB / -84.4 dBc / -73.0 dBc | 65.6 dB / 69.5 dB / -87.5 dBc / -68.9 dBc | 10609 s |
+| ff_cold | 0.716 | 0.524 | 1.35 | 72.6 dB / 75.4 dB / -88.7 dBc / -78.8 dBc | 71.6 dB / 73.7 dB / -85.4 dBc / -75.8 dBc | 11759 s |
 
-The three runs of this round started together on the circuits of this round (the SR-latch dummies in the comparator, the split DAC2, the tracking direct path) at 05:02, beside the block runs and later beside the CI run at a lower priority. One whole-modulator run now costs about 3 to 4 s of CPU a clock at reltol 1e-4 with KLU (the DC runs of the CI run took 793 to 1056 s for 264 clocks), so 2^12 clocks need about four hours of CPU, far more than the 50 minutes planned.
+The runs started together at the beginning of this round, on the circuits of this round (the SR-latch dummies in the comparator, the split DAC2, the tracking direct path), and ran beside the block runs and the CI run at a lower priority. A whole-modulator transient at reltol 1e-4 with KLU costs 2.6 to 2.9 s of CPU a clock, so one run takes about three hours of CPU, far more than the 50 minutes planned.
 
-None of the three runs had finished when this round closed, so no transistor figure stands here yet. Their commands are `make tone CORNER=tt RHO=1.0 ALPHA=0.538`, `make tone CORNER=ss_hot RHO=1.53 ALPHA=0.556` and `make tone CORNER=ff_cold RHO=0.72 ALPHA=0.526`.
+Every run is above the specification's 60 dB before noise and jitter, the least being 65.6 dB at ss_hot. The second harmonic that the first circuit showed at ss_hot (-61.4 dBc) is gone. H2 is -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold, under the -70 dBc aim at each. The transistors stand 1.0 to 5.1 dB under the loop's prediction in SNDR, and H3 is 3 to 8 dB higher than the loop's. The cause of the higher H3 was not looked into in this round. The loop's OTA is a single pole without slew, so the transistor integrators' large-signal behaviour is the first place to look.
 
-Until they finish, the second harmonic rests on the edge-skew bench and the loop model. dac_skew gives -1.5 ps on the schematic at tt, which the loop model turns into an H2 below -80 dBc, and -4.5 ps with integrator1 extracted (-75 dBc).
+A single 2^12-clock tone is a coarse figure. The loop's prediction at tt moves from 70.2 to 75.2 dB when alpha goes from 0.538 to 0.536, so a difference of a few dB between the transistor run and the loop is within the spread of the record.
