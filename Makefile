@@ -23,13 +23,14 @@ loop:
 # ideal loop's prediction for the same record at the corner's RC and loop delay
 RHO ?= 1.0
 ALPHA ?= 0.54
+K0 ?= 1.3
 tone:
 	mkdir -p build/tone
 	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "modulator_tone"' \
 	  'command = "python3 benches/modulator_tone.py"' \
 	  'cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "bias"]' 'minutes = 600'; } > build/tone/tone_$(CORNER).toml
 	signoff sim build/tone/tone_$(CORNER).toml modulator_tone --corner $(CORNER) --samples 0 --schematic
-	$(PYTHON) -m model.loop --predict --rho $(RHO) --alpha $(ALPHA) --k0 1.3 --k1 2.2 --scaling track
+	$(PYTHON) -m model.loop --predict --rho $(RHO) --alpha $(ALPHA) --k0 $(K0) --k1 2.2 --scaling track
 
 # short block benches at the crossings of the ranges, outside CI
 crossings:

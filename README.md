@@ -85,7 +85,7 @@ Other targets:
 | `make sim BENCH=int1_loop CORNER=ss_hot` | one bench at one corner |
 | `make layout` | integrator1 from layout/integrator1.tcl, its extraction and the reduced netlist in build/ |
 | `make loop` | the loop-search table, doc/loop_search.md |
-| `make tone CORNER=tt` | the whole transistor modulator on a -6 dBFS 250 kHz tone for 2^12 clocks (schematic, outside CI), then the loop's prediction (set RHO and ALPHA for the corner) |
+| `make tone CORNER=tt` | the whole transistor modulator on a -6 dBFS 250 kHz tone for 2^12 clocks (schematic, outside CI), then the loop's prediction (set RHO, ALPHA and K0, the measured k0 times rho, for the corner) |
 | `make crossings` | the short block benches at the five crossings of the ranges, doc/crossings.md |
 
 ## Tools
