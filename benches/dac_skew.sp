@@ -179,7 +179,6 @@ set dn_off_ps = "$&dn_off_ps"
 
 * ALTERNATING DECISIONS, BOTH POLARITIES
 alterparam run = 1
-set toggles = 0
 set changes_ok = 1
 foreach polarity 1 -1
   alterparam pol = $polarity
@@ -219,8 +218,6 @@ foreach polarity 1 -1
   let start = edges[0]
   let stop = edges[clocks]
   meas tran toggle_total integ id from=$&start to=$&stop > /dev/null
-  let sum = $toggles + toggle_total / 2
-  set toggles = "$&sum"
   let one = -1e12 * (toggle_total - ($pairs_total)) / $pairs / ($step)
   if $polarity gt 0
     set skew_pos = "$&one"
@@ -233,10 +230,10 @@ end
 * Alternating decisions make twice the transitions of decisions in pairs with the same number
 * of ones, so the charge difference is the even part of clocks / 4 transition pairs. skew_ps is
 * signed, positive when a rising d (dp up, dn down) delivers its charge later than a falling d.
-* skew_pos_ps and skew_neg_ps are the two polarities of the alternating run alone.
+* skew_ps is the mean of the two polarities of the alternating run, skew_pos_ps and skew_neg_ps.
 if $pairs_ok eq 1
   if $changes_ok eq 1
-    let skew_ps = -1e12 * ($toggles - ($pairs_total)) / $pairs / ($step)
+    let skew_ps = ($skew_pos + $skew_neg) / 2
     echo "step_ua = $step_ua"
     echo "rise_ps = $rise_ps"
     echo "fall_ps = $fall_ps"

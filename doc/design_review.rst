@@ -91,7 +91,7 @@ The loop search was rerun over three tone amplitudes with the first integrator's
      - The transistor tone at ss_hot showed a second harmonic at -61.4 dBc that the ideal loop does not have.
      - high
      - Cause, shown by ``dac_skew`` (the charge of alternating decisions against pairs, in both polarities, as an equivalent skew): the SR latch's q lacked devices to match the reset devices on qb, so the switch turning off on a rising d lagged. Without the dummies on q the skew is +12.4 ps at ss_hot and +3.6 ps at tt, an H2 of about -65 dBc at ss_hot on the loop model. With them the gate edges of dp and dn agree within 0.1 ps. Drawing integrator1 then added -3.7 ps at tt through unequal wiring on the zero nodes zp and zn (found by mirror-averaging each pair of nets in the reduced netlist), and the capacitor channel was reordered. The loop model takes the skew (``--skew-ps``) and gives H2 under -70 dBc at every corner's RC for 7 ps.
-     - Own row ``dac_edge_skew`` (-7 to 7 ps) at every corner, extracted integrator1: -4.5 ps at tt, -2.3 ps at ss_hot, -2.8 ps at ss_cold, -2.0 ps at ff_cold (single runs of this round), which the loop model turns into -75, -79, -78 and -84 dBc over 2^14 clocks. The transistor tone runs on the schematic (doc/tone.md) give H2 of -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold.
+     - Own row ``dac_edge_skew`` (-7 to 7 ps) at every corner, extracted integrator1: -4.5 ps at tt, -2.3 ps at ss_hot, -2.8 ps at ss_cold, -2.0 ps at ff_cold (CI run of this round), which the loop model turns into -75, -79, -78 and -84 dBc over 2^14 clocks. The transistor tone runs on the schematic (doc/tone.md) give H2 of -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold.
    * - D8
      - The switched capacitor has no DC path, so the taps start near a rail and pair B saturates.
      - high
@@ -144,12 +144,12 @@ Review repairs
      - The DAC copy servos are feedback amplifiers without a row.
      - medium
      - ``bias_loop`` breaks both copy servos at their reference input and prints each servo's unity-gain frequency and phase margin (pm_dac1_deg, pm_dac2_deg).
-     - Own rows ``bias_servo_dac1`` and ``bias_servo_dac2`` (at least 50 deg) at every corner. At tt (single run): 80.1 deg at 3.0 MHz and 78.6 deg at 3.0 MHz. The other corners are in the CI run (README).
+     - Own rows ``bias_servo_dac1`` and ``bias_servo_dac2`` (at least 50 deg) at every corner. Schematic, CI run: 79.1 and 77.4 deg at worst (ff_cold), 80.1 and 78.6 deg at tt, both near 3.0 MHz.
    * - R4
      - Start-up was shown for one supply ramp only.
      - medium
      - ``bias_startup`` ramps the supply of the bias block alone over 1 us (the locked row), then over 100 us and over 10 ns in the same deck, and prints the time to both DAC currents within 1% for each.
-     - Own rows ``bias_startup_slow`` (at most 5 us after the end of a 100 us ramp) and ``bias_startup_fast`` (at most 5 us from the start of a 10 ns ramp) at every corner. At tt (single run): the bias is within 1% at 84.3 us, before the 100 us ramp ends, and 0.48 us after the 10 ns ramp starts.
+     - Own rows ``bias_startup_slow`` (at most 5 us after the end of a 100 us ramp) and ``bias_startup_fast`` (at most 5 us from the start of a 10 ns ramp) at every corner. Schematic, CI run: the bias is within 1% before the 100 us ramp ends at every corner, and at most 0.83 us (ss_hot) after the 10 ns ramp starts.
    * - R5
      - The comparator offset had no row.
      - medium

@@ -326,10 +326,9 @@ set vdd_y [expr {$rowP_ring_top + 1.9}]
 track vss/vss vss $vss_y 3.0
 track vdd/vdd vdd $vdd_y 3.0
 
-# The capacitor channel: each zero node runs beside its own output (across its Rz) and its own
-# first-stage node (across its Cc), so the two compensation networks carry the same wiring; with
-# zp beside ibias instead, zp carried 10 fF more than zn and the DAC edges were 3.7 ps apart
-# (dac_skew).
+# Each zero node runs beside its own output and its own first-stage node, so the two
+# compensation networks carry the same wiring. A difference of 10 fF between zp and zn moves
+# the DAC edges apart by several ps (dac_skew).
 set y [expr {$vdd_y + 2.3}]
 foreach net {firstn zp outp ibias aout pbias sense outn zn firstp} {
     track caps/$net $net $y 0.4

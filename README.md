@@ -58,7 +58,7 @@ dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, 
 
 The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The real-number SystemVerilog model, whose figure the sndr row takes, is not built yet. The loop model also takes the DAC's edge skew (`python3 -m model.loop --predict --skew-ps S`), and with the skews of dac_skew it gives H2 of -75 dBc at tt and -79, -78 and -84 dBc at ss_hot, ss_cold and ff_cold (records of 2^14 clocks, RC over nominal 1.0, 1.53, 1.53 and 0.72).
 
-The first integrator's noise was not lowered toward 45 uV in this round. The noise summary of int1_noise at ss_hot (the same deck with ngspice's per-device summary, run once) puts 55% of the noise power in the bias block's DAC1 reference (the main mirror 18%, the copy sink and the copy 10% each, the reference pair and loads the rest), 19% in the DAC1 sink, 15% in OTA1 and 11% in R1. Reaching 45 uV needs the DAC current's noise power about halved, which means about twice the overdrive on the long mirror devices. xmain has 0.48 V of source-drain voltage at 1.08 V, so that needs a new reference arrangement, not a resize, and was left for a later round.
+The first integrator's noise was not lowered toward 45 uV in this round. The noise summary of int1_noise at ss_hot (the same deck with ngspice's per-device summary, run once, extracted integrator1 with the other blocks' schematics, a .noise estimate) puts 55% of the noise power in the bias block's DAC1 reference (the main mirror 18%, the copy sink and the copy 10% each, the reference pair and loads the rest), 19% in the DAC1 sink, 15% in OTA1 and 11% in R1. Reaching 45 uV needs the DAC current's noise power about halved, which means about twice the overdrive on the long mirror devices. xmain has 0.48 V of source-drain voltage at 1.08 V, so that needs a new reference arrangement, not a resize, and was left for a later round.
 
 The transistor tone runs (`make tone`, schematic, no noise or jitter, 2^12 clocks) are recorded in doc/tone.md beside the loop's prediction for the same record. They give an SNDR of 70.1, 65.6 and 71.6 dB and an H2 of -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md) held every row. The least margins there are int1_pm_cm at 54.1 deg and int1_pm_dm at 55.8 deg (ss devices, bcs passives, 0 C, 1.08 V), the transfer window at 1.95 ns at the same crossing, and the edge skew at -5.5 ps (ff devices, bcs passives, 100 C, 1.08 V).
 
