@@ -1,0 +1,74 @@
+// Sinc3 decimator by 64 for the modulator bitstream, in wrap-around integer arithmetic.
+module decimator (
+    input  logic        clk,
+    input  logic        rst,
+    input  logic        bitstream,
+    output logic [18:0] data,  // two's complement count of ones less 2^17, 19 bits to hold +2^17 at full scale
+    output logic        valid
+);
+
+    localparam int WIDTH = 19;
+    localparam logic [WIDTH-1:0] MIDSCALE = WIDTH'(1 << 17);
+
+    logic [5:0]       phase;
+    logic [WIDTH-1:0] integral1, integral2, integral3;
+    logic [WIDTH-1:0] delay1, delay2, delay3;
+    logic [WIDTH-1:0] comb1, comb2;
+    logic             strobe1, strobe2;
+
+    // INTEGRATORS
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            integral1 <= '0;
+            integral2 <= '0;
+            integral3 <= '0;
+        end else begin
+            integral1 <= integral1 + WIDTH'(bitstream);
+            integral2 <= integral2 + integral1;
+            integral3 <= integral3 + integral2;
+        end
+    end
+
+    // DECIMATION PHASE
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            phase   <= '0;
+            strobe1 <= 1'b0;
+            strobe2 <= 1'b0;
+            valid   <= 1'b0;
+        end else begin
+            phase   <= phase + 6'd1;
+            strobe1 <= phase == 6'd63;
+            strobe2 <= strobe1;
+            valid   <= strobe2;
+        end
+    end
+
+    // COMBS
+    // Each comb takes its own clock of the three after the sample, so one subtraction
+    // stands between registers. The last one also removes the midscale offset.
+    always_ff @(posedge clk) begin
+        if (rst) begin
+            delay1 <= '0;
+            delay2 <= '0;
+            delay3 <= '0;
+            comb1  <= '0;
+            comb2  <= '0;
+            data   <= '0;
+        end else begin
+            if (phase == 6'd63) begin
+                comb1  <= integral3 - delay1;
+                delay1 <= integral3;
+            end
+            if (strobe1) begin
+                comb2  <= comb1 - delay2;
+                delay2 <= comb1;
+            end
+            if (strobe2) begin
+                data   <= comb2 - delay3 - MIDSCALE;
+                delay3 <= comb2;
+            end
+        end
+    end
+
+endmodule
