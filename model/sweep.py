@@ -1,0 +1,84 @@
+"""Long model records outside CI, from the block figures that model_tone printed at a corner."""
+
+import argparse
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from model.run import FIGURE_LINE, FROM_BLOCKS, ModelError, build, parameters_from_blocks, run
+from model.sndr import sndr_db, tone_figures
+
+TONE_HZ = 250e3
+JITTER_PS = 5.0
+AMPLITUDES_DBFS = tuple(range(-60, -10, 5)) + tuple(np.round(np.arange(-10, 0.01, 0.5), 1))
+
+
+def read_block_figures(path):
+    """The block figures of one model_tone log; every one the model takes must be there."""
+    figures = {}
+    for line in Path(path).read_text(errors="replace").splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if match and match[1] in FROM_BLOCKS:
+            figures[match[1]] = float(match[2])
+    missing = sorted(set(FROM_BLOCKS) - set(figures))
+    if missing:
+        raise ModelError(f"{path} lacks {', '.join(missing)}")
+    return figures
+
+
+def amplitude_sweep(model, folder, clocks):
+    rows = []
+    for level in AMPLITUDES_DBFS:
+        bits, peaks = run(model, folder, "sweep", clocks, amplitude=10 ** (level / 20))
+        rows.append((level, sndr_db(2.0 * bits - 1.0, tone_hz=TONE_HZ), peaks["clipped_steps"]))
+    return rows
+
+
+def overload_point(rows):
+    """Lowest amplitude above the peak where SNDR has fallen 6 dB under the peak."""
+    peak_index = max(range(len(rows)), key=lambda index: rows[index][1])
+    for level, sndr, _ in rows[peak_index:]:
+        if sndr < rows[peak_index][1] - 6:
+            return level
+    return None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=("amplitude", "tone"),
+                        help="amplitude: SNDR from -60 to 0 dBFS; tone: one quiet -6 dBFS record")
+    parser.add_argument("figures", help="a model_tone log holding the corner's block figures")
+    parser.add_argument("--clocks", type=int, default=None, help="2^16 for amplitude, 2^12 for tone")
+    args = parser.parse_args(argv)
+
+    try:
+        figures = read_block_figures(args.figures)
+        with tempfile.TemporaryDirectory() as work:
+            if args.mode == "amplitude":
+                parameters = parameters_from_blocks(figures, JITTER_PS=JITTER_PS)
+                model = build(work, parameters)
+                rows = amplitude_sweep(model, work, args.clocks or 2**16)
+                print("| input (dBFS) | SNDR (dB) | clipped steps |")
+                print("|---|---|---|")
+                for level, sndr, clipped in rows:
+                    print(f"| {level:g} | {sndr:.1f} | {clipped:.0f} |")
+                best = max(rows, key=lambda row: row[1])
+                overload = overload_point(rows)
+                print(f"\npeak_sndr_db = {best[1]:.2f} at {best[0]:g} dBFS")
+                print(f"overload_dbfs = {overload:g}" if overload is not None else "overload_dbfs = beyond 0")
+            else:
+                parameters = parameters_from_blocks(figures, NOISE_UV=0.0, JITTER_PS=0.0)
+                model = build(work, parameters)
+                bits, _ = run(model, work, "tone", args.clocks or 2**12, amplitude=0.5)
+                for name, value in tone_figures(2.0 * bits - 1.0, tone_hz=TONE_HZ).items():
+                    print(f"{name} = {value:.2f}")
+    except ModelError as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
