@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all dc sim loop tone crossings layout test pytest signoff clean
+.PHONY: all dc sim loop tone model-tone sweep decimator flow crossings layout test pytest signoff clean
 
 all: test
 
@@ -31,6 +31,25 @@ tone:
 	  'cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "bias"]' 'minutes = 600'; } > build/tone/tone_$(CORNER).toml
 	signoff sim build/tone/tone_$(CORNER).toml modulator_tone --corner $(CORNER) --samples 0 --schematic
 	$(PYTHON) -m model.loop --predict --rho $(RHO) --alpha $(ALPHA) --k0 $(K0) --k1 2.2 --scaling track
+
+# the model on the same quiet 2^12-clock tone as make tone, and SNDR against amplitude from
+# -60 to 0 dBFS with noise and jitter, each from the block figures model_tone prints at CORNER
+MODEL_LOG ?= build/signoff/passo_sigma.sim.model_tone/spec/model_tone/$(CORNER)/command.log
+$(MODEL_LOG):
+	signoff sim $(CONFIG) model_tone --corner $(CORNER)
+model-tone: $(MODEL_LOG)
+	$(PYTHON) -m model.sweep tone $(MODEL_LOG)
+sweep: $(MODEL_LOG)
+	$(PYTHON) -m model.sweep amplitude $(MODEL_LOG)
+
+# sinc3 decimator against its reference on the model's bitstream, under Icarus
+decimator:
+	mkdir -p build/decimator_tb
+	SIGNOFF_DIR=$(CURDIR)/build/decimator_tb $(PYTHON) benches/decimator_tb.py
+
+# decimator through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/decimator_flow.py
 
 # short block benches at the crossings of the ranges, outside CI
 crossings:

@@ -76,6 +76,10 @@ alter @vbreakp[acmag]=0.5
 alter @vbreakn[acmag]=-0.5
 ac dec 40 1e5 1e10
 let tv = -(v(vg2p)-v(vg2n))/(v(ginp)-v(ginn))
+* OTA gain in place at the lowest frequency, for the loop model
+let otagain = db((v(out2p)-v(out2n))/(v(ginp)-v(ginn)))
+let gainlow = otagain[0]
+echo "ota_gain_db = $&gainlow"
 alter @vbreakp[acmag]=0
 alter @vbreakn[acmag]=0
 alter @ibreakp[acmag]=0.5

@@ -11,13 +11,17 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from blocks import measure  # noqa: E402
 from model.dc import bitstream_mean, sample_times  # noqa: E402
+from model.run import ModelError, build, parameters_from_blocks, run as run_model  # noqa: E402
 
 PERIOD_NS = 1e3 / 128
 FULL_SCALE_V = 0.4
 CLOCKS_IN_RESET = 8
 CLOCKS_AVERAGED = 256
 EDGE_NS = 0.1
+DESIGN_K0_RHO = 1.3
+DC_BLOCK_FIGURES = ("rho", "dac_gain", "gain1_db", "ugf1_mhz", "gain2_db", "ugf2_mhz")
 
 DECK = """modulator {title} at {corner}
 .include {header}
@@ -150,6 +154,28 @@ def write_bits(folder, bits):
     (folder / "bits.txt").write_text("".join("1" if bit else "0" for bit in bits) + "\n")
 
 
+def model_mean(setup, vin):
+    """Bitstream mean of the model on the same DC input, from the block runs of this corner.
+
+    k0, alpha and the edge skew keep their design values (k0 = 1.3 / rho, alpha 0.54), because
+    their block runs take 4 to 9 minutes each. Over the ranges their rows allow, they move the
+    model's 256-clock mean by at most one count (0.0078 FS).
+    """
+    try:
+        figures = measure(setup, DC_BLOCK_FIGURES)
+    except RuntimeError as error:
+        fail(str(error))
+    parameters = parameters_from_blocks(figures, K0=DESIGN_K0_RHO / figures["rho"])
+    try:
+        model = build(setup["folder"], parameters)
+        bits, _ = run_model(model, setup["folder"], "model_dc", CLOCKS_AVERAGED, dc=vin)
+    except ModelError as error:
+        fail(str(error))
+    for name in DC_BLOCK_FIGURES:
+        print(f"{name} = {figures[name]:.6g}")
+    return bitstream_mean(bits)
+
+
 def main():
     setup = bench_setup()
     vin = environment_number("SIGNOFF_VIN")
@@ -169,6 +195,10 @@ def main():
     print(f"mean_error = {abs(mean - vin):.5f}")
     print(f"power_mw = {power_mw:.4f}")
     print(f"cpu_s = {run['cpu_seconds']:.1f}")
+
+    model = model_mean(setup, vin)
+    print(f"model_mean = {model:.5f}")
+    print(f"model_gap = {abs(model - mean):.5f}")
     return 0
 
 
