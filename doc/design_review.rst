@@ -155,3 +155,18 @@ Review repairs
      - medium
      - ``comp_k0`` prints the offset as the mean of the two thresholds. The loop divides a comparator offset by the two integrators' DC gain before it reaches the input, so the DC budget's 3 mV input share allows far more than any preamplifier makes. The row holds 10 mV, which keeps both thresholds on their own side of zero at the smallest Vk0 (24 mV, ss_hot).
      - Own row ``comparator_offset`` with 5 mismatch samples. 0.25 mV nominal, -7.8 to 3.3 mV over five samples (sigma 4.9 mV) at tt.
+   * - R6
+     - One 2^14-clock record of a single-bit tone moves by 1 to 3 dB from one noise seed to the next, so an overload-recovery figure taken from single records would pass or fail by chance.
+     - medium
+     - model_tone compares the mean SNDR of 16 seed pairs after 64 clocks at 1.2 FS with that of the same 16 seeds undisturbed, over the same clocks.
+     - Own rows ``overload_recovery`` (at most 1 dB) and ``overload_swing`` (both OTAs off their swing limit within 64 clocks) at every corner, model.
+   * - R7
+     - The model's integrators were clipped at the output only, so the state behind them wound up in an overload and took about 60 clocks to return.
+     - medium
+     - The integrator state is held at the same limit as the OTA output, since an OTA at its swing stops charging its capacitor.
+     - ``overload_swing`` at every corner, model: 3.8 to 7.0 clocks (tt, ss_hot, ff_cold in the CI run of this round).
+   * - R8
+     - The planted circuit fault that must move a model figure needed the model to take k0 from the comparator itself, not from the design value.
+     - high
+     - model_tone takes k0 from comp_k0's threshold shift at the corner. The fault halves the direct path's switched capacitor, which doubles k0.
+     - ``[[fault]]`` tests/faults/csc_half_size.patch on ``sndr``, at every corner.

@@ -16,6 +16,8 @@ Passo-Sigma is a second-order, single-bit, continuous-time delta-sigma modulator
 
 The loop is a cascade of integrators with distributed feedback. The comparator decides at the rising clock edge, and a latch transparent while the clock is low passes the decision to both NRZ current-steering DACs and to pair B at the falling edge. The loop delay is therefore half a period plus the DAC switching time. Pair B, matched to pair A, is switched by the decision between two taps Vk0 apart, which adds k0 = 1.3 times the decision at the comparator input. Vk0 is a 10 uA copy of vref over rsil flowing through a switched-capacitor resistor of cmim, so k0 moves as T/(RC) with the integrators' own coefficients. While rst is high the switched capacitor stops and a rsil hold resistor sets Vk0 at its nominal value. k1 = 2.2 comes from the switched part of DAC2 (55 uA), and a fixed sink from the same gate reference carries the rest of the 80 uA, so both virtual grounds sit at 0.4 V. Full scale is the DAC current times the input resistance, and the DAC current is vref over an rsil replica of R1, so the gain tracks process without trim.
 
+The datasheet, with every row, the pin table and the main curves, is doc/datasheet.md.
+
 ## Results
 
 Figures from one run of `.ci/run` on a clean clone of this round, with an empty HOME: four corners, five mismatch samples where a row asks for them. It ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for passo_sigma, every failed row standing in signoff/pending. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics. No figure here comes from the SystemVerilog model, which is not built yet.
@@ -56,7 +58,7 @@ The whole CI run took 4571 s of wall time on 8 cores, against the 30 minute aim,
 
 dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
 
-The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The real-number SystemVerilog model, whose figure the sndr row takes, is not built yet. The loop model also takes the DAC's edge skew (`python3 -m model.loop --predict --skew-ps S`), and with the skews of dac_skew it gives H2 of -75 dBc at tt and -79, -78 and -84 dBc at ss_hot, ss_cold and ff_cold (records of 2^14 clocks, RC over nominal 1.0, 1.53, 1.53 and 0.72).
+The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The sndr row takes its figure from the real-number SystemVerilog model instead (model_tone). The loop model also takes the DAC's edge skew (`python3 -m model.loop --predict --skew-ps S`), and with the skews of dac_skew it gives H2 of -75 dBc at tt and -79, -78 and -84 dBc at ss_hot, ss_cold and ff_cold (records of 2^14 clocks, RC over nominal 1.0, 1.53, 1.53 and 0.72).
 
 The first integrator's noise was not lowered toward 45 uV in this round. The noise summary of int1_noise at ss_hot (the same deck with ngspice's per-device summary, run once, extracted integrator1 with the other blocks' schematics, a .noise estimate) puts 55% of the noise power in the bias block's DAC1 reference (the main mirror 18%, the copy sink and the copy 10% each, the reference pair and loads the rest), 19% in the DAC1 sink, 15% in OTA1 and 11% in R1. Reaching 45 uV needs the DAC current's noise power about halved, which means about twice the overdrive on the long mirror devices. xmain has 0.48 V of source-drain voltage at 1.08 V, so that needs a new reference arrangement, not a resize, and was left for a later round.
 
@@ -70,7 +72,7 @@ Set up the Python packages and run the main job, the whole modulator converting 
 python3 -m pip install -r requirements.txt && make dc
 ```
 
-`make dc` prints the three DC figures and power and then exits 2, because signoff sim finds no model_gap line. The model that prints it is not built yet, and its row stands in signoff/pending.
+`make dc` prints the three DC figures, power, and the model's mean and model_gap for each input. The block runs that feed the model add about a minute of CPU to each DC run.
 
 Run the tests, which are the Python tests, the layout build and then `signoff run` on each configuration in signoff/:
 
@@ -86,6 +88,9 @@ Other targets:
 | `make layout` | integrator1 from layout/integrator1.tcl, its extraction and the reduced netlist in build/ |
 | `make loop` | the loop-search table, doc/loop_search.md |
 | `make tone CORNER=tt` | the whole transistor modulator on a -6 dBFS 250 kHz tone for 2^12 clocks (schematic, outside CI), then the loop's prediction (set RHO, ALPHA and K0, the measured k0 times rho, for the corner) |
+| `make model-tone CORNER=tt` | the model on the quiet 2^12-clock tone of `make tone`, from model_tone's block figures at the corner |
+| `make sweep CORNER=tt` | the model's SNDR from -60 to 0 dBFS, doc/sweep.md |
+| `make decimator`, `make flow` | the decimator's testbench, and its OpenROAD flow |
 | `make crossings` | the short block benches at the five crossings of the ranges, doc/crossings.md |
 
 ## Tools
@@ -94,7 +99,9 @@ The project needs:
 - `signoff`, the sign-off command, which judges every row of the specification over corners and mismatch. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is SIGNOFF OPEN.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (models compiled for ngspice).
 - Magic and netgen for the layout of integrator1, and KLayout's Python module for its picture.
-- Python 3.11 with numpy and pytest (requirements.txt).
+- Verilator 5 for the SystemVerilog model (model/passo_sigma.sv), and Icarus Verilog for the decimator's testbench and reset test.
+- OpenROAD-flow-scripts at `$FLOW_HOME` with the ihp-sg13g2 platform for the decimator (flow/).
+- Python 3.11 with numpy and pytest, and matplotlib for the datasheet curves (requirements.txt).
 
 `.ci/run` installs what is missing and calls `make test`.
 
@@ -103,9 +110,11 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, dac_fixed, bias, the level above (modulator) and the estimated routes between blocks (wires) |
-| benches/ | ngspice decks, the command benches modulator_dc.py and modulator_tone.py, the crossing runner and replica_copy.spice, the bench copy of R_rep |
+| benches/ | ngspice decks, the command benches (modulator_dc, model_tone, decimator_tb, decimator_flow, modulator_tone), the block runs for the model (blocks.py), the crossing runner and replica_copy.spice, the bench copy of R_rep |
 | layout/ | the Magic script of integrator1, its picture script and the netlist reduction |
-| model/ | loop search (loop.py), bitstream SNDR and harmonics (sndr.py), DC bitstream mean (dc.py) |
+| model/ | the SystemVerilog model and its stimulus, its Verilator runner (run.py) and long records (sweep.py), loop search (loop.py), bitstream SNDR and harmonics (sndr.py), DC bitstream mean (dc.py) |
+| rtl/ | the sinc3 decimator |
+| flow/ | the decimator's stock OpenROAD flow settings, SDC and hooks |
 | signoff/ | the models configuration, integrator1's analog configuration, the locked limits and the pending list |
 | tests/ | Python tests, and planted faults in tests/faults/ |
-| doc/ | design review, design failures, loop-search table, tone and crossing records, layout picture |
+| doc/ | datasheet and its curves (plots.py), design review, design failures, loop-search table, tone, sweep and crossing records, layout picture |

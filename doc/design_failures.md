@@ -50,3 +50,9 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **ibias pin at 0.91 V at ff_cold.** A bias diode of twice the width lowered the pin's compliance. It is 1.5 times wider instead.
 - **Slow CMFB amplifier in triode at ss_hot (reset_op).** The sense device of the integrators' slow CMFB amplifier sat 12.5 mV into triode, because its PMOS diode load took a large source-gate voltage at ss 1.08 V. The diode and mirror were made four times wider and the injection device scaled with them, so its gate still sits near the diode voltage. The margin is now at least 44 mV at every corner and the output common mode stays within 2 mV of vocm.
 - **False latch state in the loop benches at ss_hot.** Bench inductors from output to virtual ground found a wrong operating point. The benches now hold the DC point with a very slow bench servo into the virtual grounds and nodesets, which leaves the AC loop untouched.
+
+## Model
+
+- **Recovery from overload took 60 clocks.** The first model clipped each OTA's output at its swing but let the ideal integrator state behind it wind up. After 64 clocks at 1.2 of full scale the states took about 60 clocks of the tone to come back inside the swing. An OTA at its swing stops its capacitor charging, so the integrator state is now held at the same limit as the output. Recovery takes 4 to 7 clocks at RC 0.72 to 1.53 on the model.
+- **Overload figure moved by up to 3 dB between noise draws.** One 2^14-clock record of a single-bit tone moved by 1 to 3 dB from one seed to the next, with or without the overload, which made a 1 dB comparison of single records meaningless. model_tone now compares the mean SNDR of 16 seeds with and without the overload, on the same seeds and clocks. The mean difference was 0.09 to 0.23 dB at RC 0.72 to 1.53 (seed spread of the difference 0.6 to 1.1 dB).
+- **Icarus too slow for 2^16 clocks.** The model took 13.9 s for 4096 clocks in Icarus (about 220 s for 2^16), against 0.7 s for 2^16 clocks in Verilator after a 14 s build. The benches use Verilator. The decimator's bench keeps Icarus, because it is also the reset test, and runs fewer clocks. Bits of the two simulators agreed except for 4 of the first 4096, where single-bit decisions near zero go either way with the last digits of the arithmetic.
