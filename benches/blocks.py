@@ -43,7 +43,8 @@ SHORT_PARAMS = {
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
 MEASURE_TAIL = re.compile(r"^(\s+\w+\s*=\s*\S+)*\s*$")
 TROUBLE = re.compile(r"^.*(\berror\b|timestep too small|\baborted\b).*$", re.IGNORECASE | re.MULTILINE)
-FAILED = re.compile(r"^(?!\s*(warning|note)\b).*\bfailed\b.*$", re.IGNORECASE | re.MULTILINE)
+# a deck's own failure line ("comp_k0 failed: ..."), never ngspice's "gmin stepping failed" warning
+FAILED = re.compile(r"^\s*\w+ failed\b.*$", re.MULTILINE)
 INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)(['\"]?)([^'\"\s]+)(\2)(.*)$", re.IGNORECASE)
 PARAM_LINE = re.compile(r"^\s*\.param\b", re.IGNORECASE)
 
@@ -135,10 +136,12 @@ def run_deck(setup, deck_path, name, params=None):
     log = folder / f"{name}.log"
     deck.write_text(runnable_deck(deck_path.read_text(), setup["header"], setup["netlist"], params))
 
-    # wait4 gives the CPU time of this run alone, also with several runs at once
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
+    # wait4 gives the CPU time of this run alone, also with several runs at once. The OSDI
+    # models write warnings on stderr, which land inside printed figures when both streams
+    # share one file, so the figures are read from stdout alone.
+    messages = folder / f"{name}.stderr"
+    with open(log, "w") as handle, open(messages, "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=handle, stderr=errors)
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu_seconds = usage.ru_utime + usage.ru_stime
@@ -146,6 +149,9 @@ def run_deck(setup, deck_path, name, params=None):
     text = log.read_text(errors="replace")
     if process.returncode != 0:
         raise DeckError(f"ngspice exited with {process.returncode}; see {log}")
+    trouble = TROUBLE.search(messages.read_text(errors="replace"))
+    if trouble:
+        raise DeckError(f"ngspice reported '{trouble[0].strip()}'; see {messages}")
     figures = parse_log(text, log)
     figures.cpu_seconds = cpu_seconds
     return figures

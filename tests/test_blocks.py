@@ -63,3 +63,8 @@ def test_deck_gets_header_includes_and_overrides():
     assert lines[4].endswith("/circuits/wires.spice") and lines[4] != ".include circuits/wires.spice"
     assert ".param nphase=20 ngap=4" in lines
     assert ".param nsettle=30" in lines
+
+
+def test_gmin_warning_is_not_a_deck_failure():
+    figures = parse_log("Warning: True gmin stepping failed\nugf_mhz = 381.1\n")
+    assert figures["ugf_mhz"] == [381.1]

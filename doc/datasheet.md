@@ -38,7 +38,48 @@ Passo-Sigma is a second-order, single-bit, continuous-time delta-sigma modulator
 
 ## Performance
 
-FIGURES_TABLE
+Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples where a row has them), from the CI run of this round, `.ci/run` on a clean clone with an empty HOME. Extracted means the first integrator is its drawn layout with every wiring capacitor of Magic's extraction, and the other blocks are schematics. Rows marked own are the project's, beyond the specification's.
+
+| Row | Limit | Worst | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| SNDR, 250 kHz at -6 dBFS, 1 MHz band | at least 60 dB | SNDR_WORST | SNDR_CORNER | model, extracted integrator1's parameters | model_tone |
+| SNDR, stretch | 66 dB | SNDR_WORST, missed (gates nothing) | SNDR_CORNER | model | model_tone |
+| DC error, 256 clocks from reset | 0.03 FS | 0.0078 FS | every corner, at -0.5 FS | extracted | modulator_dc |
+| DC error at tt | 0.03 FS | 0.0078 FS | tt | extracted | modulator_dc |
+| DC error under mismatch | 0.03 FS | 0.0078 FS | tt, 5 samples | extracted | modulator_dc |
+| Model against transistors, DC mean | 0.02 FS | GAP_WORST | GAP_CORNER | model and extracted | modulator_dc |
+| Supply power | 7 mW | POWER_WORST | tt | extracted | modulator_dc |
+| OTA1 unity-gain frequency in its integrator | 200 MHz | 234 MHz | ss_hot | extracted | int1_loop |
+| OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted | int1_loop |
+| OTA1 differential phase margin | 50 deg | 55.8 deg | ff_cold | extracted | int1_loop |
+| OTA1 common-mode phase margin | 50 deg | 66.9 deg | ff_cold | extracted | int1_loop |
+| First integrator input noise, 1 kHz to 1 MHz | 60 uV | 51.7 uV | ss_hot | extracted, .noise estimate | int1_noise |
+| Clock edge to 90% of the DAC step | 1.5 ns | 0.51 ns | ss_hot | extracted | dac_step |
+| OTA2 differential phase margin | 50 deg | 60.7 deg | ff_cold | schematic | int2_loop |
+| OTA2 common-mode phase margin | 50 deg | 79.3 deg | ss_cold | schematic | int2_loop |
+| Bias loop phase margin | 50 deg | 68.3 deg | ff_cold | schematic | bias_loop |
+| Bias start-up from a 1 us ramp | 5 us | 1.96 us | ss_hot | schematic | bias_startup |
+| Decimator, mismatched words | 0 | 0 | tt | RTL, Icarus | decimator_tb |
+| Decimator, unknown outputs after reset | 0 | 0 | tt | RTL, Icarus | decimator_tb |
+| Decimator setup slack, 128 MHz, slow and fast corners, 5% derate | 0 ns | SETUP ns | slow | routed netlist | decimator_flow |
+| Decimator hold slack | 0 ns | HOLD ns | fast | routed netlist | decimator_flow |
+| Decimator detailed-route violations | 0 | ROUTE | | routed layout | decimator_flow |
+| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | OVL_LOSS | OVL_CORNER | model | model_tone |
+| OTAs back within their swing after that overload (own) | 64 clocks | OVL_CLOCKS | OVL_CLOCKS_CORNER | model | model_tone |
+| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.347 | ss_hot to ff_cold | schematic | comp_k0 |
+| Direct path under mismatch (own) | 1.17 to 1.43 | 1.282 to 1.315 | tt, 5 samples | schematic | comp_k0 |
+| Comparator offset (own) | 10 mV | -7.8 mV | tt, 5 samples | schematic | comp_k0 |
+| Tap settling from release (own) | 16 clocks | 14 clocks | ff_cold | schematic | comp_k0 |
+| Transfer ends before the rising edge (own) | 1 ns | 1.46 ns | ss_hot | schematic | comp_k0 |
+| DAC edge skew, rising against falling (own) | 7 ps | -4.5 ps | tt | extracted | dac_skew |
+| DAC current against vref over R_rep (own) | 0.5 % | 0.32 % | ss_hot | schematic | bias_idac |
+| DAC1 and DAC2 copy servo phase margins (own) | 50 deg | 79.1 and 77.4 deg | ff_cold | schematic | bias_loop |
+| Bias start-up after a 100 us ramp (own) | 5 us | 0 us | every corner | schematic | bias_startup |
+| Bias start-up from a 10 ns ramp (own) | 5 us | 0.83 us | ss_hot | schematic | bias_startup |
+| Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted | reset_op |
+| integrator1 alone, unity-gain frequency (own, its analog configuration) | 200 MHz | 216 MHz | ss_hot | extracted | int1_alone |
+
+The drawn first integrator passes DRC and LVS in its analog configuration (integrator1.toml). The planted faults are caught: a missing bias start-up device (bias_startup), R1's inn pad on the wrong string in the layout (LVS), the direct path's switched capacitor at half size (sndr, through the model's k0), and one comb of the decimator delayed by two samples (decimator_bench).
 
 ## Model
 
