@@ -20,7 +20,9 @@ The datasheet, with every row, the pin table and the main curves, is doc/datashe
 
 ## Results
 
-Figures from one run of `.ci/run` on a clean clone of this round, with an empty HOME: four corners, five mismatch samples where a row asks for them. It ended SIGNOFF PASS for integrator1 and SIGNOFF OPEN for passo_sigma, every failed row standing in signoff/pending. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics. No figure here comes from the SystemVerilog model, which is not built yet.
+Figures from the run of `.ci/run` of this round on a clean clone, with an empty HOME: four corners, five mismatch samples where a row asks for them. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics, and the SNDR and overload rows come from the SystemVerilog model with parameters from block runs at each corner.
+
+That run ended SIGNOFF FAIL for passo_sigma. The block runs that feed the model (benches/blocks.py) read ngspice's stdout and stderr from one file, and took the warning "True gmin stepping failed", which ngspice prints at ss_cold and under some mismatch draws before it finds the operating point by source stepping, for a deck failure. That voided modulator_dc at ss_cold and in six of the fifteen mismatch runs (two others lost a figure to the same interleaving), and model_tone at ss_cold. The block runs now read figures from stdout alone and take only a deck's own failure line as a failure. After the fix, modulator_dc at ss_cold (the three inputs) and model_tone at ss_cold were rerun alone with `signoff sim`, and their figures are below. The mismatch runs were not rerun.
 
 | Row | Limit | Worst figure | Where | Source, bench |
 |---|---|---|---|---|
@@ -51,8 +53,14 @@ Figures from one run of `.ci/run` on a clean clone of this round, with an empty 
 | Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
 | integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 216 MHz | ss_hot | extracted, int1_alone |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
-| SNDR, -6 dBFS at 250 kHz | 60 dB | not built | | model |
-| Model against transistors, DC mean | 0.02 FS | not built | | model |
+| SNDR, -6 dBFS at 250 kHz | 60 dB | 62.9 dB (64.4 at tt, 65.1 at ff_cold) | ss_hot | model, model_tone |
+| SNDR, stretch | 66 dB | missed (gates nothing), 65.1 dB at best (ff_cold) | | model, model_tone |
+| Model against transistors, DC mean | 0.02 FS | 0.0078 FS | every corner | model and extracted integrator1, modulator_dc |
+| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.31 dB | tt | model, model_tone |
+| OTAs back within swing after the overload (own) | 64 clocks | 7.0 clocks | ss_hot | model, model_tone |
+| Decimator, mismatched words / unknown outputs | 0 / 0 | 0 / 0 (278 words) | tt | RTL, decimator_tb |
+| Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 1.944 ns (slow) / 0.109 ns (fast) | | routed, decimator_flow |
+| Decimator detailed-route violations | 0 | 0 | | routed, decimator_flow |
 
 The whole CI run took 4571 s of wall time on 8 cores, against the 30 minute aim, with three transistor tone runs and the crossing runs beside it at a lower priority. One whole-modulator DC run with the extracted integrator1 took 793 to 1056 s of CPU on one core (cpu_s of modulator_dc, at reltol 1e-4 with KLU), most of it in the switched-capacitor direct path and its followers. Every one of the fifteen mismatch DC runs completed at this setting.
 

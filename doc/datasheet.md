@@ -42,13 +42,13 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 
 | Row | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| SNDR, 250 kHz at -6 dBFS, 1 MHz band | at least 60 dB | SNDR_WORST | SNDR_CORNER | model, extracted integrator1's parameters | model_tone |
-| SNDR, stretch | 66 dB | SNDR_WORST, missed (gates nothing) | SNDR_CORNER | model | model_tone |
+| SNDR, 250 kHz at -6 dBFS, 1 MHz band | at least 60 dB | 62.9 dB | ss_hot | model, extracted integrator1's parameters | model_tone |
+| SNDR, stretch | 66 dB | 65.1 dB at best, missed (gates nothing) | ff_cold | model | model_tone |
 | DC error, 256 clocks from reset | 0.03 FS | 0.0078 FS | every corner, at -0.5 FS | extracted | modulator_dc |
 | DC error at tt | 0.03 FS | 0.0078 FS | tt | extracted | modulator_dc |
 | DC error under mismatch | 0.03 FS | 0.0078 FS | tt, 5 samples | extracted | modulator_dc |
-| Model against transistors, DC mean | 0.02 FS | GAP_WORST | GAP_CORNER | model and extracted | modulator_dc |
-| Supply power | 7 mW | POWER_WORST | tt | extracted | modulator_dc |
+| Model against transistors, DC mean | 0.02 FS | 0.0078 FS (one count of 256) | tt, ss_hot, ss_cold and ff_cold | model and extracted | modulator_dc |
+| Supply power | 7 mW | 4.64 mW | tt | extracted | modulator_dc |
 | OTA1 unity-gain frequency in its integrator | 200 MHz | 234 MHz | ss_hot | extracted | int1_loop |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted | int1_loop |
 | OTA1 differential phase margin | 50 deg | 55.8 deg | ff_cold | extracted | int1_loop |
@@ -61,11 +61,11 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 | Bias start-up from a 1 us ramp | 5 us | 1.96 us | ss_hot | schematic | bias_startup |
 | Decimator, mismatched words | 0 | 0 | tt | RTL, Icarus | decimator_tb |
 | Decimator, unknown outputs after reset | 0 | 0 | tt | RTL, Icarus | decimator_tb |
-| Decimator setup slack, 128 MHz, slow and fast corners, 5% derate | 0 ns | SETUP ns | slow | routed netlist | decimator_flow |
-| Decimator hold slack | 0 ns | HOLD ns | fast | routed netlist | decimator_flow |
-| Decimator detailed-route violations | 0 | ROUTE | | routed layout | decimator_flow |
-| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | OVL_LOSS | OVL_CORNER | model | model_tone |
-| OTAs back within their swing after that overload (own) | 64 clocks | OVL_CLOCKS | OVL_CLOCKS_CORNER | model | model_tone |
+| Decimator setup slack, 128 MHz, slow and fast corners, 5% derate | 0 ns | 1.944 ns | slow | routed netlist | decimator_flow |
+| Decimator hold slack | 0 ns | 0.109 ns | fast | routed netlist | decimator_flow |
+| Decimator detailed-route violations | 0 | 0 | | routed layout | decimator_flow |
+| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | 0.31 dB | tt | model | model_tone |
+| OTAs back within their swing after that overload (own) | 64 clocks | 7.0 clocks | ss_hot | model | model_tone |
 | Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.347 | ss_hot to ff_cold | schematic | comp_k0 |
 | Direct path under mismatch (own) | 1.17 to 1.43 | 1.282 to 1.315 | tt, 5 samples | schematic | comp_k0 |
 | Comparator offset (own) | 10 mV | -7.8 mV | tt, 5 samples | schematic | comp_k0 |
@@ -87,7 +87,28 @@ The real-number model (model/passo_sigma.sv) is the loop of two integrators, the
 
 model_tone measures the parameters at each corner with short block runs through the corner's netlist (extracted integrator1, the other blocks' schematics), then runs the model for 2^16 clocks. The model runs under Verilator, which takes 0.7 s for 2^16 clocks after a 14 s build, against about 220 s in Icarus.
 
-MODEL_TABLE
+Block figures and model results by corner, from model_tone in the CI run of this round. At ss_cold that run stopped in its first block run, where the bench took an ngspice warning for a failure, so its column is from a single rerun of the bench after the fix (see the README).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| RC over nominal | 1.000 | 1.528 | not run | 0.716 |
+| k0 | 1.293 | 0.801 | not run | 1.894 |
+| alpha | 0.536 | 0.556 | not run | 0.524 |
+| edge skew (ps) | -4.5 | -2.3 | not run | -2.0 |
+| DAC gain | 0.9983 | 0.9940 | not run | 1.0008 |
+| comparator offset (mV) | -0.00 | -0.00 | not run | 0.57 |
+| OTA1 gain (dB) | 40.8 | 39.6 | not run | 41.3 |
+| OTA1 UGF in place (MHz) | 381 | 234 | not run | 517 |
+| OTA1 slew (V/ns) | 0.51 | 0.32 | not run | 0.72 |
+| OTA2 gain (dB) | 41.9 | 40.9 | not run | 42.3 |
+| OTA2 UGF in place (MHz) | 377 | 230 | not run | 521 |
+| OTA2 slew (V/ns) | 0.47 | 0.27 | not run | 0.69 |
+| input noise, .noise estimate (uV) | 41.2 | 51.7 | not run | 36.1 |
+| SNDR, 2^16 clocks (dB) | 64.4 | 62.9 | not run | 65.1 |
+| H2 (dBc) | -75.8 | -77.0 | not run | -81.7 |
+| H3 (dBc) | -75.1 | -76.6 | not run | -76.1 |
+| overload SNDR loss (dB) | 0.31 | 0.21 | not run | 0.16 |
+| overload recovery (clocks) | 5.0 | 7.0 | not run | 3.8 |
 
 ## Curves
 
@@ -103,4 +124,14 @@ Each picture names the run that made it.
 
 The decimator (rtl/decimator.sv) has three 19-bit integrators at 128 MHz, wrapping modulo 2^19, and three combs at 2 MHz behind a clock enable in the same clock domain. The count of ones in a 190-clock sinc3 window lies between 0 and 64^3 = 2^18, so 19 bits of wrap-around arithmetic are exact. The self-checking testbench drives it with the model's bitstream and compares every word with the 190-tap kernel applied to the same bits.
 
-DECIMATOR_TABLE
+| Figure | Value |
+|---|---|
+| Words compared with the reference (tone and the three DC inputs) | 278, no mismatch |
+| Unknown output bits after reset | 0 |
+| Worst setup slack, 128 MHz, 5% derate | 1.944 ns (slow corner; 4.075 ns fast) |
+| Worst hold slack | 0.109 ns (fast corner; 0.281 ns slow) |
+| Detailed-route violations | 0 |
+| Cell area | 22814 um^2, 1645 instances with fill |
+| Flow run time | about 255 s wall, 405 s CPU on two threads |
+
+Figures from decimator_tb and decimator_flow in the CI run of this round, except area and run time, which are from a separate run of the same flow.
