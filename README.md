@@ -53,10 +53,10 @@ That run ended SIGNOFF FAIL for passo_sigma. The block runs that feed the model 
 | Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
 | integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 216 MHz | ss_hot | extracted, int1_alone |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
-| SNDR, -6 dBFS at 250 kHz | 60 dB | 62.9 dB (64.4 at tt, 65.1 at ff_cold) | ss_hot | model, model_tone |
+| SNDR, -6 dBFS at 250 kHz | 60 dB | 62.9 dB (64.4 tt, 64.6 ss_cold from the rerun, 65.1 ff_cold) | ss_hot | model, model_tone |
 | SNDR, stretch | 66 dB | missed (gates nothing), 65.1 dB at best (ff_cold) | | model, model_tone |
 | Model against transistors, DC mean | 0.02 FS | 0.0078 FS | every corner | model and extracted integrator1, modulator_dc |
-| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.31 dB | tt | model, model_tone |
+| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.34 dB | ss_cold (from the rerun) | model, model_tone |
 | OTAs back within swing after the overload (own) | 64 clocks | 7.0 clocks | ss_hot | model, model_tone |
 | Decimator, mismatched words / unknown outputs | 0 / 0 | 0 / 0 (278 words) | tt | RTL, decimator_tb |
 | Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 1.944 ns (slow) / 0.109 ns (fast) | | routed, decimator_flow |

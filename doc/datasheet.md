@@ -48,7 +48,7 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 | DC error at tt | 0.03 FS | 0.0078 FS | tt | extracted | modulator_dc |
 | DC error under mismatch | 0.03 FS | 0.0078 FS | tt, 5 samples | extracted | modulator_dc |
 | Model against transistors, DC mean | 0.02 FS | 0.0078 FS (one count of 256) | tt, ss_hot, ss_cold and ff_cold | model and extracted | modulator_dc |
-| Supply power | 7 mW | 4.64 mW | tt | extracted | modulator_dc |
+| Supply power | 7 mW | 4.59 mW | tt | extracted | modulator_dc |
 | OTA1 unity-gain frequency in its integrator | 200 MHz | 234 MHz | ss_hot | extracted | int1_loop |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted | int1_loop |
 | OTA1 differential phase margin | 50 deg | 55.8 deg | ff_cold | extracted | int1_loop |
@@ -64,7 +64,7 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 | Decimator setup slack, 128 MHz, slow and fast corners, 5% derate | 0 ns | 1.944 ns | slow | routed netlist | decimator_flow |
 | Decimator hold slack | 0 ns | 0.109 ns | fast | routed netlist | decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed layout | decimator_flow |
-| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | 0.31 dB | tt | model | model_tone |
+| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | 0.34 dB | ss_cold | model | model_tone |
 | OTAs back within their swing after that overload (own) | 64 clocks | 7.0 clocks | ss_hot | model | model_tone |
 | Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.347 | ss_hot to ff_cold | schematic | comp_k0 |
 | Direct path under mismatch (own) | 1.17 to 1.43 | 1.282 to 1.315 | tt, 5 samples | schematic | comp_k0 |
@@ -91,24 +91,24 @@ Block figures and model results by corner, from model_tone in the CI run of this
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| RC over nominal | 1.000 | 1.528 | not run | 0.716 |
-| k0 | 1.293 | 0.801 | not run | 1.894 |
-| alpha | 0.536 | 0.556 | not run | 0.524 |
-| edge skew (ps) | -4.5 | -2.3 | not run | -2.0 |
-| DAC gain | 0.9983 | 0.9940 | not run | 1.0008 |
-| comparator offset (mV) | -0.00 | -0.00 | not run | 0.57 |
-| OTA1 gain (dB) | 40.8 | 39.6 | not run | 41.3 |
-| OTA1 UGF in place (MHz) | 381 | 234 | not run | 517 |
-| OTA1 slew (V/ns) | 0.51 | 0.32 | not run | 0.72 |
-| OTA2 gain (dB) | 41.9 | 40.9 | not run | 42.3 |
-| OTA2 UGF in place (MHz) | 377 | 230 | not run | 521 |
-| OTA2 slew (V/ns) | 0.47 | 0.27 | not run | 0.69 |
-| input noise, .noise estimate (uV) | 41.2 | 51.7 | not run | 36.1 |
-| SNDR, 2^16 clocks (dB) | 64.4 | 62.9 | not run | 65.1 |
-| H2 (dBc) | -75.8 | -77.0 | not run | -81.7 |
-| H3 (dBc) | -75.1 | -76.6 | not run | -76.1 |
-| overload SNDR loss (dB) | 0.31 | 0.21 | not run | 0.16 |
-| overload recovery (clocks) | 5.0 | 7.0 | not run | 3.8 |
+| RC over nominal | 1.000 | 1.528 | 1.140 | 0.716 |
+| k0 | 1.293 | 0.801 | 1.138 | 1.894 |
+| alpha | 0.536 | 0.556 | 0.556 | 0.524 |
+| edge skew (ps) | -4.5 | -2.3 | -2.8 | -2.0 |
+| DAC gain | 0.9983 | 0.9940 | 0.9970 | 1.0008 |
+| comparator offset (mV) | -0.00 | -0.00 | -0.00 | 0.57 |
+| OTA1 gain (dB) | 40.8 | 39.6 | 41.1 | 41.3 |
+| OTA1 UGF in place (MHz) | 381 | 234 | 346 | 517 |
+| OTA1 slew (V/ns) | 0.51 | 0.32 | 0.44 | 0.72 |
+| OTA2 gain (dB) | 41.9 | 40.9 | 42.4 | 42.3 |
+| OTA2 UGF in place (MHz) | 377 | 230 | 338 | 521 |
+| OTA2 slew (V/ns) | 0.47 | 0.27 | 0.38 | 0.69 |
+| input noise, .noise estimate (uV) | 41.2 | 51.7 | 41.1 | 36.1 |
+| SNDR, 2^16 clocks (dB) | 64.4 | 62.9 | 64.6 | 65.1 |
+| H2 (dBc) | -75.8 | -77.0 | -76.8 | -81.7 |
+| H3 (dBc) | -75.1 | -76.6 | -78.1 | -76.1 |
+| overload SNDR loss (dB) | 0.31 | 0.21 | 0.34 | 0.16 |
+| overload recovery (clocks) | 5.0 | 7.0 | 5.5 | 3.8 |
 
 ## Curves
 
