@@ -59,7 +59,10 @@ let first = 7
 let clocks = 8
 
 * PAIRS OF EQUAL DECISIONS
-tran 5p 125n
+* Steps of up to 50 ps between the edges. At tt skew_ps came out -4.66 ps against -4.51 ps with
+* 5 ps steps throughout and -4.70 ps with 20 ps, so the figure carries about 0.2 ps of numerical
+* spread either way; the run takes 102 s of CPU instead of 295 s.
+tran 5p 125n 0 50p
 let half = v(vdd)[0] / 2
 let id = i(Vprobep) - i(Vproben)
 let edges = vector(clocks + 1)
@@ -183,7 +186,7 @@ set changes_ok = 1
 foreach polarity 1 -1
   alterparam pol = $polarity
   reset
-  tran 5p 125n
+  tran 5p 125n 0 50p
   let first = $first
   let clocks = $clocks
   let half = v(vdd)[0] / 2

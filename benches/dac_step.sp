@@ -46,7 +46,10 @@ Xwires vg1p vg1n v1p v1n vg2p vg2n v2p v2n vbdac1 vbdac2 ibias1 ibias2 ipre ik0 
 .control
 set num_threads=1
 save v(clk) v(vdd) i(Vprobe)
-tran 5p 110n
+* 5 ps output grid for linearize below; steps of up to 50 ps between the edges, where the error
+* control keeps them short anyway. At tt, delay_ns and alpha came out the same as with 5 ps
+* steps throughout (0.32 ns, 0.53648) for 36 s of CPU instead of 93 s.
+tran 5p 110n 0 50p
 * A failed transient leaves no time vector, and the edge search below would never end.
 if length(time) lt 1000
   echo "dac_step failed: the transient did not run"

@@ -44,14 +44,17 @@ Rrst rst_source rst 50
 Xdut inp inn clk rst vref bit vdd 0 modulator
 Cbit bit 0 20f
 
-* reltol 1e-3 halved the CPU time but stopped some mismatch samples with "timestep too small"
-* at vref, with either solver. KLU holds the operating point with the drawn integrator1 at
-* ss_cold. The deck runs no .noise, which KLU would break.
-.options method=gear reltol=1e-4 klu
+* reltol 1e-3 quartered the CPU time but stopped runs at ss_hot, ss_cold and two of five
+* mismatch samples with "timestep too small" at vref or clk. trtol 50 (7 by
+* default) loosens the truncation-error bound alone, and steps of up to 1 ns between the edges
+* replace the 100 ps ones; at tt the three means came out as with the defaults for under half
+* the CPU time. KLU holds the operating point with the drawn integrator1 at ss_cold. The deck
+* runs no .noise, which KLU would break.
+.options method=gear reltol=1e-4 klu trtol=50
 .control
 set num_threads=1
 save v(bit) i(Vdd)
-tran 100p {stop}n
+tran 100p {stop}n 0 1n
 wrdata {data} v(bit) i(Vdd)
 .endc
 .end
@@ -196,6 +199,11 @@ def main():
     print(f"power_mw = {power_mw:.4f}")
     print(f"cpu_s = {run['cpu_seconds']:.1f}")
 
+    # model_gap is judged at the corners only (its row has no samples), so a mismatch sample
+    # (SIGNOFF_SEED set) skips the model step and its block runs, and says so in its log.
+    if os.environ.get("SIGNOFF_SEED"):
+        print("model step not run: mismatch sample; model_gap is judged at the corners")
+        return 0
     model = model_mean(setup, vin)
     print(f"model_mean = {model:.5f}")
     print(f"model_gap = {abs(model - mean):.5f}")

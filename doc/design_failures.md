@@ -56,3 +56,8 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **Recovery from overload took 60 clocks.** The first model clipped each OTA's output at its swing but let the ideal integrator state behind it wind up. After 64 clocks at 1.2 of full scale the states took about 60 clocks of the tone to come back inside the swing. An OTA at its swing stops its capacitor charging, so the integrator state is now held at the same limit as the output. Recovery takes 4 to 7 clocks at RC 0.72 to 1.53 on the model.
 - **Overload figure moved by up to 3 dB between noise draws.** One 2^14-clock record of a single-bit tone moved by 1 to 3 dB from one seed to the next, with or without the overload, which made a 1 dB comparison of single records meaningless. model_tone now compares the mean SNDR of 16 seeds with and without the overload, on the same seeds and clocks. The mean difference was 0.09 to 0.23 dB at RC 0.72 to 1.53 (seed spread of the difference 0.6 to 1.1 dB).
 - **Icarus too slow for 2^16 clocks.** The model took 13.9 s for 4096 clocks in Icarus (about 220 s for 2^16), against 0.7 s for 2^16 clocks in Verilator after a 14 s build. The benches use Verilator. The decimator's bench keeps Icarus, because it is also the reset test, and runs fewer clocks. Bits of the two simulators agreed except for 4 of the first 4096, where single-bit decisions near zero go either way with the last digits of the arithmetic.
+
+## Benches and CI
+
+- **Block runs voided by an ngspice warning.** benches/blocks.py read ngspice's stdout and stderr from one file and took the warning "True gmin stepping failed", printed at ss_cold and under some mismatch draws before the operating point is found by source stepping, for a failed deck. OSDI warnings on stderr also landed inside printed figures. It voided modulator_dc at ss_cold and in eight of fifteen mismatch runs, and model_tone at ss_cold, in one CI run. The block runs now read figures from stdout alone and take only a deck's own "NAME failed" line as a failure; tests/test_blocks.py covers the warning.
+- **CI past its 7200 s.** With the model's block runs added, the spec check alone took 5408 s, and the faults check did not finish. A whole-modulator DC run cost 400 to 1000 s of CPU, comp_k0 320 s, dac_skew 300 s and dac_step 90 s, each at its tightest time step. The DC runs now take steps of up to 1 ns between the edges and trtol 50, which loosens the truncation-error bound and not the Newton tolerance; dac_step and dac_skew take steps of up to 50 ps; comp_k0 takes trtol 50; mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only. The figures each change moved are in the comment beside it. reltol 1e-3 on the DC runs was tried first and rejected: it stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs with "timestep too small".
