@@ -79,10 +79,7 @@ xrunit runit 0 vss rsil w=1u l=20.545u
 vcunit cunit 0 pwl(0 0 1u 1)
 xcunit cunit 0 cap_cmim w=57.68u l=57.68u
 
-* trtol 50 (7 by default) loosens the truncation-error bound alone, not the Newton tolerance.
-* At tt it moved k0 by 0.5% (1.2976..1.3102 to 1.2919..1.3045), under the 1.3% resolution of
-* the threshold ramps, left the offset within 0.001 mV, and cut the CPU time from 309 s to 185 s.
-.options method=gear reltol=1e-4 gshunt=1e-12 trtol=50
+.options method=gear reltol=1e-4 gshunt=1e-12
 
 .control
 set num_threads=1
