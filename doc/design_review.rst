@@ -44,7 +44,7 @@ Findings
      - The CPU time of the whole-modulator runs was never measured.
      - medium
      - Each ``modulator_dc`` run starts from the operating point with rst held, saves only the bit and supply current, and takes 100 ps print steps.
-     - ``modulator_dc`` prints ``cpu_s``. In the CI run of the README, one tt run took 211 to 214 s of CPU on one core, under the 4 minute aim. The CI wall time is in the README.
+     - ``modulator_dc`` prints ``cpu_s``. In the CI run of the README, one run took 200 to 289 s of CPU on one core over every corner and sample, with the drawn integrator1 and the tracking direct path (an earlier round's schematic took 211 to 214 s at tt). cpu_s counts the transistor transient alone: 200 to 237 s at the four corners, under the 4 minute aim, and 207 to 289 s in the mismatch samples, up to 49 s over it (R9). The CI wall time is in the README.
    * - F7
      - The noise budget took R1 at 5 kOhm and missed the DAC sink's share.
      - low
@@ -170,3 +170,8 @@ Review repairs
      - high
      - model_tone takes k0 from comp_k0's threshold shift at the corner. The fault halves the direct path's switched capacitor, which doubles k0.
      - ``[[fault]]`` tests/faults/csc_half_size.patch on ``sndr``, at every corner.
+   * - R9
+     - The whole CI run went past its 7200 s once the model's block runs were added: the whole-modulator DC runs were held to 100 ps steps at ngspice's default truncation bound, and the DAC decks to 5 ps steps throughout.
+     - high
+     - The DC runs take trtol 50 and steps of up to 1 ns between the edges, at reltol 1e-4 (reltol 1e-3 stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs). dac_step and dac_skew take steps of up to 50 ps. Mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only.
+     - The CI run of the README: SIGNOFF PASS for both configurations in 2761 s of wall time on 8 cores, over the 30 minute aim. DC runs 200 to 289 s of CPU each, with 0.0078, 0 and 0 FS of mean error at -0.5, 0 and +0.5 at every corner, as before the change; dac_step unchanged (0.32 ns, alpha 0.53648 at tt); dac_skew -4.66 ps at tt against -4.51 ps.

@@ -22,13 +22,13 @@ The datasheet, with every row, the pin table and the main curves, is doc/datashe
 
 Figures from the run of `.ci/run` of this round on a clean clone, with an empty HOME: four corners, five mismatch samples where a row asks for them. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics, and the SNDR and overload rows come from the SystemVerilog model with parameters from block runs at each corner.
 
-That run ended SIGNOFF FAIL for passo_sigma. The block runs that feed the model (benches/blocks.py) read ngspice's stdout and stderr from one file, and took the warning "True gmin stepping failed", which ngspice prints at ss_cold and under some mismatch draws before it finds the operating point by source stepping, for a deck failure. That voided modulator_dc at ss_cold and in six of the fifteen mismatch runs (two others lost a figure to the same interleaving), and model_tone at ss_cold. The block runs now read figures from stdout alone and take only a deck's own failure line as a failure. After the fix, modulator_dc at ss_cold (the three inputs) and model_tone at ss_cold were rerun alone with `signoff sim`, and their figures are below. The mismatch runs were not rerun.
+That run ended SIGNOFF PASS for both configurations, with signoff/pending empty. Against the run before it, dac_skew now takes steps of up to 50 ps (its figures moved by up to 0.5 ps, -4.5 to -4.7 ps at tt), and the model's SNDR, which takes the skew and every other block figure from its own runs, moved by 0.1 to 0.7 dB with them: one 2^16-clock record of a single-bit loop with noise moves by that much when any parameter moves in its last digits.
 
 | Row | Limit | Worst figure | Where | Source, bench |
 |---|---|---|---|---|
 | DC error, whole modulator, 256 clocks | 0.03 FS | 0.0078 FS | every corner, at -0.5 FS | extracted integrator1, modulator_dc |
 | DC error at tt | 0.03 FS | 0.0078 FS (0.0078, 0, 0 at -0.5, 0, +0.5) | tt | extracted integrator1, modulator_dc |
-| DC error under mismatch | 0.03 FS | 0.0078 FS | tt, 5 samples | extracted integrator1, modulator_dc |
+| DC error under mismatch | 0.03 FS | 0.0078 FS (15 runs) | tt, 5 samples | extracted integrator1, modulator_dc |
 | Supply power at tt | 7 mW | 4.59 mW | tt | extracted integrator1, modulator_dc |
 | OTA1 unity-gain frequency | 200 MHz | 234 MHz (381 at tt) | ss_hot | extracted, int1_loop |
 | OTA1 differential phase margin | 50 deg | 55.8 deg | ff_cold | extracted, int1_loop |
@@ -44,7 +44,7 @@ That run ended SIGNOFF FAIL for passo_sigma. The block runs that feed the model 
 | Comparator offset (own) | 10 mV | -7.8 mV | tt, 5 samples | schematic, comp_k0 |
 | Tap settling from release (own) | 16 clocks | 14 clocks | ff_cold | schematic, comp_k0 |
 | Transfer ends before the rising edge (own) | 1 ns | 1.46 ns | ss_hot | schematic, comp_k0 |
-| DAC edge skew, rising against falling (own) | 7 ps | -4.5 ps | tt | extracted integrator1, dac_skew |
+| DAC edge skew, rising against falling (own) | 7 ps | -4.7 ps | tt | extracted integrator1, dac_skew |
 | DAC current against vref over R_rep (own) | 0.5 % | 0.32 % | ss_hot | schematic, bias_idac |
 | DAC1 copy servo phase margin (own) | 50 deg | 79.1 deg | ff_cold | schematic, bias_loop |
 | DAC2 copy servo phase margin (own) | 50 deg | 77.4 deg | ff_cold | schematic, bias_loop |
@@ -53,16 +53,16 @@ That run ended SIGNOFF FAIL for passo_sigma. The block runs that feed the model 
 | Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
 | integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 216 MHz | ss_hot | extracted, int1_alone |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
-| SNDR, -6 dBFS at 250 kHz | 60 dB | 62.9 dB (64.4 tt, 64.6 ss_cold from the rerun, 65.1 ff_cold) | ss_hot | model, model_tone |
-| SNDR, stretch | 66 dB | missed (gates nothing), 65.1 dB at best (ff_cold) | | model, model_tone |
+| SNDR, -6 dBFS at 250 kHz | 60 dB | 63.5 dB (64.5 tt, 64.9 ss_cold, 65.8 ff_cold) | ss_hot | model, model_tone |
+| SNDR, stretch | 66 dB | missed (gates nothing), 65.8 dB at best (ff_cold) | | model, model_tone |
 | Model against transistors, DC mean | 0.02 FS | 0.0078 FS | every corner | model and extracted integrator1, modulator_dc |
-| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.34 dB | ss_cold (from the rerun) | model, model_tone |
+| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.39 dB | ff_cold | model, model_tone |
 | OTAs back within swing after the overload (own) | 64 clocks | 7.0 clocks | ss_hot | model, model_tone |
 | Decimator, mismatched words / unknown outputs | 0 / 0 | 0 / 0 (278 words) | tt | RTL, decimator_tb |
 | Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 1.944 ns (slow) / 0.109 ns (fast) | | routed, decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed, decimator_flow |
 
-The whole CI run took 4571 s of wall time on 8 cores, against the 30 minute aim, with three transistor tone runs and the crossing runs beside it at a lower priority. One whole-modulator DC run with the extracted integrator1 took 793 to 1056 s of CPU on one core (cpu_s of modulator_dc, at reltol 1e-4 with KLU), most of it in the switched-capacitor direct path and its followers. Every one of the fifteen mismatch DC runs completed at this setting.
+The whole CI run took 2761 s of wall time on 8 cores (the spec check 1837 s, the faults check 860 s), against the 30 minute aim, which it misses by 16 minutes. The run before it, with the DC runs at ngspice's default truncation bound and 100 ps steps, ran past the CI's 7200 s. One whole-modulator DC run with the extracted integrator1 now takes 200 to 289 s of CPU on one core (cpu_s of modulator_dc, reltol 1e-4, trtol 50, steps of up to 1 ns between the edges, KLU), against 400 to 1056 s before, with the same mean errors at every corner as before (0.0078, 0 and 0 FS at -0.5, 0 and +0.5); most of it goes to the comparator's edges. model_tone took about 6 minutes a corner, and comp_k0 6.5 to 7 minutes a run, which leaves comp_k0's nine runs as the last of the spec check. The faults check reruns model_tone at every corner for the switched-capacitor fault. doc/design_failures.md (Benches and CI) lists what each setting moved.
 
 dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
 
@@ -80,7 +80,7 @@ Set up the Python packages and run the main job, the whole modulator converting 
 python3 -m pip install -r requirements.txt && make dc
 ```
 
-`make dc` prints the three DC figures, power, and the model's mean and model_gap for each input. The block runs that feed the model add about a minute of CPU to each DC run.
+`make dc` prints the three DC figures, power, and the model's mean and model_gap for each input. The block runs that feed the model add about half a minute of CPU to each DC run.
 
 Run the tests, which are the Python tests, the layout build and then `signoff run` on each configuration in signoff/:
 

@@ -42,11 +42,11 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 
 | Row | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| SNDR, 250 kHz at -6 dBFS, 1 MHz band | at least 60 dB | 62.9 dB | ss_hot | model, extracted integrator1's parameters | model_tone |
-| SNDR, stretch | 66 dB | 65.1 dB at best, missed (gates nothing) | ff_cold | model | model_tone |
+| SNDR, 250 kHz at -6 dBFS, 1 MHz band | at least 60 dB | 63.5 dB | ss_hot | model, extracted integrator1's parameters | model_tone |
+| SNDR, stretch | 66 dB | 65.8 dB at best, missed (gates nothing) | ff_cold | model | model_tone |
 | DC error, 256 clocks from reset | 0.03 FS | 0.0078 FS | every corner, at -0.5 FS | extracted | modulator_dc |
 | DC error at tt | 0.03 FS | 0.0078 FS | tt | extracted | modulator_dc |
-| DC error under mismatch | 0.03 FS | 0.0078 FS | tt, 5 samples | extracted | modulator_dc |
+| DC error under mismatch | 0.03 FS | 0.0078 FS (15 runs) | tt, 5 samples | extracted | modulator_dc |
 | Model against transistors, DC mean | 0.02 FS | 0.0078 FS (one count of 256) | tt, ss_hot, ss_cold and ff_cold | model and extracted | modulator_dc |
 | Supply power | 7 mW | 4.59 mW | tt | extracted | modulator_dc |
 | OTA1 unity-gain frequency in its integrator | 200 MHz | 234 MHz | ss_hot | extracted | int1_loop |
@@ -64,14 +64,14 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 | Decimator setup slack, 128 MHz, slow and fast corners, 5% derate | 0 ns | 1.944 ns | slow | routed netlist | decimator_flow |
 | Decimator hold slack | 0 ns | 0.109 ns | fast | routed netlist | decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed layout | decimator_flow |
-| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | 0.34 dB | ss_cold | model | model_tone |
+| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | 0.39 dB | ff_cold | model | model_tone |
 | OTAs back within their swing after that overload (own) | 64 clocks | 7.0 clocks | ss_hot | model | model_tone |
 | Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.347 | ss_hot to ff_cold | schematic | comp_k0 |
 | Direct path under mismatch (own) | 1.17 to 1.43 | 1.282 to 1.315 | tt, 5 samples | schematic | comp_k0 |
 | Comparator offset (own) | 10 mV | -7.8 mV | tt, 5 samples | schematic | comp_k0 |
 | Tap settling from release (own) | 16 clocks | 14 clocks | ff_cold | schematic | comp_k0 |
 | Transfer ends before the rising edge (own) | 1 ns | 1.46 ns | ss_hot | schematic | comp_k0 |
-| DAC edge skew, rising against falling (own) | 7 ps | -4.5 ps | tt | extracted | dac_skew |
+| DAC edge skew, rising against falling (own) | 7 ps | -4.7 ps | tt | extracted | dac_skew |
 | DAC current against vref over R_rep (own) | 0.5 % | 0.32 % | ss_hot | schematic | bias_idac |
 | DAC1 and DAC2 copy servo phase margins (own) | 50 deg | 79.1 and 77.4 deg | ff_cold | schematic | bias_loop |
 | Bias start-up after a 100 us ramp (own) | 5 us | 0 us | every corner | schematic | bias_startup |
@@ -87,14 +87,14 @@ The real-number model (model/passo_sigma.sv) is the loop of two integrators, the
 
 model_tone measures the parameters at each corner with short block runs through the corner's netlist (extracted integrator1, the other blocks' schematics), then runs the model for 2^16 clocks. The model runs under Verilator, which takes 0.7 s for 2^16 clocks after a 14 s build, against about 220 s in Icarus.
 
-Block figures and model results by corner, from model_tone in the CI run of this round. At ss_cold that run stopped in its first block run, where the bench took an ngspice warning for a failure, so its column is from a single rerun of the bench after the fix (see the README).
+Block figures and model results by corner, from model_tone in the CI run of this round. dac_skew in that run took steps of up to 50 ps, which moved the edge skew by up to 0.5 ps against the round's first CI run, and the SNDR by 0.1 to 0.7 dB with it: a single 2^16-clock record with noise moves by that much when any parameter moves in its last digits (ff_cold went from 65.1 to 65.8 dB with the skew moving from -2.0 to -2.02 ps).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | RC over nominal | 1.000 | 1.528 | 1.140 | 0.716 |
 | k0 | 1.293 | 0.801 | 1.138 | 1.894 |
 | alpha | 0.536 | 0.556 | 0.556 | 0.524 |
-| edge skew (ps) | -4.5 | -2.3 | -2.8 | -2.0 |
+| edge skew (ps) | -4.7 | -2.6 | -3.3 | -2.0 |
 | DAC gain | 0.9983 | 0.9940 | 0.9970 | 1.0008 |
 | comparator offset (mV) | -0.00 | -0.00 | -0.00 | 0.57 |
 | OTA1 gain (dB) | 40.8 | 39.6 | 41.1 | 41.3 |
@@ -104,10 +104,10 @@ Block figures and model results by corner, from model_tone in the CI run of this
 | OTA2 UGF in place (MHz) | 377 | 230 | 338 | 521 |
 | OTA2 slew (V/ns) | 0.47 | 0.27 | 0.38 | 0.69 |
 | input noise, .noise estimate (uV) | 41.2 | 51.7 | 41.1 | 36.1 |
-| SNDR, 2^16 clocks (dB) | 64.4 | 62.9 | 64.6 | 65.1 |
-| H2 (dBc) | -75.8 | -77.0 | -76.8 | -81.7 |
-| H3 (dBc) | -75.1 | -76.6 | -78.1 | -76.1 |
-| overload SNDR loss (dB) | 0.31 | 0.21 | 0.34 | 0.16 |
+| SNDR, 2^16 clocks (dB) | 64.5 | 63.5 | 64.9 | 65.8 |
+| H2 (dBc) | -74.0 | -79.0 | -76.8 | -79.9 |
+| H3 (dBc) | -80.2 | -75.8 | -81.5 | -77.7 |
+| overload SNDR loss (dB) | 0.23 | 0.29 | 0.37 | 0.39 |
 | overload recovery (clocks) | 5.0 | 7.0 | 5.5 | 3.8 |
 
 ## Curves
