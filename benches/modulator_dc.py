@@ -44,21 +44,25 @@ Rrst rst_source rst 50
 Xdut inp inn clk rst vref bit vdd 0 modulator
 Cbit bit 0 20f
 
-* reltol 1e-3 quartered the CPU time but stopped runs at ss_hot, ss_cold and two of five
-* mismatch samples with "timestep too small" at vref or clk. trtol 50 (7 by
-* default) loosens the truncation-error bound alone, and steps of up to 1 ns between the edges
-* replace the 100 ps ones; at tt the three means came out as with the defaults for under half
-* the CPU time. KLU holds the operating point with the drawn integrator1 at ss_cold. The deck
-* runs no .noise, which KLU would break.
-.options method=gear reltol=1e-4 klu trtol=50
+* KLU holds the operating point with the drawn integrator1 at ss_cold. The deck runs no .noise,
+* which KLU would break. The DC runs add their looser step settings (DC_STEPS) here.
+.options method=gear reltol=1e-4 klu{options}
 .control
 set num_threads=1
 save v(bit) i(Vdd)
-tran 100p {stop}n 0 1n
+tran 100p {stop}n{max_step}
 wrdata {data} v(bit) i(Vdd)
 .endc
 .end
 """
+
+# Step settings of the DC runs, whose figure is a 256-clock bitstream mean. trtol 50 (7 by
+# default) loosens the truncation-error bound alone, and steps of up to 1 ns between the edges
+# replace the 100 ps ones. In single runs at tt (signoff sim, extracted integrator1) the three
+# means came out as with the defaults for under half the CPU time. reltol 1e-3 quartered it but
+# stopped runs at ss_hot, ss_cold and two of five mismatch samples with "timestep too small" at
+# vref or clk. The tone runs (modulator_tone.py) keep the defaults, on which doc/tone.md was made.
+DC_STEPS = {"options": " trtol=50", "max_step": " 0 1n"}
 
 DC_INPUTS = """* DC INPUT, 50 OHM PER SIDE
 Vinp inp_source 0 {vinp}
@@ -97,8 +101,10 @@ def bench_setup():
     }
 
 
-def simulate(setup, name, title, inputs, clocks):
+def simulate(setup, name, title, inputs, clocks, options="", max_step=""):
     """Run the modulator from reset for the given clocks after release.
+
+    options are added to the deck's .options line and max_step to its tran line.
 
     Returns time (ns), v(bit), i(Vdd), the edge and release times (ns) and the
     CPU seconds of ngspice.
@@ -117,7 +123,8 @@ def simulate(setup, name, title, inputs, clocks):
     deck.write_text(DECK.format(
         title=title, corner=os.environ.get("SIGNOFF_CORNER", "?"), header=setup["header"],
         netlist=setup["netlist"], root=ROOT, vdd=setup["vdd"], vref=setup["vref"], inputs=inputs,
-        clock_delay=clock_delay, edge=EDGE_NS, high=PERIOD_NS / 2 - EDGE_NS, period=PERIOD_NS,
+        options=options, max_step=max_step, clock_delay=clock_delay, edge=EDGE_NS,
+        high=PERIOD_NS / 2 - EDGE_NS, period=PERIOD_NS,
         release=release, release_end=release + EDGE_NS, stop=stop, data=data))
 
     started = os.times()
@@ -183,7 +190,7 @@ def main():
     setup = bench_setup()
     vin = environment_number("SIGNOFF_VIN")
     inputs = DC_INPUTS.format(vinp=setup["vicm"] + vin * FULL_SCALE_V / 2, vinn=setup["vicm"] - vin * FULL_SCALE_V / 2)
-    run = simulate(setup, "modulator_dc", "DC conversion", inputs, CLOCKS_AVERAGED)
+    run = simulate(setup, "modulator_dc", "DC conversion", inputs, CLOCKS_AVERAGED, **DC_STEPS)
 
     bits = sample_bits(run, CLOCKS_AVERAGED, setup["vdd"])
     write_bits(setup["folder"], bits)

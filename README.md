@@ -22,7 +22,7 @@ The datasheet, with every row, the pin table and the main curves, is doc/datashe
 
 Figures from the run of `.ci/run` of this round on a clean clone, with an empty HOME: four corners, five mismatch samples where a row asks for them. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics, and the SNDR and overload rows come from the SystemVerilog model with parameters from block runs at each corner.
 
-That run ended SIGNOFF PASS for both configurations, with signoff/pending empty. Against the run before it, dac_skew now takes steps of up to 50 ps (its figures moved by up to 0.5 ps, -4.5 to -4.7 ps at tt), and the model's SNDR, which takes the skew and every other block figure from its own runs, moved by 0.1 to 0.7 dB with them: one 2^16-clock record of a single-bit loop with noise moves by that much when any parameter moves in its last digits.
+That run ended SIGNOFF PASS for both configurations, with signoff/pending empty. Against the previous round's CI run, dac_skew (extracted integrator1) now takes steps of up to 50 ps, and its figures moved by up to about 0.5 ps (-4.51 to -4.66 ps at tt). The model's SNDR in model_tone, which takes the skew and every other block figure from its own runs, moved by 0.1 to 0.7 dB with them: one 2^16-clock record of a single-bit loop with noise moves by that much when any parameter moves in its last digits.
 
 | Row | Limit | Worst figure | Where | Source, bench |
 |---|---|---|---|---|
@@ -62,7 +62,7 @@ That run ended SIGNOFF PASS for both configurations, with signoff/pending empty.
 | Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 1.944 ns (slow) / 0.109 ns (fast) | | routed, decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed, decimator_flow |
 
-The whole CI run took 2761 s of wall time on 8 cores (the spec check 1837 s, the faults check 860 s), against the 30 minute aim, which it misses by 16 minutes. The run before it, with the DC runs at ngspice's default truncation bound and 100 ps steps, ran past the CI's 7200 s. One whole-modulator DC run with the extracted integrator1 now takes 200 to 289 s of CPU on one core (cpu_s of modulator_dc, reltol 1e-4, trtol 50, steps of up to 1 ns between the edges, KLU), against 400 to 1056 s before, with the same mean errors at every corner as before (0.0078, 0 and 0 FS at -0.5, 0 and +0.5); most of it goes to the comparator's edges. model_tone took about 6 minutes a corner, and comp_k0 6.5 to 7 minutes a run, which leaves comp_k0's nine runs as the last of the spec check. The faults check reruns model_tone at every corner for the switched-capacitor fault. doc/design_failures.md (Benches and CI) lists what each setting moved.
+The whole CI run took 2761 s of wall time on 8 cores (the spec check 1837 s, the faults check 860 s), against the 30 minute aim, which it misses by 16 minutes. The run before it, with the DC runs at ngspice's default truncation bound and 100 ps steps, ran past the CI's 7200 s. One whole-modulator DC run with the extracted integrator1 now takes 200 to 289 s of CPU on one core (cpu_s of modulator_dc, reltol 1e-4, trtol 50, steps of up to 1 ns between the edges, KLU), against 793 to 1056 s in the previous round's CI run, with the same mean errors at every corner as before (0.0078, 0 and 0 FS at -0.5, 0 and +0.5); most of it goes to the comparator's edges. model_tone took about 6 minutes a corner, and comp_k0 6.5 to 7 minutes a run, which leaves comp_k0's nine runs as the last of the spec check. The faults check reruns model_tone at every corner for the switched-capacitor fault. doc/design_failures.md (Benches and CI) lists what each setting moved.
 
 dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
 

@@ -87,7 +87,7 @@ The real-number model (model/passo_sigma.sv) is the loop of two integrators, the
 
 model_tone measures the parameters at each corner with short block runs through the corner's netlist (extracted integrator1, the other blocks' schematics), then runs the model for 2^16 clocks. The model runs under Verilator, which takes 0.7 s for 2^16 clocks after a 14 s build, against about 220 s in Icarus.
 
-Block figures and model results by corner, from model_tone in the CI run of this round. dac_skew in that run took steps of up to 50 ps, which moved the edge skew by up to 0.5 ps against the round's first CI run, and the SNDR by 0.1 to 0.7 dB with it: a single 2^16-clock record with noise moves by that much when any parameter moves in its last digits (ff_cold went from 65.1 to 65.8 dB with the skew moving from -2.0 to -2.02 ps).
+Block figures and model results by corner, from model_tone in the CI run of this round. dac_skew in that run took steps of up to 50 ps, which moved the edge skew (extracted integrator1) by up to about 0.5 ps against the previous round's CI run, and the SNDR by 0.1 to 0.7 dB with it: a single 2^16-clock record with noise moves by that much when any parameter moves in its last digits (ff_cold went from 65.1 to 65.8 dB with the skew moving from -2.0 to -2.02 ps).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
