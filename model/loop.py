@@ -12,13 +12,15 @@ from model.sndr import sndr_db, tone_figures
 # Normalised to the clock period T. Integrator time constants scale with the RC
 # spread rho. The direct path is k0 fixed in volts, k0 / rho (tracking T/RC) or
 # k0 / rho^2 (tracking (T/RC)^2).
-#   x1' = (u + n - d) / rho - x1 / (A rho)    y1 follows x1 through the OTA pole
-#   x2' = (y1 - k1 d) / rho - x2 / (A rho)    y2 follows x2 through the OTA pole
+#   x1' = (u + n - d) / rho - l1 x1           y1 follows x1 through the OTA pole
+#   x2' = (y1 - k1 d) / rho - l2 x2           y2 follows x2 through the OTA pole
 #   comparator at t = nT:  d[n] = sign(y2 - k0' d[n-1])
 #   DAC: d[n-1] until nT + alpha T + dt[n] + s [d[n] > d[n-1]], then d[n]
 # n is the first integrator's input-referred noise, held for one clock, dt the
 # clock jitter that both DACs see on the same edge, and s the edge skew: the
 # extra delay of a rising d against a falling one, as dac_skew measures it.
+# An RC integrator on an OTA of gain A leaks T / (A R C) a clock, so the leaks
+# are l1 = (V1 unit / FS) / (A rho) and l2 = (V2 unit / V1 unit) / (A rho).
 
 CLOCK_HZ = 128e6
 CLOCK_PERIOD_NS = 1e9 / CLOCK_HZ
@@ -29,6 +31,8 @@ BAND_HZ = 1e6
 BAND_FRACTION = BAND_HZ / CLOCK_HZ
 OVERSAMPLING = CLOCK_HZ / (2 * BAND_HZ)
 FULL_SCALE_V = 0.4                  # one loop unit, peak differential
+V1_UNIT_V = 0.125                   # one loop unit at v1, FS T / (R1 C1)
+V2_UNIT_V = 0.03005                 # one loop unit at v2
 
 # SEARCH SET
 RHO_GRID = (0.71, 1.0, 1.54)
@@ -118,16 +122,15 @@ def segment_maps(k1, rho, gain, ugf, duration, tone_step):
 
     State: x1, y1, x2, y2, tone sine, tone cosine. ugf is in radians per T.
     """
-    leak = 1 / (gain * rho)
     system = np.zeros((8, 8))
-    system[0, 0] = -leak
+    system[0, 0] = -(V1_UNIT_V / FULL_SCALE_V) / (gain * rho)
     system[0, 4] = 1 / rho
     system[0, 6] = -1 / rho
     system[0, 7] = 1 / rho
     system[1, 0] = ugf
     system[1, 1] = -ugf
     system[2, 1] = 1 / rho
-    system[2, 2] = -leak
+    system[2, 2] = -(V2_UNIT_V / V1_UNIT_V) / (gain * rho)
     system[2, 6] = -k1 / rho
     system[3, 2] = ugf
     system[3, 3] = -ugf

@@ -43,8 +43,10 @@ module passo_sigma #(
   localparam real PI = 3.14159265358979;
   localparam int STEPS_PER_CLOCK = 128;
 
-  localparam real LEAK1 = 1.0 / (10.0 ** (GAIN1_DB / 20.0) * RHO);
-  localparam real LEAK2 = 1.0 / (10.0 ** (GAIN2_DB / 20.0) * RHO);
+  // An RC integrator on an OTA of gain A leaks T / (A R C) a clock, and T / (R C) is the ratio of
+  // its output unit to its input unit at nominal RC.
+  localparam real LEAK1 = (V1_UNIT / FULL_SCALE_V) / (10.0 ** (GAIN1_DB / 20.0) * RHO);
+  localparam real LEAK2 = (V2_UNIT / V1_UNIT) / (10.0 ** (GAIN2_DB / 20.0) * RHO);
   localparam real POLE1 = 2.0 * PI * UGF1_MHZ * 1e-3 * PERIOD_NS;     // radians a clock
   localparam real POLE2 = 2.0 * PI * UGF2_MHZ * 1e-3 * PERIOD_NS;
   localparam real SLEW1 = SLEW1_V_PER_NS * PERIOD_NS / V1_UNIT;        // loop units a clock
@@ -92,8 +94,9 @@ module passo_sigma #(
 
   // LOOP EQUATIONS
   // Time in clocks. With the DAC level constant over a step:
-  //   x1' = (u + n - g d) / rho - x1 / (A1 rho)       y1' = w1 (x1 - y1), |y1'| <= S1
-  //   x2' = (y1 - k1 g d) / rho - x2 / (A2 rho)       y2' = w2 (x2 - y2), |y2'| <= S2
+  //   x1' = (u + n - g d) / rho - l1 x1               y1' = w1 (x1 - y1), |y1'| <= S1
+  //   x2' = (y1 - k1 g d) / rho - l2 x2               y2' = w2 (x2 - y2), |y2'| <= S2
+  // with l1 = (V1 unit / FS) / (A1 rho) and l2 = (V2 unit / V1 unit) / (A2 rho).
   // Heun's method, at most 1/128 of a clock a step. An OTA at its swing stops its capacitor
   // charging, so the integrator state is held at the same limit as the output.
   task automatic derivatives(input real a1, b1, a2, b2, output real da1, db1, da2, db2);

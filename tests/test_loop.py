@@ -1,9 +1,9 @@
 import numpy as np
 import pytest
 
-from model.loop import (BAND_FRACTION, FULL_SCALE_V, TONE_CYCLES_PER_CLOCK, amplitudes, dac2_current_ua,
+from model.loop import (BAND_FRACTION, FULL_SCALE_V, TONE_CYCLES_PER_CLOCK, V1_UNIT_V, amplitudes, dac2_current_ua,
                         direct_gain, jitter_sequence, main, noise_sequence, predict, run_loop, score, search,
-                        worst_case)
+                        segment_maps, worst_case)
 from model.sndr import sndr_db
 
 NOMINAL = {"k0": 1.4, "k1": 3.2, "rho": 1.0, "alpha": 0.56, "gain": 178.0, "ugf_t": 1.56}
@@ -42,6 +42,15 @@ def test_direct_path_restores_the_textbook_loop():
     assert by_k0[0.98] > 62
     assert by_k0[0.0] < by_k0[0.98] - 8
     assert by_k0[-0.98] < by_k0[0.98] - 8
+
+
+@pytest.mark.parametrize("rho", [0.72, 1.53])
+def test_open_integrator_gain_is_ota_gain(rho):
+    # the noise input enters x1 as the signal does; 40 time constants leave the DC gain
+    gain = 10 ** 1.5
+    time_constant = gain * rho * FULL_SCALE_V / V1_UNIT_V
+    _, _, noise_map = segment_maps(2.2, rho, gain, 2 * np.pi * 3.0, 40 * time_constant, 0.0)
+    assert noise_map[0] * V1_UNIT_V / FULL_SCALE_V == pytest.approx(gain, rel=0.01)
 
 
 def test_alpha_outside_the_period_is_refused():

@@ -1,8 +1,13 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model.dc import bitstream_mean
-from model.run import DEFAULTS, ModelError, build, parameter_option, parameters_from_blocks, read_bits, read_figures, run
+from model.run import DEFAULTS, MODEL_DIR, ModelError, build, parameter_option, parameters_from_blocks, read_bits, read_figures, run
 from model.sndr import sndr_db
 
 TONE_HZ = 250e3
@@ -112,3 +117,22 @@ def test_run_needs_one_input(models):
         run(executables["quiet"], folder, "both", 64, dc=0.0, amplitude=0.5)
     with pytest.raises(ModelError):
         run(executables["quiet"], folder, "seed", 64, dc=0.0, seed=0)
+
+
+def open_integrator_gain(folder, rho, gain_db):
+    """Volts at the first integrator's output over volts at its input, with the loop held open."""
+    work = folder / f"open_{rho}"
+    command = ["verilator", "--binary", "--timing", "-O2", "--build-jobs", "1", "-Wno-fatal", "-Wno-lint",
+               "-Wno-style", "-Wno-ZERODLY", "--top-module", "open_integrator_tb", "-Mdir", str(work),
+               "-o", "sim", f"-GRHO={rho!r}", f"-GGAIN1_DB={gain_db!r}",
+               str(MODEL_DIR / "passo_sigma.sv"), str(Path(__file__).parent / "open_integrator_tb.sv")]
+    subprocess.run(command, check=True, capture_output=True, env={**os.environ, "MAKEFLAGS": "-j1"})
+    text = subprocess.run([str(work / "sim")], check=True, capture_output=True, text=True).stdout
+    figures = dict(re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE))
+    return float(figures["y1_v"]) / float(figures["input_v"])
+
+
+@pytest.mark.parametrize("rho", [0.72, 1.53])
+def test_open_integrator_gain_is_ota_gain(tmp_path, rho):
+    # 30 dB settles within 2000 clocks at either RC; a leak of 1 / (A rho) would read 9.9 instead
+    assert open_integrator_gain(tmp_path, rho, 30.0) == pytest.approx(10 ** 1.5, rel=0.01)
