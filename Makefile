@@ -19,17 +19,23 @@ sim:
 loop:
 	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m model.loop --top 20 > doc/loop_search.md
 
-# whole transistor modulator on a -6 dBFS tone for 2^12 clocks, outside CI, then the
-# ideal loop's prediction for the same record at the corner's RC and loop delay
+# whole transistor modulator on a -6 dBFS tone for 2^12 clocks, outside CI, with the corner's
+# int1_noise density at the input and 5 ps rms on every clock edge from SEED (QUIET=1 for
+# neither), on the view CI simulates (VIEW=--schematic for the schematic), then the ideal
+# loop's prediction for the same record at the corner's RC and loop delay
 RHO ?= 1.0
 ALPHA ?= 0.54
 K0 ?= 1.3
-tone:
+SEED ?= 1
+QUIET ?=
+VIEW ?=
+TONE_NAME = tone_$(CORNER)$(if $(QUIET),_quiet,_seed$(SEED))
+tone: layout
 	mkdir -p build/tone
 	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "modulator_tone"' \
-	  'command = "python3 benches/modulator_tone.py"' \
-	  'cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "bias"]' 'minutes = 600'; } > build/tone/tone_$(CORNER).toml
-	signoff sim build/tone/tone_$(CORNER).toml modulator_tone --corner $(CORNER) --samples 0 --schematic
+	  'command = "python3 benches/modulator_tone.py $(if $(QUIET),--quiet,--seed $(SEED))"' \
+	  'cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "bias"]' 'minutes = 600'; } > build/tone/$(TONE_NAME).toml
+	signoff sim build/tone/$(TONE_NAME).toml modulator_tone --corner $(CORNER) --samples 0 $(VIEW)
 	$(PYTHON) -m model.loop --predict --rho $(RHO) --alpha $(ALPHA) --k0 $(K0) --k1 2.2 --scaling track
 
 # the model on the same quiet 2^12-clock tone as make tone, and SNDR against amplitude from
@@ -38,7 +44,7 @@ MODEL_LOG ?= build/signoff/passo_sigma.sim.model_tone/spec/model_tone/$(CORNER)/
 $(MODEL_LOG):
 	signoff sim $(CONFIG) model_tone --corner $(CORNER)
 model-tone: $(MODEL_LOG)
-	$(PYTHON) -m model.sweep tone $(MODEL_LOG)
+	$(PYTHON) -m model.sweep tone $(MODEL_LOG) $(if $(QUIET),--quiet)
 sweep: $(MODEL_LOG)
 	$(PYTHON) -m model.sweep amplitude $(MODEL_LOG)
 

@@ -79,8 +79,8 @@ module decimator_tb;
   end
 
   // RECORD AND CHECK
-  // Bits before a release count as zeros, which is exactly the state that reset leaves in the
-  // integrators and combs, so every word after a release is compared, the first ones included.
+  // A word is due only when its whole window of TAPS bits was taken after the last release.
+  // The words before it must keep valid low.
   logic recorded [MAX_BITS];
   int bit_segment [MAX_BITS];
   int edges = 0;              // edges since the last release
@@ -123,14 +123,14 @@ module decimator_tb;
       if (valid !== 1'b0 && valid !== 1'b1) unknown_outputs++;
     end
     if (released && !rst) begin
-      due = edges > FIRST_WORD_EDGE && (edges - 1 - FIRST_WORD_EDGE) % WORD_CLOCKS == 0;
+      newest = edges - 1 - NEWEST_BIT_LAG;
+      due = edges > FIRST_WORD_EDGE && (edges - 1 - FIRST_WORD_EDGE) % WORD_CLOCKS == 0 && newest - TAPS + 1 >= 0;
       if (valid !== due) begin
         failures++;
         $display("decimator_tb: valid is %b after edge %0d since release, expected %b", valid, edges - 1, due);
       end
       if (due) begin
         word = (edges - 1 - FIRST_WORD_EDGE) / WORD_CLOCKS;
-        newest = edges - 1 - NEWEST_BIT_LAG;
         words++;
         if (data !== expected_word(newest)) begin
           failures++;

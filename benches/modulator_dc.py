@@ -36,7 +36,7 @@ Rref vref_source vref 50
 {inputs}
 
 * CLOCK AND RESET, 50 OHM WITH 100 PS EDGES
-Vclk clk_source 0 PULSE(0 {vdd} {clock_delay}n {edge}n {edge}n {high}n {period}n)
+{clock}
 Rclk clk_source clk 50
 Vrst rst_source 0 PWL(0 {vdd} {release}n {vdd} {release_end}n 0)
 Rrst rst_source rst 50
@@ -63,6 +63,8 @@ wrdata {data} v(bit) i(Vdd)
 # stopped runs at ss_hot, ss_cold and two of five mismatch samples with "timestep too small" at
 # vref or clk. The tone runs (modulator_tone.py) keep the defaults, on which doc/tone.md was made.
 DC_STEPS = {"options": " trtol=50", "max_step": " 0 1n"}
+
+CLOCK_PULSE = "Vclk clk_source 0 PULSE(0 {vdd} {clock_delay}n {edge}n {edge}n {high}n {period}n)"
 
 DC_INPUTS = """* DC INPUT, 50 OHM PER SIDE
 Vinp inp_source 0 {vinp}
@@ -101,10 +103,11 @@ def bench_setup():
     }
 
 
-def simulate(setup, name, title, inputs, clocks, options="", max_step=""):
+def simulate(setup, name, title, inputs, clocks, options="", max_step="", clock=CLOCK_PULSE):
     """Run the modulator from reset for the given clocks after release.
 
-    options are added to the deck's .options line and max_step to its tran line.
+    options are added to the deck's .options line and max_step to its tran line. clock is the
+    line of the clock source Vclk, formatted with the supply and the clock's timing (ns).
 
     Returns time (ns), v(bit), i(Vdd), the edge and release times (ns) and the
     CPU seconds of ngspice.
@@ -120,12 +123,13 @@ def simulate(setup, name, title, inputs, clocks, options="", max_step=""):
 
     data = folder / f"{name}.data"
     deck = folder / f"{name}.sp"
+    timing = {"vdd": setup["vdd"], "clock_delay": clock_delay, "edge": EDGE_NS, "high": PERIOD_NS / 2 - EDGE_NS,
+              "period": PERIOD_NS, "stop": stop}
     deck.write_text(DECK.format(
         title=title, corner=os.environ.get("SIGNOFF_CORNER", "?"), header=setup["header"],
-        netlist=setup["netlist"], root=ROOT, vdd=setup["vdd"], vref=setup["vref"], inputs=inputs,
-        options=options, max_step=max_step, clock_delay=clock_delay, edge=EDGE_NS,
-        high=PERIOD_NS / 2 - EDGE_NS, period=PERIOD_NS,
-        release=release, release_end=release + EDGE_NS, stop=stop, data=data))
+        netlist=setup["netlist"], root=ROOT, vref=setup["vref"], inputs=inputs, options=options,
+        max_step=max_step, clock=clock.format(**timing), release=release, release_end=release + EDGE_NS,
+        data=data, **timing))
 
     started = os.times()
     log = folder / f"{name}.log"

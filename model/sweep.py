@@ -45,13 +45,28 @@ def overload_point(rows):
     return None
 
 
+def tone_seeds(model, folder, clocks, seeds):
+    """Tone figures of the -6 dBFS record for each seed, and their mean and standard deviation."""
+    rows = []
+    for seed in seeds:
+        bits, _ = run(model, folder, "tone", clocks, amplitude=0.5, seed=seed)
+        rows.append(tone_figures(2.0 * bits - 1.0, tone_hz=TONE_HZ))
+    names = ("sndr_db", "snr_db", "h2_dbc", "h3_dbc")
+    table = np.array([[row[name] for name in names] for row in rows])
+    return rows, dict(zip(names, table.mean(axis=0))), dict(zip(names, table.std(axis=0, ddof=1)))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("amplitude", "tone"),
-                        help="amplitude: SNDR from -60 to 0 dBFS; tone: one quiet -6 dBFS record")
+                        help="amplitude: SNDR from -60 to 0 dBFS; tone: the -6 dBFS record over seeds")
     parser.add_argument("figures", help="a model_tone log holding the corner's block figures")
     parser.add_argument("--clocks", type=int, default=None, help="2^16 for amplitude, 2^12 for tone")
+    parser.add_argument("--seeds", type=int, default=8, help="tone: noise and jitter seeds 1 to N")
+    parser.add_argument("--quiet", action="store_true", help="tone: one record without noise or jitter")
     args = parser.parse_args(argv)
+    if args.seeds < 2 and not args.quiet:
+        parser.error("a spread needs at least two seeds")
 
     try:
         figures = read_block_figures(args.figures)
@@ -68,12 +83,24 @@ def main(argv=None):
                 overload = overload_point(rows)
                 print(f"\npeak_sndr_db = {best[1]:.2f} at {best[0]:g} dBFS")
                 print(f"overload_dbfs = {overload:g}" if overload is not None else "overload_dbfs = beyond 0")
-            else:
+            elif args.quiet:
                 parameters = parameters_from_blocks(figures, NOISE_UV=0.0, JITTER_PS=0.0)
                 model = build(work, parameters)
                 bits, _ = run(model, work, "tone", args.clocks or 2**12, amplitude=0.5)
                 for name, value in tone_figures(2.0 * bits - 1.0, tone_hz=TONE_HZ).items():
                     print(f"{name} = {value:.2f}")
+            else:
+                parameters = parameters_from_blocks(figures, JITTER_PS=JITTER_PS)
+                model = build(work, parameters)
+                rows, mean, spread = tone_seeds(model, work, args.clocks or 2**12, range(1, args.seeds + 1))
+                print("| seed | SNDR (dB) | SNR (dB) | H2 (dBc) | H3 (dBc) |")
+                print("|---|---|---|---|---|")
+                for seed, row in enumerate(rows, 1):
+                    print(f"| {seed} | {row['sndr_db']:.1f} | {row['snr_db']:.1f} | {row['h2_dbc']:.1f} | {row['h3_dbc']:.1f} |")
+                print(f"\nnoise_uv = {figures['noise_uv']:.4g}")
+                for name in mean:
+                    print(f"{name} = {mean[name]:.2f}")
+                    print(f"{name}_spread = {spread[name]:.2f}")
     except ModelError as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1

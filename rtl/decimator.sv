@@ -9,12 +9,14 @@ module decimator (
 
     localparam int WIDTH = 19;
     localparam logic [WIDTH-1:0] MIDSCALE = WIDTH'(1 << 17);
+    localparam logic [1:0] PARTIAL_WORDS = 2'd3;  // windows of 190 bits that reach back before the reset
 
     logic [5:0]       phase;
     logic [WIDTH-1:0] integral1, integral2, integral3;
     logic [WIDTH-1:0] delay1, delay2, delay3;
     logic [WIDTH-1:0] comb1, comb2;
     logic             strobe1, strobe2;
+    logic [1:0]       words;
 
     // INTEGRATORS
     always_ff @(posedge clk) begin
@@ -30,17 +32,20 @@ module decimator (
     end
 
     // DECIMATION PHASE
+    // valid stays low for the words whose window still holds the zeros of the reset state.
     always_ff @(posedge clk) begin
         if (rst) begin
             phase   <= '0;
             strobe1 <= 1'b0;
             strobe2 <= 1'b0;
+            words   <= '0;
             valid   <= 1'b0;
         end else begin
             phase   <= phase + 6'd1;
             strobe1 <= phase == 6'd63;
             strobe2 <= strobe1;
-            valid   <= strobe2;
+            if (strobe2 && words != PARTIAL_WORDS) words <= words + 2'd1;
+            valid   <= strobe2 && words == PARTIAL_WORDS;
         end
     end
 
