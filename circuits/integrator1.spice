@@ -70,8 +70,9 @@ xrinn32 rinn31 rinn32 vss rsil w=1u l={runit}
 xrinn33 rinn32 vgn vss rsil w=1u l={runit}
 
 * INTEGRATING CAPACITORS
-* C1 = 5 pF, R2 = 5 kOhm and C2 = 6.5 pF make the 30 mV loop unit at the comparator
-* for k0 = 1.4 and k1 = 3.2 of the loop-search table (doc/loop_search.md).
+* C1 = 5 pF with R1 gives R1 C1 = 3.2 T and the 0.125 V loop unit at v1. With R2 and C2 it sets
+* the 30.05 mV unit at v2, the scale of k0 = 1.3. k1 = 2.2 comes from the 55 uA switched part of
+* DAC2, not from the capacitors.
 .param cside=57.68u
 xcintp vgp outn cap_cmim w={cside} l={cside} ; 5 pF
 xcintn vgn outp cap_cmim w={cside} l={cside}

@@ -6,7 +6,8 @@ xrinp inp vgp vss rsil w=1u l={rlength} ; 5 kOhm
 xrinn inn vgn vss rsil w=1u l={rlength}
 
 * INTEGRATING CAPACITORS
-* 6.5 pF sets k1 = 3.2 of the loop-search table (doc/loop_search.md) with the 80 uA DAC2.
+* 6.5 pF sets the 30.05 mV loop unit at v2 (I1 T^2 / C1 R2 C2), the scale of k0 = 1.3 and of the
+* comparator offset. k1 = 2.2 comes from the 55 uA switched part of DAC2, so C2 is not tied to it.
 .param cside=65.77u
 xcintp vgp outn cap_cmim w={cside} l={cside} ; 6.5 pF
 xcintn vgn outp cap_cmim w={cside} l={cside}
