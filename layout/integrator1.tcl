@@ -326,11 +326,11 @@ set vdd_y [expr {$rowP_ring_top + 1.9}]
 track vss/vss vss $vss_y 3.0
 track vdd/vdd vdd $vdd_y 3.0
 
-# Each zero node runs beside its own output and its own first-stage node, so the two
-# compensation networks carry the same wiring. A difference of 10 fF between zp and zn moves
-# the DAC edges apart by several ps (dac_skew).
+# The two zero nodes run as a pair on the top tracks, so their drops from Cc and Rz are short and
+# alike. With zp at the bottom of the channel its drops crossed eight tracks and
+# carried 5 fF more than zn, which moved the DAC edges apart by about 3 ps (dac_skew).
 set y [expr {$vdd_y + 2.3}]
-foreach net {firstn zp outp ibias aout pbias sense outn zn firstp} {
+foreach net {ibias aout pbias sense outp outn firstn firstp zp zn} {
     track caps/$net $net $y 0.4
     set y [expr {$y + 0.9}]
 }

@@ -1,19 +1,10 @@
+from pathlib import Path
+
 import pytest
 
 from benches.blocks import DeckError, Figures, figures_of, parse_log, runnable_deck
 
-LOG = """
-Circuit: comp_k0: comparator threshold shift
-
-OSDI(debug) n.xbias.xrep1.nr1: WARNING: V(i1,c) voltage is greater than specified by vmax
-No. of Data Rows : 2001
-idac1_ua            =  8.000123e+01 from=  1.800000e-05 to=  2.000000e-05
-k0 = 1.3012
-k0 = 1.2874
-offset_mv = -2.5
-offset_mv = -3.5
-Note: Simulation executed from .control section
-"""
+LOG = (Path(__file__).resolve().parent / "cases" / "comp_k0.log").read_text()
 
 
 def test_figures_parse():

@@ -11,13 +11,7 @@ from model.run import DEFAULTS, MODEL_DIR, ModelError, build, parameter_option, 
 from model.sndr import sndr_db
 
 TONE_HZ = 250e3
-LOG = """peak_y1_v = 0.2400
-peak_y2_v = 0.0900
-swing_v = 0.6000
-clipped_steps = 0
-clipped_until_clocks = 0.000
-model_clocks = 256
-"""
+LOG = (Path(__file__).resolve().parent / "cases" / "model.log").read_text()
 
 
 @pytest.fixture(scope="module")

@@ -1,8 +1,13 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from model.sndr import (FFT_POINTS, BitstreamError, harmonic_bins, harmonics_dbc, main, read_bitstream, snr_db,
                         sndr_db, tone_figures)
+from tests.cases.generate import AMPLITUDE
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 TONE_HZ = 250e3
 CLOCK_HZ = 128e6
@@ -18,13 +23,6 @@ def expected_db(signal_power, noise_variance):
     return 10 * np.log10(signal_power / (noise_variance * 2 * NOISE_BINS / FFT_POINTS))
 
 
-def dithered_bits(amplitude, sign=1.0, seed=7):
-    """One-bit stream whose error is white with variance 1 - A^2/2."""
-    generator = np.random.default_rng(seed)
-    wanted = tone(amplitude, sign)
-    return (generator.random(FFT_POINTS) < (1 + wanted) / 2).astype(int)
-
-
 def write_bits(path, bits):
     path.write_text("\n".join(str(bit) for bit in bits) + "\n")
     return path
@@ -37,10 +35,9 @@ def test_sine_in_white_noise():
     assert sndr_db(samples) == pytest.approx(expected_db(0.125, sigma**2), abs=0.5)
 
 
-def test_known_bitstream(tmp_path):
-    amplitude = 0.5
-    bits = read_bitstream(write_bits(tmp_path / "bits.txt", dithered_bits(amplitude)))
-    assert sndr_db(bits) == pytest.approx(expected_db(amplitude**2 / 2, 1 - amplitude**2 / 2), abs=0.5)
+def test_known_bitstream():
+    bits = read_bitstream(CASES / "tone_known.txt")
+    assert sndr_db(bits) == pytest.approx(expected_db(AMPLITUDE**2 / 2, 1 - AMPLITUDE**2 / 2), abs=0.5)
 
 
 def test_half_amplitude_loses_six_db(tmp_path):
@@ -51,9 +48,9 @@ def test_half_amplitude_loses_six_db(tmp_path):
     assert full - half == pytest.approx(6.02, abs=0.3)
 
 
-def test_inverted_tone_gives_same_sndr(tmp_path):
-    upright = read_bitstream(write_bits(tmp_path / "up.txt", dithered_bits(0.5, seed=11)))
-    inverted = read_bitstream(write_bits(tmp_path / "down.txt", 1 - dithered_bits(0.5, seed=11)))
+def test_inverted_tone_gives_same_sndr():
+    upright = read_bitstream(CASES / "tone_known.txt")
+    inverted = read_bitstream(CASES / "tone_inverted.txt")
     assert np.array_equal(inverted, -upright)
     assert sndr_db(inverted) == pytest.approx(sndr_db(upright), abs=1e-9)
 
@@ -63,8 +60,8 @@ def test_bits_map_one_to_plus_one(tmp_path):
     assert bits[0] == 1.0 and bits[-1] == -1.0
 
 
-def test_truncated_file_fails(tmp_path):
-    path = write_bits(tmp_path / "short.txt", dithered_bits(0.5)[:-1])
+def test_truncated_file_fails():
+    path = CASES / "tone_truncated.txt"
     with pytest.raises(BitstreamError, match="65535 bits"):
         read_bitstream(path)
     assert main([str(path)]) == 1
@@ -76,10 +73,8 @@ def test_missing_file_fails(tmp_path):
     assert main([str(tmp_path / "absent.txt")]) == 1
 
 
-def test_garbled_file_fails(tmp_path):
-    bits = "".join(map(str, dithered_bits(0.5)))
-    path = tmp_path / "garbled.txt"
-    path.write_text(bits[:1000] + "x2" + bits[1000:])
+def test_garbled_file_fails():
+    path = CASES / "tone_garbled.txt"
     with pytest.raises(BitstreamError, match="other than 0 and 1"):
         read_bitstream(path)
     assert main([str(path)]) == 1
@@ -90,9 +85,8 @@ def test_tone_outside_band_is_refused():
         sndr_db(tone(0.5), tone_hz=3e6)
 
 
-def test_command_prints_figure(tmp_path, capsys):
-    path = write_bits(tmp_path / "bits.txt", dithered_bits(0.5))
-    assert main([str(path)]) == 0
+def test_command_prints_figure(capsys):
+    assert main([str(CASES / "tone_known.txt")]) == 0
     printed = capsys.readouterr().out
     assert printed.startswith("sndr_db = ")
     assert float(printed.split("=")[1]) == pytest.approx(expected_db(0.125, 0.875), abs=0.5)
