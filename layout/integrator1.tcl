@@ -327,10 +327,11 @@ track vss/vss vss $vss_y 3.0
 track vdd/vdd vdd $vdd_y 3.0
 
 # The two zero nodes run as a pair on the top tracks, so their drops from Cc and Rz are short and
-# alike. With zp at the bottom of the channel its drops crossed eight tracks and
-# carried 5 fF more than zn, which moved the DAC edges apart by about 3 ps (dac_skew).
+# alike, and outn runs below outp, which leaves the two outputs within about 1 fF of each other.
+# With zp at the bottom of the channel its drops crossed eight tracks and carried 5 fF more than
+# zn, and the DAC edges moved about 3 ps further apart than on the schematic (dac_skew).
 set y [expr {$vdd_y + 2.3}]
-foreach net {ibias aout pbias sense outp outn firstn firstp zp zn} {
+foreach net {ibias aout pbias sense outn outp firstn firstp zp zn} {
     track caps/$net $net $y 0.4
     set y [expr {$y + 0.9}]
 }
