@@ -19,7 +19,8 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **Slow preamplifier at ss_hot.** A 10 kOhm load pole and 1 um direct-path switches at mid-rail gave a 1.5 ns time constant and a 1, 0, 0 pattern at a 1 mV input. The loads are now 5 kOhm with 80 uA tails, and the switches 3 um.
 - **Clock fall to dp of 0.5 ns at ss_hot.** Five stages stood between the retiming latch and the DAC switches. dp and dn are now driven two stages after the retiming latch, with the direct-path switch drivers and the bit buffer taken off them.
 - **Second harmonic from unequal DAC edges (transistor tone at ss_hot, -61.4 dBc).** The SR latch's q had no devices to match the reset devices on qb, so qb recovered more slowly from the retiming latch's charge at clk fall and the DAC switch that turns off on a rising d lagged. dac_skew with those dummies taken out of a copy of the comparator gives +12.4 ps at ss_hot and +3.6 ps at tt, which the loop model (`--skew-ps`) turns into an H2 of about -65 dBc at ss_hot. The dummies on q bring the gate edges of dp and dn within 0.1 ps of each other at every corner.
-- **Edge skew of -5.2 ps at tt with integrator1 drawn, against -1.5 ps on its schematic (dac_skew).** Mirror-averaging the extracted wiring capacitances of zp and zn alone, in a copy of the reduced netlist, gave -1.4 ps; averaging those of vgp and vgn (-5.2 ps), outp and outn (-5.5 ps) or firstp and firstn (-5.5 ps) changed nothing. zp's track ran beside ibias along the capacitor channel and carried 29.2 fF against zn's 18.8 fF, so the two compensation networks differed. The channel now runs each zero node beside its own output and its own first-stage node: 24.4 against 19.1 fF, and -4.5 ps at tt. The rest comes from zp's longer track (ccp sits left of ccn) and was not removed.
+- **Edge skew of -5.2 ps at tt with integrator1 drawn, against -1.5 ps on its schematic (dac_skew).** Mirror-averaging the extracted wiring capacitances of zp and zn alone, in a copy of the reduced netlist, gave -1.4 ps; averaging those of vgp and vgn (-5.2 ps), outp and outn (-5.5 ps) or firstp and firstn (-5.5 ps) changed nothing. zp's track ran beside ibias along the capacitor channel and carried 29.2 fF against zn's 18.8 fF, so the two compensation networks differed. The channel then ran each zero node beside its own output and its own first-stage node: 24.4 against 19.1 fF, and -4.5 ps at tt.
+- **Edge skew still 2.7 ps from the schematic's (dac_skew, tt).** zp's track sat at the bottom of the capacitor channel, so its drops from Cc_p and Rz crossed eight tracks, while zn's crossed one, and zp carried 5 fF more. The zero nodes now run as a pair on the two top tracks (29.4 against 28.8 fF), which gave -0.82 ps against -1.99 ps on the schematic, the outputs then differing by 4.7 fF (outp 296.6, outn 292.0). With outn run below outp in the same channel (293.4 against 294.6 fF) the extracted skew is -2.21 ps against the schematic's -1.99 ps at tt (`signoff sim signoff/passo_sigma.toml dac_skew --corner tt`, with and without `--schematic`).
 - **Unequal wiring from each output to its virtual ground.** outp's margin link ran up from below C1 beside vgn, while outn's started above C1 (53.8 fF from vgn to outp, 39.1 fF from vgp to outn). The links now run in mirror order (outn vgp vgn outp) and outn's link runs down to the outp bus beside vgp (53.8 and 47.6 fF). This left the skew where it was (-5.2 ps at tt) and is kept because it evens the two sides' feedback capacitance.
 - **Retiming by clocked inverters did not move the skew.** A version of the retiming latches with q and qb on gates only, the pull-downs opening a stage before the pull-ups, gave -6.3 ps against -6.4 ps for the transmission-gate latches (dac_skew, tt, one polarity), with faster edges but no better balance, and was not taken.
 - **An apparent skew from the bench's own state (dac_skew).** Alternating decisions left integrator1 stepping between 0 and -1 units while the pairs swung about zero, so the alternating run's charge held a part odd in the integrator's state: -2.6 ps in one polarity and -0.5 ps in the other on the schematic at tt. The bench now runs the alternating decisions in both polarities and takes their mean.
