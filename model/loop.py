@@ -3,6 +3,7 @@
 import argparse
 import itertools
 import sys
+import time
 
 import numpy as np
 
@@ -21,6 +22,16 @@ from model.sndr import sndr_db, tone_figures
 # extra delay of a rising d against a falling one, as dac_skew measures it.
 # An RC integrator on an OTA of gain A leaks T / (A R C) a clock, so the leaks
 # are l1 = (V1 unit / FS) / (A rho) and l2 = (V2 unit / V1 unit) / (A rho).
+
+# THREE-LEVEL QUANTIZER
+# Comparators H and L see the same input, each with its own offset o, against
+# thresholds +Vth' and -Vth' (Vth fixed in volts or Vth / rho, tracking Vk0).
+#   v[n] = y2 - k0' y[n-1]
+#   dH = [v + oH >= Vth'],  dL = [v + oL >= -Vth'],  dH' = dH and dL
+#   y[n] = dH' + dL - 1
+#   eA = dL and (dH' or s),  eB = dL and (dH' or not s),  s flips after each y = 0
+#   DAC: (1 + m/2)(eA - 1/2) + (1 - m/2)(eB - 1/2) in both DACs
+# Each element edge moves by dt, and a rising one by the skew as well.
 
 CLOCK_HZ = 128e6
 CLOCK_PERIOD_NS = 1e9 / CLOCK_HZ
@@ -48,6 +59,25 @@ JITTER_PS = 5.0
 NOISE_SEED = 1000
 JITTER_SEED = 2000
 EXTRA_SEEDS = 4
+
+# THREE-LEVEL SEARCH SET
+K0_GRID_THREE = np.round(np.arange(0.6, 1.51, 0.1), 2)
+K1_GRID_THREE = np.round(np.arange(1.2, 3.01, 0.2), 2)
+THRESHOLD_GRID = np.round(np.arange(0.3, 1.01, 0.1), 2)    # loop units at v2, nominal RC
+THRESHOLD_SCALINGS = ("fixed", "track")
+NOISE_UV_THREE = (40.0, 51.7)       # aim, and today's ss_hot .noise estimate
+OFFSET_SEED = 3000
+OFFSET_DRAWS = 8
+PICK_OFFSET_MV = 2.0                # sigma of both comparators while candidates are ranked
+SCREEN_SEEDS = 4
+TODAY_OFFSET_MV = 7.8 / 1.57        # worst of five samples, 1.57 sigma expected
+LOSS_DB = 0.5
+FIT_STOP_DB = 3.0
+SWAPPED_MISMATCH_ESTIMATE = 0.006   # sigma of a DAC1 half from its sink area
+OFFSET_SWEEP_MV = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 4.0, TODAY_OFFSET_MV, 7.8)
+MISMATCH_SWEEP_SWAPPED = (0.01, 0.02, 0.05, 0.1, 0.2, 0.3)
+MISMATCH_SWEEP_FIXED = (0.0005, 0.001, 0.002, 0.005, 0.01)
+SKEW_SWEEP_PS = (0.5, 1.0, 2.0, 3.0, 5.0, 7.0, 10.0)
 
 # DAC2 SPLIT
 DAC1_UA = 80.0
@@ -159,28 +189,24 @@ def clock_maps(k1, rho, gain, ugf, alpha, tone_step):
     }
 
 
-def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitter=None, skew=0.0):
-    """Bitstreams (+1/-1, int8) and peak |y1|, |y2| of the loop for each case.
-
-    A case is a dict with k0, k1, rho, alpha, gain and ugf_t (OTA unity-gain
-    frequency times T, in cycles), and optionally its own amplitude and the
-    direct-path scaling (fixed in volts unless given). A tone is used unless dc
-    is given. noise (loop units) and jitter (fractions of T) hold one value a
-    clock, shared by every case. skew (a fraction of T) delays every rising d
-    against a falling one.
-    """
-    if not cases:
-        raise ValueError("no cases to run")
+def check_sequences(clocks, noise, jitter):
     if clocks <= 0:
         raise ValueError("clocks must be positive")
     noise = np.zeros(clocks) if noise is None else np.asarray(noise, dtype=float)
     jitter = np.zeros(clocks) if jitter is None else np.asarray(jitter, dtype=float)
     if noise.shape != (clocks,) or jitter.shape != (clocks,):
         raise ValueError("noise and jitter need one value a clock")
+    return noise, jitter
 
-    # WHOLE-CLOCK MAPS
-    # Both segments are folded into one map from clock edge to clock edge. The
-    # tone is autonomous, so only its drive into the loop states is kept.
+
+def loop_setup(cases, clocks, amplitude, dc):
+    """Whole-clock maps with cases along the last axis, the direct path and the input drive.
+
+    Both segments are folded into one map from clock edge to clock edge. The
+    tone is autonomous, so only its drive into the loop states is kept.
+    """
+    if not cases:
+        raise ValueError("no cases to run")
     tone_step = 2 * np.pi * TONE_CYCLES_PER_CLOCK if dc is None else 0.0
     maps = {name: [] for name in ("loop", "tone", "previous", "decision", "noise", "kick")}
     known = {}
@@ -197,21 +223,43 @@ def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitte
             maps[name].append(value)
 
     # states along the first axis, cases along the last
-    loop_map = np.moveaxis(np.array(maps["loop"]), 0, -1)
+    setup = {
+        "loop": np.moveaxis(np.array(maps["loop"]), 0, -1),
+        "direct": np.array([direct_gain(case["k0"], case["rho"], case.get("scaling", "fixed")) for case in cases]),
+    }
     tone_map = np.moveaxis(np.array(maps["tone"]), 0, -1)
-    previous_map, decision_map, noise_map, kick_map = (
-        np.array(maps[name]).T for name in ("previous", "decision", "noise", "kick"))
-    direct = np.array([direct_gain(case["k0"], case["rho"], case.get("scaling", "fixed")) for case in cases])
+    for name in ("previous", "decision", "noise", "kick"):
+        setup[name] = np.array(maps[name]).T
 
     if dc is None:
         level = np.array([case.get("amplitude", amplitude) for case in cases])
         phase = 2 * np.pi * TONE_CYCLES_PER_CLOCK * np.arange(clocks)
-        sine, cosine = np.sin(phase), np.cos(phase)
+        setup["sine"], setup["cosine"] = np.sin(phase), np.cos(phase)
     else:
         level = np.full(len(cases), float(dc))
-        sine, cosine = np.ones(clocks), np.zeros(clocks)
-    sine_drive = tone_map[:, 0] * level
-    cosine_drive = tone_map[:, 1] * level
+        setup["sine"], setup["cosine"] = np.ones(clocks), np.zeros(clocks)
+    setup["sine_drive"] = tone_map[:, 0] * level
+    setup["cosine_drive"] = tone_map[:, 1] * level
+    return setup
+
+
+def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitter=None, skew=0.0):
+    """Bitstreams (+1/-1, int8) and peak |y1|, |y2| of the loop for each case.
+
+    A case is a dict with k0, k1, rho, alpha, gain and ugf_t (OTA unity-gain
+    frequency times T, in cycles), and optionally its own amplitude and the
+    direct-path scaling (fixed in volts unless given). A tone is used unless dc
+    is given. noise (loop units) and jitter (fractions of T) hold one value a
+    clock, shared by every case. skew (a fraction of T) delays every rising d
+    against a falling one.
+    """
+    if not cases:
+        raise ValueError("no cases to run")
+    noise, jitter = check_sequences(clocks, noise, jitter)
+    setup = loop_setup(cases, clocks, amplitude, dc)
+    loop_map, direct = setup["loop"], setup["direct"]
+    previous_map, decision_map, noise_map, kick_map = (setup[name] for name in ("previous", "decision", "noise", "kick"))
+    sine, cosine, sine_drive, cosine_drive = (setup[name] for name in ("sine", "cosine", "sine_drive", "cosine_drive"))
 
     state = np.zeros((4, len(cases)))
     bits = np.empty((clocks, len(cases)), dtype=np.int8)
@@ -228,6 +276,128 @@ def run_loop(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitte
         np.maximum(peak, np.abs(state[[1, 3]]), out=peak)
         previous = decision
     return np.ascontiguousarray(bits.T), peak.T
+
+
+def check_bits(name, values):
+    values = np.asarray(values)
+    if values.dtype == bool:
+        return values
+    if values.size and not np.isin(values, (0, 1)).all():
+        raise ValueError(f"{name} must hold only 0 and 1")
+    return values.astype(bool)
+
+
+def correct_code(high, low):
+    """Corrected high decision and the code y in {-1, 0, +1}."""
+    high = check_bits("dH", high)
+    low = check_bits("dL", low)
+    if high.shape != low.shape:
+        raise ValueError("dH and dL differ in length")
+    high = high & low
+    return high, high.astype(np.int8) + low.astype(np.int8) - 1
+
+
+def steer(high, low, toggle):
+    """Elements A and B (True positive) and the next toggle, from the corrected code."""
+    element_a = low & (high | toggle)
+    element_b = low & (high | ~toggle)
+    return element_a, element_b, toggle ^ (low & ~high)
+
+
+def element_sequence(high, low, swapping=True):
+    """Codes and element states of a decision sequence, the toggle starting at 0."""
+    high, codes = correct_code(high, low)
+    low = codes >= 0
+    element_a = np.empty(len(codes), dtype=bool)
+    element_b = np.empty(len(codes), dtype=bool)
+    toggle = np.zeros((), dtype=bool)
+    for clock in range(len(codes)):
+        element_a[clock], element_b[clock], flipped = steer(high[clock], low[clock], toggle)
+        if swapping:
+            toggle = flipped
+    return codes, element_a, element_b
+
+
+def dac_level(element_a, element_b, mismatch=0.0):
+    """DAC output in single-bit levels: each element adds plus or minus half of it."""
+    return ((1 + mismatch / 2) * (np.asarray(element_a, dtype=float) - 0.5)
+            + (1 - mismatch / 2) * (np.asarray(element_b, dtype=float) - 0.5))
+
+
+def millivolts_at_v2(units):
+    return units * V2_UNIT_V * 1e3
+
+
+def units_at_v2(millivolts):
+    return millivolts * 1e-3 / V2_UNIT_V
+
+
+THREE_LEVEL_KEYS = ("threshold", "threshold_scaling")
+
+
+def run_three_level(cases, clocks, amplitude=TONE_AMPLITUDE, dc=None, noise=None, jitter=None):
+    """Codes (-1, 0, +1, int8) and peak |y1|, |y2| of the three-level loop for each case.
+
+    A case is a single-bit case (run_loop) with a threshold (loop units at v2
+    and nominal RC) and its scaling, and optionally offset_high and offset_low
+    (loop units at v2), mismatch (A-B, a fraction), swapping (on unless given)
+    and skew (a fraction of T, a rising element later than a falling one).
+    """
+    if not cases:
+        raise ValueError("no cases to run")
+    for case in cases:
+        missing = [key for key in THREE_LEVEL_KEYS if key not in case]
+        if missing:
+            raise ValueError(f"three-level case without {', '.join(missing)}")
+        if case["threshold_scaling"] not in THRESHOLD_SCALINGS:
+            raise ValueError(f"unknown threshold scaling {case['threshold_scaling']!r}, "
+                             f"not one of {', '.join(THRESHOLD_SCALINGS)}")
+        if not np.all(np.isfinite([case["threshold"], case.get("offset_high", 0.0), case.get("offset_low", 0.0),
+                                   case.get("mismatch", 0.0), case.get("skew", 0.0)])):
+            raise ValueError("threshold, offsets, mismatch and skew must be finite")
+    noise, jitter = check_sequences(clocks, noise, jitter)
+    setup = loop_setup(cases, clocks, amplitude, dc)
+    loop_map, direct = setup["loop"], setup["direct"]
+    previous_map, decision_map, noise_map, kick_map = (setup[name] for name in ("previous", "decision", "noise", "kick"))
+    sine, cosine, sine_drive, cosine_drive = (setup[name] for name in ("sine", "cosine", "sine_drive", "cosine_drive"))
+
+    threshold = np.array([direct_gain(case["threshold"], case["rho"], case["threshold_scaling"]) for case in cases])
+    offset_high = np.array([case.get("offset_high", 0.0) for case in cases])
+    offset_low = np.array([case.get("offset_low", 0.0) for case in cases])
+    mismatch = np.array([case.get("mismatch", 0.0) for case in cases])
+    swapping = np.array([case.get("swapping", True) for case in cases], dtype=bool)
+    skew = np.array([case.get("skew", 0.0) for case in cases])
+    weight_a, weight_b = 1 + mismatch / 2, 1 - mismatch / 2
+
+    # reset clears both SR latches, so the loop starts from code -1
+    state = np.zeros((4, len(cases)))
+    codes = np.empty((clocks, len(cases)), dtype=np.int8)
+    previous_code = -np.ones(len(cases))
+    previous_a = np.zeros(len(cases), dtype=bool)
+    previous_b = np.zeros(len(cases), dtype=bool)
+    previous_level = dac_level(previous_a, previous_b, mismatch)
+    toggle = np.zeros(len(cases), dtype=bool)
+    peak = np.zeros((2, len(cases)))
+    for clock in range(clocks):
+        comparator = state[3] - direct * previous_code
+        low = comparator + offset_low >= -threshold
+        high, code = correct_code(comparator + offset_high >= threshold, low)
+        element_a, element_b, flipped = steer(high, low, toggle)
+        toggle = np.where(swapping, flipped, toggle)
+        level = dac_level(element_a, element_b, mismatch)
+        codes[clock] = code
+
+        # each element's edge moves by the jitter, a rising one by the skew as well
+        moved = (weight_a * (previous_a.astype(float) - element_a) * (jitter[clock] + skew * (element_a > previous_a))
+                 + weight_b * (previous_b.astype(float) - element_b) * (jitter[clock] + skew * (element_b > previous_b)))
+        state = (np.einsum("ijc,jc->ic", loop_map, state)
+                 + sine_drive * sine[clock] + cosine_drive * cosine[clock]
+                 + previous_map * previous_level + decision_map * level
+                 + noise_map * noise[clock]
+                 + kick_map * moved)
+        np.maximum(peak, np.abs(state[[1, 3]]), out=peak)
+        previous_code, previous_a, previous_b, previous_level = code, element_a, element_b, level
+    return np.ascontiguousarray(codes.T), peak.T
 
 
 def worst_case(values):
@@ -290,6 +460,213 @@ def search(k0_grid, k1_grid, rho_grid, alpha_grid, gain, ugf_t, clocks, nominal=
     corners = list(itertools.product(rho_grid, alpha_grid, amplitude_grid))
     nominal = tuple(nominal) if len(nominal) == 3 else (*nominal, TONE_AMPLITUDE)
     return score(pairs, corners, gain, ugf_t, clocks, nominal, scaling, noise, jitter)
+
+
+def tone_sndr(samples):
+    return sndr_db(samples, clock_hz=1.0, band_hz=BAND_FRACTION, tone_hz=TONE_CYCLES_PER_CLOCK)
+
+
+def power_mean_db(figures, axis=0):
+    """SNDR of records taken together: their noise powers averaged against the same tone."""
+    return -10 * np.log10(np.mean(10 ** (-np.asarray(figures) / 10), axis=axis))
+
+
+def three_level_sndr(points, corners, gain, ugf_t, clocks, noise=None, jitter=None, chunk=4096):
+    """SNDR of every point at every corner (points by corners) and each point's peak |y1| and |y2|.
+
+    A point is a three-level case without its corner: rho, alpha and the
+    amplitude come from each (rho, alpha, amplitude) corner. Cases run in
+    chunks to bound the memory of the code records.
+    """
+    points, corners = list(points), list(corners)
+    if not points or not corners:
+        raise ValueError("empty search grid")
+    cases = [dict(point, rho=rho, alpha=alpha, amplitude=amplitude, gain=gain, ugf_t=ugf_t)
+             for point in points
+             for rho, alpha, amplitude in corners]
+    figures = np.empty(len(cases))
+    peaks = np.empty((len(cases), 2))
+    for start in range(0, len(cases), chunk):
+        codes, peak = run_three_level(cases[start:start + chunk], clocks, noise=noise, jitter=jitter)
+        figures[start:start + len(codes)] = [tone_sndr(record) for record in codes]
+        peaks[start:start + len(codes)] = peak
+    return figures.reshape(len(points), len(corners)), peaks.reshape(len(points), len(corners), 2).max(axis=1)
+
+
+def offset_draws(count=OFFSET_DRAWS, seed=OFFSET_SEED):
+    """Offsets of comparators H and L in sigmas, one row a draw."""
+    if count <= 0:
+        raise ValueError("at least one offset draw is needed")
+    return np.random.default_rng(seed).standard_normal((count, 2))
+
+
+def tolerance(values, losses, limit=LOSS_DB):
+    """Value at which the loss first reaches the limit, interpolated from no loss at zero.
+
+    None if no value of the sweep reaches it.
+    """
+    values, losses = np.asarray(values, dtype=float), np.asarray(losses, dtype=float)
+    if values.size == 0 or values.shape != losses.shape:
+        raise ValueError("a sweep needs one loss a value")
+    if not np.all(np.isfinite(losses)) or np.any(values <= 0) or np.any(np.diff(values) <= 0):
+        raise ValueError("sweep values must be positive and rising, and losses finite")
+    below_value, below_loss = 0.0, 0.0
+    for value, loss in zip(values, losses):
+        if loss >= limit:
+            return below_value + (value - below_value) * (limit - below_loss) / (loss - below_loss)
+        below_value, below_loss = value, loss
+    return None
+
+
+def fitted_tolerance(values, figures, baseline_db, limit=LOSS_DB, stop_db=FIT_STOP_DB):
+    """Value that costs limit dB on a fit of noise power P0 + c v^2 to a sweep.
+
+    The fit takes the baseline at zero and the sweep up to the first value that
+    loses stop_db, each point weighted by its own power. None if the fitted
+    value lies beyond the sweep or the loss does not grow.
+    """
+    values, figures = np.asarray(values, dtype=float), np.asarray(figures, dtype=float)
+    if values.size == 0 or values.shape != figures.shape:
+        raise ValueError("a sweep needs one figure a value")
+    if not np.all(np.isfinite(figures)) or not np.isfinite(baseline_db) or np.any(values <= 0) \
+            or np.any(np.diff(values) <= 0):
+        raise ValueError("sweep values must be positive and rising, and figures finite")
+    beyond = np.flatnonzero(baseline_db - figures >= stop_db)
+    end = beyond[0] + 1 if beyond.size else values.size
+    squares = np.concatenate(([0.0], values[:end] ** 2))
+    power = 10 ** (-np.concatenate(([baseline_db], figures[:end])) / 10)
+    (floor, slope), *_ = np.linalg.lstsq(np.column_stack((np.ones_like(squares), squares)) / power[:, None],
+                                         np.ones_like(power), rcond=None)
+    if floor <= 0 or slope <= 0:
+        return None
+    value = np.sqrt(floor * (10 ** (limit / 10) - 1) / slope)
+    return value if value <= values[-1] else None
+
+
+def seed_sequences(noise_uv, jitter_ps, clocks, offset):
+    return {"noise": noise_sequence(noise_uv, clocks, NOISE_SEED + offset),
+            "jitter": jitter_sequence(jitter_ps, clocks, JITTER_SEED + offset)}
+
+
+def seeded_sndr(points, settings, noise_uv, jitter_ps, seeds, first=0):
+    """three_level_sndr over seed pairs first to first + seeds - 1: seeds by points by corners."""
+    runs = [three_level_sndr(points, **settings, **seed_sequences(noise_uv, jitter_ps, settings["clocks"], offset))
+            for offset in range(first, first + seeds)]
+    return np.array([figures for figures, _ in runs]), np.max([peaks for _, peaks in runs], axis=0)
+
+
+def three_level_row(point, figures, peaks, corners, nominal):
+    worst, where = worst_case(figures)
+    rho, alpha, amplitude = corners[where]
+    return {
+        "point": point,
+        "dac2_ua": dac2_current_ua(point["k1"]),
+        "nominal_db": figures[corners.index(nominal)],
+        "worst_db": worst,
+        "worst_rho": rho,
+        "worst_alpha": alpha,
+        "worst_amplitude": amplitude,
+        "peak_y1": peaks[0],
+        "peak_y2": peaks[1],
+    }
+
+
+def with_offsets(point, sigma_mv, draws):
+    return [dict(point, offset_high=units_at_v2(sigma_mv * high), offset_low=units_at_v2(sigma_mv * low))
+            for high, low in draws]
+
+
+def three_level_study(settings, nominal, jitter_ps, top, seeds, target_seeds):
+    """Grid search, candidates with more seeds and offsets, then the targets at the chosen point."""
+    aim_uv, today_uv = NOISE_UV_THREE
+    corners = settings["corners"]
+    draws = offset_draws()
+
+    # FIRST SEED, WHOLE GRID
+    grid = [{"k0": k0, "k1": k1, "scaling": "track", "threshold": threshold, "threshold_scaling": scaling}
+            for scaling in THRESHOLD_SCALINGS
+            for k0 in K0_GRID_THREE
+            for k1 in K1_GRID_THREE
+            for threshold in THRESHOLD_GRID]
+    figures, peaks = seeded_sndr(grid, settings, aim_uv, jitter_ps, 1)
+    rows = [three_level_row(point, figures[0, index], peaks[index], corners, nominal)
+            for index, point in enumerate(grid)]
+    rows.sort(key=lambda row: -row["worst_db"])
+    candidates = rows[:top]
+    points = [row["point"] for row in candidates]
+
+    # MORE SEEDS, CANDIDATES
+    more, _ = seeded_sndr(points, settings, aim_uv, jitter_ps, seeds, first=1)
+    today, _ = seeded_sndr(points, settings, today_uv, jitter_ps, seeds + 1)
+    for index, row in enumerate(candidates):
+        row["worst_seeds_db"] = min(row["worst_db"], more[:, index].min())
+        row["worst_seeds_today_db"] = today[:, index].min()
+
+    # OFFSET SCREEN, CANDIDATES
+    # Noise powers of two seed pairs are averaged at each corner, and every
+    # candidate gets the same offset draws, scaled to the screening sigma.
+    screened = [case for point in points for case in with_offsets(point, PICK_OFFSET_MV, draws)]
+    figures, _ = seeded_sndr(screened, settings, aim_uv, jitter_ps, SCREEN_SEEDS)
+    worst = power_mean_db(figures).reshape(len(points), -1).min(axis=1)
+    for row, figure in zip(candidates, worst):
+        row["offset_screen_db"] = figure
+    chosen = max(candidates, key=lambda row: row["offset_screen_db"])
+    point = chosen["point"]
+
+    # TARGETS AT THE CHOSEN POINT
+    rising = 1e-3 / CLOCK_PERIOD_NS
+    sweeps = {
+        "baseline": [point],
+        "offset": [case for sigma in OFFSET_SWEEP_MV for case in with_offsets(point, sigma, draws)],
+        "swapped": [dict(point, mismatch=sign * value) for value in MISMATCH_SWEEP_SWAPPED for sign in (1, -1)],
+        "fixed": [dict(point, mismatch=sign * value, swapping=False)
+                  for value in MISMATCH_SWEEP_FIXED for sign in (1, -1)],
+        "skew": [dict(point, skew=sign * value * rising) for value in SKEW_SWEEP_PS for sign in (1, -1)],
+    }
+    cases = [case for group in sweeps.values() for case in group]
+    figures, _ = seeded_sndr(cases, settings, aim_uv, jitter_ps, target_seeds)
+    worst = power_mean_db(figures).min(axis=1)
+    scatter = np.sqrt(np.mean(np.var(figures[:, 0], axis=0, ddof=1)))
+    found, start = {}, 0
+    for name, group in sweeps.items():
+        found[name] = worst[start:start + len(group)]
+        start += len(group)
+    baseline = found["baseline"][0]
+    sweep_values = {"offset": OFFSET_SWEEP_MV, "swapped": MISMATCH_SWEEP_SWAPPED,
+                    "fixed": MISMATCH_SWEEP_FIXED, "skew": SKEW_SWEEP_PS}
+    targets = {}
+    for name, values in sweep_values.items():
+        figures = found[name].reshape(len(values), -1).min(axis=1)
+        targets[name] = {"values": values, "worst_db": figures, "loss_db": baseline - figures,
+                         "crossing": tolerance(values, baseline - figures),
+                         "tolerated": fitted_tolerance(values, figures, baseline)}
+
+    # ALL TOGETHER
+    # offsets and skew at their targets, with the sink-area mismatch and swapping
+    together = []
+    offset_sigma = targets["offset"]["tolerated"] or OFFSET_SWEEP_MV[-1]
+    skew_ps = targets["skew"]["tolerated"] or SKEW_SWEEP_PS[-1]
+    for sign in (1, -1):
+        mismatched = dict(point, mismatch=SWAPPED_MISMATCH_ESTIMATE, skew=sign * skew_ps * rising)
+        together += with_offsets(mismatched, offset_sigma, draws)
+    figures, _ = seeded_sndr(together, settings, aim_uv, jitter_ps, target_seeds)
+    together_db = power_mean_db(figures).min()
+
+    today_figures, _ = seeded_sndr([point], settings, today_uv, jitter_ps, target_seeds)
+    return {
+        "grid_size": len(grid),
+        "candidates": candidates,
+        "best_by_scaling": {scaling: next(row for row in rows if row["point"]["threshold_scaling"] == scaling)
+                            for scaling in THRESHOLD_SCALINGS},
+        "chosen": chosen,
+        "baseline_db": baseline,
+        "baseline_today_db": power_mean_db(today_figures).min(axis=1)[0],
+        "targets": targets,
+        "draws": draws,
+        "scatter_db": scatter,
+        "together": {"offset_mv": offset_sigma, "skew_ps": skew_ps, "mismatch": SWAPPED_MISMATCH_ESTIMATE,
+                     "worst_db": together_db},
+    }
 
 
 def predict(k0, k1, rho, alpha, scaling, gain, ugf_t, clocks=2**12, amplitude=TONE_AMPLITUDE, skew_ps=0.0):
@@ -367,6 +744,173 @@ def report(args, argv, rows_by_scaling, first_rows):
     return "\n".join(lines) + "\n"
 
 
+def grid_text(values, digits=1):
+    return f"{values[0]:.{digits}f} to {values[-1]:.{digits}f} in steps of {values[1] - values[0]:.{digits}f}"
+
+
+def threshold_text(point):
+    return (f"{millivolts_at_v2(point['threshold']):.1f} | {point['threshold'] / point['k0']:.2f} | "
+            f"{'tracking Vk0' if point['threshold_scaling'] == 'track' else 'fixed in volts'}")
+
+
+def percent(value):
+    return f"{100 * value:g}"
+
+
+def three_level_report(args, study):
+    aim_uv, today_uv = NOISE_UV_THREE
+    chosen, point = study["chosen"], study["chosen"]["point"]
+    targets = study["targets"]
+    screen = f"worst with {PICK_OFFSET_MV:g} mV offsets (dB)"
+    head = ("| k0 | k1 | I2 (uA) | Vth (mV) | Vth / Vk0 | thresholds | SNDR nominal (dB) | SNDR worst (dB) | "
+            "worst RC | worst alpha | worst tone (dBFS) | "
+            f"worst of {args.seeds + 1} seeds, {aim_uv:g} uV (dB) | worst of {args.seeds + 1} seeds, "
+            f"{today_uv:g} uV (dB) | {screen} | peak y1 | peak y2 |")
+
+    def row_text(row):
+        p = row["point"]
+        return (f"| {p['k0']:.1f} | {p['k1']:.1f} | {row['dac2_ua']:.1f} | {threshold_text(p)} | "
+                f"{row['nominal_db']:.1f} | {row['worst_db']:.1f} | {row['worst_rho']:.2f} | "
+                f"{row['worst_alpha']:.2f} | {dbfs(row['worst_amplitude']):.1f} | {row['worst_seeds_db']:.1f} | "
+                f"{row['worst_seeds_today_db']:.1f} | {row['offset_screen_db']:.1f} | "
+                f"{row['peak_y1']:.2f} | {row['peak_y2']:.2f} |")
+
+    def tolerated(name, key, scale, unit):
+        value = targets[name][key]
+        if value is None:
+            return f"beyond {targets[name]['values'][-1] * scale:g} {unit}"
+        return f"{value * scale:.2f} {unit}"
+
+    def target_row(label, name, scale, unit):
+        return (f"| {label} | {tolerated(name, 'tolerated', scale, unit)} | "
+                f"{tolerated(name, 'crossing', scale, unit)} |")
+
+    lines = [
+        "",
+        "## Three-level mode",
+        "",
+        "The three-level loop is the same loop with two comparators on v2 plus the direct path, "
+        "H against +Vth and L against -Vth, each with its own input offset. "
+        "The code is corrected once (dH' = dH and dL), and the output y = dH' + dL - 1, the direct path k0 y, "
+        "the DAC elements and the toggle all take it. "
+        "DAC1 and the switched part of DAC2 are each two half elements, A and B, that add plus or minus half "
+        "of the single-bit DAC level: eA = dL and (dH' or s), eB = dL and (dH' or not s), "
+        "with s flipping after each code 0. "
+        "An A-B mismatch m weights A by 1 + m/2 and B by 1 - m/2, the same in both DACs. "
+        "Both elements share the clock edge and its jitter, and a rising element edge is delayed by the edge skew. "
+        "The direct path tracks T/(RC), and the thresholds are either fixed in volts or a fraction of "
+        "the tracking Vk0. The corners, tones, OTAs, record length and 5 ps of jitter are those of the single-bit "
+        f"search, and the first integrator's noise is {aim_uv:g} uV (the mode's aim) "
+        f"or {today_uv:g} uV (the ss_hot .noise estimate of int1_noise).",
+        "",
+        f"Every point of k0 {grid_text(K0_GRID_THREE)}, k1 {grid_text(K1_GRID_THREE)} and Vth "
+        f"{grid_text(THRESHOLD_GRID)} loop units at v2 "
+        f"({millivolts_at_v2(THRESHOLD_GRID[0]):.1f} to {millivolts_at_v2(THRESHOLD_GRID[-1]):.1f} mV at nominal RC), "
+        f"each with both threshold scalings ({study['grid_size']} points), is scored by its worst SNDR of the "
+        f"27 cases with ideal comparators at {aim_uv:g} uV and seeds {NOISE_SEED} and {JITTER_SEED}. "
+        f"The best {args.three_level_top} are run again with {args.seeds} more seed pairs at {aim_uv:g} uV, and with "
+        f"{args.seeds + 1} seed pairs at {today_uv:g} uV. "
+        f"Then both comparators of each candidate take offsets from {OFFSET_DRAWS} fixed draws "
+        f"(seed {OFFSET_SEED}) at a sigma of {PICK_OFFSET_MV:g} mV, near what an offset row can hold by "
+        f"preamplifier gain and area. There the noise powers of {SCREEN_SEEDS} seed pairs are averaged at each case, "
+        "and the worst over draws and cases is taken. "
+        "The chosen point is the candidate with the best worst case with offsets. "
+        "Vth is given in mV at v2 for nominal RC, and as a fraction of Vk0 = k0 times the v2 unit.",
+        "",
+        "### Candidates",
+        "",
+        head,
+        "|---" * (head.count("|") - 1) + "|",
+    ]
+    lines += [row_text(row) for row in study["candidates"]]
+
+    lines += [
+        "",
+        "The best point of each threshold scaling on the first seed pair alone:",
+        "",
+        "| thresholds | k0 | k1 | Vth (mV) | Vth / Vk0 | SNDR worst (dB) | worst RC | worst alpha |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for scaling, row in study["best_by_scaling"].items():
+        p = row["point"]
+        lines.append(f"| {'tracking Vk0' if scaling == 'track' else 'fixed in volts'} | {p['k0']:.1f} | "
+                     f"{p['k1']:.1f} | {millivolts_at_v2(p['threshold']):.1f} | {p['threshold'] / p['k0']:.2f} | "
+                     f"{row['worst_db']:.1f} | {row['worst_rho']:.2f} | {row['worst_alpha']:.2f} |")
+
+    lines += [
+        "",
+        "### Chosen point and targets",
+        "",
+        f"The chosen point is k0 = {point['k0']:.1f}, k1 = {point['k1']:.1f} (I2 = {chosen['dac2_ua']:.1f} uA) "
+        f"and Vth = {millivolts_at_v2(point['threshold']):.1f} mV at nominal RC "
+        f"({point['threshold'] / point['k0']:.2f} Vk0), "
+        f"{'tracking Vk0' if point['threshold_scaling'] == 'track' else 'fixed in volts'}. "
+        f"Its targets are the values that cost {LOSS_DB:g} dB of worst-case SNDR there, at {aim_uv:g} uV. "
+        f"For the sweeps below the noise powers of {args.target_seeds} seed pairs are averaged at each of the "
+        "27 cases, and the worst is taken over the cases and over the offset draws or both signs of the mismatch "
+        f"and skew. A single record's SNDR scatters by {study['scatter_db']:.2f} dB rms at a case in this run "
+        f"(the chosen point's {args.target_seeds} seed pairs), so each figure of a sweep carries about "
+        f"{study['scatter_db'] / np.sqrt(args.target_seeds):.2f} dB of scatter, which is not small against "
+        f"{LOSS_DB:g} dB. Each target is therefore read from a fit of the in-band noise power, P0 + c v^2, "
+        "to the baseline and the sweep up to the first value that loses "
+        f"{FIT_STOP_DB:g} dB, every point weighted by its own power. The offsets, the unswapped mismatch and the "
+        "skew each add an error whose power grows as the square of its size, and the sweeps follow that. "
+        "The first crossing of the sweep, interpolated linearly, is given beside it.",
+        "",
+        "| Figure | Value |",
+        "|---|---|",
+        f"| SNDR worst, ideal comparators and elements, {aim_uv:g} uV, first seed pair | {chosen['worst_db']:.1f} dB |",
+        f"| SNDR worst of {args.seeds + 1} seed pairs, {aim_uv:g} uV | {chosen['worst_seeds_db']:.1f} dB |",
+        f"| SNDR worst of {args.seeds + 1} seed pairs, {today_uv:g} uV | {chosen['worst_seeds_today_db']:.1f} dB |",
+        f"| SNDR worst, noise powers of {args.target_seeds} seed pairs averaged, {aim_uv:g} uV | "
+        f"{study['baseline_db']:.1f} dB |",
+        f"| SNDR worst, noise powers of {args.target_seeds} seed pairs averaged, {today_uv:g} uV | "
+        f"{study['baseline_today_db']:.1f} dB |",
+        "",
+        f"| Target, for {LOSS_DB:g} dB of worst-case SNDR | From the fit | First crossing |",
+        "|---|---|---|",
+        target_row("Comparator offset, sigma of each comparator", "offset", 1, "mV"),
+        target_row("A-B element mismatch with swapping", "swapped", 100, "%"),
+        target_row("A-B element mismatch without swapping", "fixed", 100, "%"),
+        target_row("DAC edge skew, either sign", "skew", 1, "ps"),
+        "",
+        "With everything at once, both comparators' offsets drawn at "
+        f"{study['together']['offset_mv']:.2f} mV, an edge skew of {study['together']['skew_ps']:.2f} ps of either sign "
+        f"and a {percent(study['together']['mismatch'])}% A-B mismatch with swapping "
+        "(the sigma of a DAC1 half from its sink area), the worst case at "
+        f"{aim_uv:g} uV is {study['together']['worst_db']:.1f} dB "
+        f"({study['baseline_db'] - study['together']['worst_db']:.2f} dB under the baseline).",
+        "",
+        f"The offset sweep scales the same {OFFSET_DRAWS} draws (H and L, in sigmas):",
+        "",
+        "| draw | " + " | ".join(str(index + 1) for index in range(len(study["draws"]))) + " |",
+        "|---" * (len(study["draws"]) + 1) + "|",
+        "| H | " + " | ".join(f"{high:+.2f}" for high, _ in study["draws"]) + " |",
+        "| L | " + " | ".join(f"{low:+.2f}" for _, low in study["draws"]) + " |",
+        "",
+        f"{TODAY_OFFSET_MV:.2f} mV is today's comparator offset spread: the worst of five mismatch samples at tt "
+        "was -7.8 mV, and the largest magnitude of five normal draws is 1.57 sigma on average.",
+        "",
+        "| Sweep | Value | SNDR worst (dB) | Loss (dB) |",
+        "|---|---|---|---|",
+    ]
+    sweeps = (("offset", "comparator offset sigma", 1, "mV"),
+              ("swapped", "mismatch, swapping", 100, "%"),
+              ("fixed", "mismatch, no swapping", 100, "%"),
+              ("skew", "edge skew, either sign", 1, "ps"))
+    for name, label, scale, unit in sweeps:
+        for value, figure, loss in zip(targets[name]["values"], targets[name]["worst_db"], targets[name]["loss_db"]):
+            lines.append(f"| {label} | {value * scale:.3g} {unit} | {figure:.1f} | {loss:.2f} |")
+    lines += [
+        "",
+        "Not in this model: the comparators' own noise and hysteresis, a threshold that moves with the previous "
+        "code (one full pair B per comparator is assumed), separate mismatches in DAC1 and DAC2, OTA slew and "
+        "clipping, and the excess third harmonic that the transistor tones show against the model. "
+        "The figures are the loop model's, not the schematic's.",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def main(argv=None):
     argv = list(sys.argv[1:] if argv is None else argv)
     parser = argparse.ArgumentParser(description=__doc__)
@@ -381,6 +925,8 @@ def main(argv=None):
                         help="scalings whose best pair is listed")
     parser.add_argument("--top", type=int, default=20, help="rows of the main table")
     parser.add_argument("--seeds", type=int, default=EXTRA_SEEDS, help="more seed pairs for the listed rows")
+    parser.add_argument("--three-level-top", type=int, default=12, help="three-level candidates run again")
+    parser.add_argument("--target-seeds", type=int, default=8, help="seed pairs averaged in the target sweeps")
     parser.add_argument("--predict", action="store_true",
                         help="tone figures of one loop without noise or jitter, for the transistor record")
     parser.add_argument("--k0", type=float, default=FIRST_CIRCUIT[0])
@@ -404,12 +950,13 @@ def main(argv=None):
     args.scaling = args.scaling or "track"
     if args.seeds < 0 or args.top <= 0:
         parser.error("--seeds must not be negative and --top must be positive")
+    if args.three_level_top <= 0 or args.target_seeds < 2:
+        parser.error("--three-level-top must be positive and --target-seeds at least 2")
     corners = list(itertools.product(RHO_GRID, ALPHA_GRID, amplitudes()))
     common = {"corners": corners, "gain": gain, "ugf_t": ugf_t, "clocks": args.clocks, "nominal": NOMINAL}
 
     def sequences(offset):
-        return {"noise": noise_sequence(args.noise_uv, args.clocks, NOISE_SEED + offset),
-                "jitter": jitter_sequence(args.jitter_ps, args.clocks, JITTER_SEED + offset)}
+        return seed_sequences(args.noise_uv, args.jitter_ps, args.clocks, offset)
 
     # FIRST SEED, WHOLE GRID
     grid = list(itertools.product(K0_GRID, K1_GRID))
@@ -435,7 +982,14 @@ def main(argv=None):
         for row in rows:
             row["worst_seeds_db"] = min([row["worst_db"], *worst[row["k0"], row["k1"]]])
 
-    print(report(args, argv, rows_by_scaling, first_rows), end="")
+    # THREE-LEVEL MODE
+    settings = {key: common[key] for key in ("corners", "gain", "ugf_t", "clocks")}
+    study = three_level_study(settings, NOMINAL, args.jitter_ps, args.three_level_top, args.seeds,
+                              args.target_seeds)
+
+    cpu_s = time.process_time()
+    print(report(args, argv, rows_by_scaling, first_rows) + three_level_report(args, study)
+          + f"\nThe whole run took {cpu_s:.0f} s of CPU on one core.\n", end="")
     return 0
 
 

@@ -1,10 +1,12 @@
 import numpy as np
 import pytest
 
-from model.loop import (BAND_FRACTION, FULL_SCALE_V, TONE_CYCLES_PER_CLOCK, V1_UNIT_V, amplitudes, dac2_current_ua,
-                        direct_gain, jitter_sequence, main, noise_sequence, predict, run_loop, score, search,
-                        segment_maps, worst_case)
-from model.sndr import sndr_db
+from model.loop import (BAND_FRACTION, FULL_SCALE_V, TONE_CYCLES_PER_CLOCK, V1_UNIT_V, V2_UNIT_V, amplitudes,
+                        correct_code, dac2_current_ua, dac_level, direct_gain, element_sequence, jitter_sequence, main,
+                        fitted_tolerance, millivolts_at_v2, noise_sequence, offset_draws, power_mean_db, predict, run_loop,
+                        run_three_level, score, search, segment_maps, tolerance, units_at_v2,
+                        worst_case)
+from model.sndr import sndr_db, tone_figures
 
 NOMINAL = {"k0": 1.4, "k1": 3.2, "rho": 1.0, "alpha": 0.56, "gain": 178.0, "ugf_t": 1.56}
 CLOCKS = 2**14
@@ -235,3 +237,225 @@ def test_edge_skew_of_either_sign_gives_the_same_harmonic():
     late = predict(1.3, 2.2, 1.0, 0.54, "track", gain, ugf_t, clocks=2**13, skew_ps=15.0)
     early = predict(1.3, 2.2, 1.0, 0.54, "track", gain, ugf_t, clocks=2**13, skew_ps=-15.0)
     assert late["h2_dbc"] == pytest.approx(early["h2_dbc"], abs=2)
+
+
+# THREE-LEVEL QUANTIZER
+
+THREE_LEVEL = dict(NOMINAL, k0=1.3, k1=2.2, gain=np.inf, scaling="track", threshold=0.5, threshold_scaling="track")
+
+
+def test_codes_follow_the_corrected_table():
+    high, code = correct_code([0, 0, 1, 1], [0, 1, 1, 0])
+    assert code.tolist() == [-1, 0, 1, -1]
+    assert high.tolist() == [False, False, True, False]
+
+
+def test_high_without_low_gives_minus_one_and_both_elements_negative():
+    for swapping in (True, False):
+        codes, element_a, element_b = element_sequence([1, 1, 1], [0, 0, 0], swapping)
+        assert codes.tolist() == [-1, -1, -1]
+        assert not element_a.any() and not element_b.any()
+        assert dac_level(element_a, element_b).tolist() == [-1.0, -1.0, -1.0]
+
+    # the toggle must not flip on a corrected code
+    codes, element_a, element_b = element_sequence([0, 1, 0], [1, 0, 1])
+    assert codes.tolist() == [0, -1, 0]
+    assert element_a.tolist() == [False, False, True]
+    assert element_b.tolist() == [True, False, False]
+
+
+def test_loop_with_crossed_offsets_holds_minus_one():
+    # H always high and L always low: the corrected code is -1 on every clock, so
+    # the loop runs away, and the offsets are made far larger than y2 gets in 32 clocks
+    case = dict(THREE_LEVEL, offset_high=1e4, offset_low=-1e4)
+    codes, peak = run_three_level([case], 32)
+    assert np.all(codes == -1)
+    assert peak[0, 1] < 1e3
+
+
+def test_dac_levels_of_each_code():
+    assert dac_level(True, True, 0.02) == pytest.approx(1.0)
+    assert dac_level(False, False, 0.02) == pytest.approx(-1.0)
+    assert dac_level(True, False, 0.02) == pytest.approx(0.01)
+    assert dac_level(False, True, 0.02) == pytest.approx(-0.01)
+
+
+def positive_count_gap(element_a, element_b):
+    return np.abs(np.cumsum(element_a.astype(int) - element_b.astype(int))).max()
+
+
+def test_swapping_balances_the_elements():
+    rng = np.random.default_rng(7)
+    high, low = rng.integers(0, 2, 2000), rng.integers(0, 2, 2000)
+    _, element_a, element_b = element_sequence(high, low)
+    assert positive_count_gap(element_a, element_b) <= 1
+
+    # codes 0, 0, +1, 0, -1, 0, 0, 0, -1 (with one crossed pair), +1, 0
+    high = [0, 0, 1, 0, 0, 0, 0, 0, 1, 1, 0]
+    low = [1, 1, 1, 1, 0, 1, 1, 1, 0, 1, 1]
+    codes, element_a, element_b = element_sequence(high, low)
+    assert codes.tolist() == [0, 0, 1, 0, -1, 0, 0, 0, -1, 1, 0]
+    assert element_a.tolist() == [False, True, True, False, False, True, False, True, False, True, False]
+    assert positive_count_gap(element_a, element_b) <= 1
+
+    # without swapping B takes every code 0
+    _, element_a, element_b = element_sequence(high, low, swapping=False)
+    assert np.sum(element_b) - np.sum(element_a) == 7
+
+
+def test_three_level_noise_lies_under_the_single_bit_noise():
+    # Halving the quantizer step quarters the quantization error power, 6 dB.
+    # Over three noiseless records at the single-bit coefficients it comes out
+    # at 6.7 dB; each record moves by up to 2 dB with the tone's amplitude, so
+    # 4 to 9.5 dB is allowed.
+    clocks = 2**14
+    single = [dict(NOMINAL, k0=1.3, k1=2.2, gain=np.inf, scaling="track", amplitude=amplitude)
+              for amplitude in amplitudes()]
+    bits, _ = run_loop(single, clocks)
+    codes, _ = run_three_level([dict(case, threshold=0.5, threshold_scaling="track") for case in single], clocks)
+    gain_db = power_mean_db([tone_sndr(record) for record in codes]) - power_mean_db([tone_sndr(record) for record in bits])
+    assert 4.0 < gain_db < 9.5
+
+
+@pytest.mark.parametrize("dc", [0.3, -0.45])
+def test_three_level_dc_input_gives_its_mean(dc):
+    codes, _ = run_three_level([dict(THREE_LEVEL, mismatch=0.1)], 4096, dc=dc)
+    assert codes.mean() == pytest.approx(dc, abs=0.002)
+    assert set(np.unique(codes)) <= {-1, 0, 1}
+
+
+@pytest.mark.parametrize("mismatch", [0.1, -0.1])
+def test_unswapped_mismatch_offsets_the_mean(mismatch):
+    # With s held at 0 every code 0 puts out -m/2, so the codes' mean settles at (m/2) p0
+    codes, _ = run_three_level([dict(THREE_LEVEL, mismatch=mismatch, swapping=False)], 4096, dc=0.0)
+    zeros = np.mean(codes == 0)
+    assert zeros > 0.1
+    assert codes.mean() == pytest.approx(mismatch / 2 * zeros, abs=0.001)
+
+
+def test_swapping_shapes_the_mismatch():
+    clocks = 2**14
+    cases = [dict(THREE_LEVEL, amplitude=amplitude, mismatch=mismatch, swapping=swapping)
+             for mismatch, swapping in ((0.0, True), (0.01, True), (0.01, False))
+             for amplitude in amplitudes()]
+    codes, _ = run_three_level(cases, clocks)
+    matched, swapped, fixed = power_mean_db(np.reshape([tone_sndr(record) for record in codes], (3, 3)), axis=1)
+    assert matched - swapped < 3
+    assert matched - fixed > 10
+
+
+def test_three_level_jitter_sets_the_nrz_floor():
+    # every element edge moves by the same dt, so the floor follows the code steps
+    rms_ps = 100.0
+    codes, _ = run_three_level([THREE_LEVEL], CLOCKS, jitter=jitter_sequence(rms_ps, CLOCKS, seed=4))
+    steps = np.mean(np.diff(codes[0].astype(float)) ** 2)
+    expected = floor_db(steps * (rms_ps * 1e-3 / 7.8125) ** 2 * 2 * BAND_FRACTION)
+    assert tone_sndr(codes[0]) == pytest.approx(expected, abs=1.0)
+
+
+def test_three_level_edge_skew_of_either_sign_makes_the_second_harmonic():
+    skew = 20e-3 / 7.8125
+    cases = [THREE_LEVEL, dict(THREE_LEVEL, skew=skew), dict(THREE_LEVEL, skew=-skew)]
+    codes, _ = run_three_level(cases, 2**13)
+    clean, late, early = (tone_figures(record, clock_hz=1.0, band_hz=BAND_FRACTION, tone_hz=TONE_CYCLES_PER_CLOCK)
+                          for record in codes)
+    assert late["h2_dbc"] > clean["h2_dbc"] + 20
+    assert late["h2_dbc"] == pytest.approx(early["h2_dbc"], abs=2)
+
+
+def test_thresholds_follow_their_scaling():
+    # a fixed threshold at RC 1.54 is a tracking one of 1.54 times the value
+    fixed = dict(THREE_LEVEL, rho=1.54, threshold=0.5, threshold_scaling="fixed")
+    track = dict(THREE_LEVEL, rho=1.54, threshold=0.5 * 1.54, threshold_scaling="track")
+    halved = dict(THREE_LEVEL, rho=1.54, threshold=0.5, threshold_scaling="track")
+    codes, _ = run_three_level([fixed, track, halved], 2048)
+    assert np.array_equal(codes[0], codes[1])
+    assert np.count_nonzero(codes[0] != codes[2]) > 100
+
+
+def test_offset_units():
+    assert millivolts_at_v2(1.0) == pytest.approx(V2_UNIT_V * 1e3)
+    assert units_at_v2(millivolts_at_v2(0.37)) == pytest.approx(0.37)
+
+
+def test_garbled_decisions_are_refused():
+    with pytest.raises(ValueError):
+        correct_code([0, 2], [1, 1])
+    with pytest.raises(ValueError):
+        correct_code([1, 0], [1])
+    with pytest.raises(ValueError):
+        element_sequence([0.5], [1])
+
+
+def test_bad_three_level_cases_are_refused():
+    without = {key: value for key, value in THREE_LEVEL.items() if key != "threshold"}
+    for case in (without, dict(THREE_LEVEL, threshold_scaling="volts"), dict(THREE_LEVEL, offset_high=np.nan),
+                 dict(THREE_LEVEL, mismatch=np.inf)):
+        with pytest.raises(ValueError):
+            run_three_level([case], 16)
+    with pytest.raises(ValueError):
+        run_three_level([], 16)
+    with pytest.raises(ValueError):
+        run_three_level([THREE_LEVEL], 16, jitter=np.zeros(8))
+
+
+# TARGETS
+
+def test_power_mean_of_two_records():
+    assert power_mean_db([60.0, 60.0]) == pytest.approx(60.0)
+    assert power_mean_db([60.0, 70.0]) == pytest.approx(62.596, abs=0.001)
+    assert power_mean_db([70.0, 60.0]) == pytest.approx(62.596, abs=0.001)
+
+
+def test_tolerance_interpolates_the_first_crossing():
+    assert tolerance([1.0, 2.0, 4.0], [0.1, 0.3, 0.7]) == pytest.approx(3.0)
+    assert tolerance([1.0, 2.0], [1.0, 2.0]) == pytest.approx(0.5)
+    assert tolerance([1.0, 2.0, 3.0], [0.2, 0.6, 0.4]) == pytest.approx(1.75)
+    assert tolerance([1.0, 2.0], [-0.2, 0.1]) is None
+
+
+def sweep_figures(values, floor, slope):
+    return -10 * np.log10(floor * (1 + slope * np.asarray(values) ** 2))
+
+
+def test_fit_finds_the_quadratic_loss():
+    # noise power 1e-7 (1 + 0.05 v^2): 0.5 dB is lost where 0.05 v^2 = 10^0.05 - 1
+    values = [0.5, 1.0, 2.0, 4.0, 8.0]
+    expected = np.sqrt((10**0.05 - 1) / 0.05)
+    assert fitted_tolerance(values, sweep_figures(values, 1e-7, 0.05), 70.0) == pytest.approx(expected, rel=1e-6)
+
+    # twice the error power gives 1/sqrt(2) of the value
+    half = fitted_tolerance(values, sweep_figures(values, 1e-7, 0.1), 70.0)
+    assert half == pytest.approx(expected / np.sqrt(2), rel=1e-6)
+
+    # the fit ends at the first point that loses 3 dB (8, at 6.2 dB), so 16 does not enter it
+    longer = values + [16.0]
+    bent = sweep_figures(longer, 1e-7, 0.05)
+    bent[-1] -= 10
+    assert fitted_tolerance(longer, bent, 70.0) == pytest.approx(expected, rel=1e-6)
+    bent[-2] -= 10
+    assert fitted_tolerance(longer, bent, 70.0) != pytest.approx(expected, rel=0.05)
+
+
+def test_fit_beyond_the_sweep_or_without_loss_gives_none():
+    values = [0.5, 1.0]
+    assert fitted_tolerance(values, sweep_figures(values, 1e-7, 0.05), 70.0) is None
+    assert fitted_tolerance(values, [70.2, 70.1], 70.0) is None
+
+
+def test_bad_sweeps_are_refused():
+    with pytest.raises(ValueError):
+        fitted_tolerance([1.0, 2.0], [69.0], 70.0)
+    with pytest.raises(ValueError):
+        fitted_tolerance([1.0, 2.0], [69.0, 68.0], np.nan)
+    for values, losses in (([], []), ([1.0, 2.0], [0.1]), ([2.0, 1.0], [0.1, 0.6]), ([0.0, 1.0], [0.0, 0.6]),
+                           ([1.0, 2.0], [0.1, np.nan])):
+        with pytest.raises(ValueError):
+            tolerance(values, losses)
+
+
+def test_offset_draws_repeat():
+    assert np.array_equal(offset_draws(), offset_draws())
+    assert offset_draws(4).shape == (4, 2)
+    with pytest.raises(ValueError):
+        offset_draws(0)
