@@ -1,4 +1,4 @@
-"""Min-max search of the direct-path and inner-feedback coefficients on the loop model."""
+"""Min-max search of the loop coefficients and three-level thresholds on the loop model."""
 
 import argparse
 import itertools
@@ -68,9 +68,8 @@ THRESHOLD_SCALINGS = ("fixed", "track")
 NOISE_UV_THREE = (40.0, 51.7)       # aim, and today's ss_hot .noise estimate
 OFFSET_SEED = 3000
 OFFSET_DRAWS = 8
-PICK_OFFSET_MV = 2.0                # sigma of both comparators while candidates are ranked
-SCREEN_SEEDS = 4
 TODAY_OFFSET_MV = 7.8 / 1.57        # worst of five samples, 1.57 sigma expected
+SCREEN_SEEDS = 4
 LOSS_DB = 0.5
 FIT_STOP_DB = 3.0
 SWAPPED_MISMATCH_ESTIMATE = 0.006   # sigma of a DAC1 half from its sink area
@@ -605,7 +604,7 @@ def three_level_study(settings, nominal, jitter_ps, top, seeds, target_seeds):
     # OFFSET SCREEN, CANDIDATES
     # Noise powers of two seed pairs are averaged at each corner, and every
     # candidate gets the same offset draws, scaled to the screening sigma.
-    screened = [case for point in points for case in with_offsets(point, PICK_OFFSET_MV, draws)]
+    screened = [case for point in points for case in with_offsets(point, TODAY_OFFSET_MV, draws)]
     figures, _ = seeded_sndr(screened, settings, aim_uv, jitter_ps, SCREEN_SEEDS)
     worst = power_mean_db(figures).reshape(len(points), -1).min(axis=1)
     for row, figure in zip(candidates, worst):
@@ -636,8 +635,10 @@ def three_level_study(settings, nominal, jitter_ps, top, seeds, target_seeds):
                     "fixed": MISMATCH_SWEEP_FIXED, "skew": SKEW_SWEEP_PS}
     targets = {}
     for name, values in sweep_values.items():
-        figures = found[name].reshape(len(values), -1).min(axis=1)
+        groups = found[name].reshape(len(values), -1)
+        figures = groups.min(axis=1)
         targets[name] = {"values": values, "worst_db": figures, "loss_db": baseline - figures,
+                         "mean_db": power_mean_db(groups, axis=1),
                          "crossing": tolerance(values, baseline - figures),
                          "tolerated": fitted_tolerance(values, figures, baseline)}
 
@@ -761,7 +762,7 @@ def three_level_report(args, study):
     aim_uv, today_uv = NOISE_UV_THREE
     chosen, point = study["chosen"], study["chosen"]["point"]
     targets = study["targets"]
-    screen = f"worst with {PICK_OFFSET_MV:g} mV offsets (dB)"
+    screen = f"worst with {TODAY_OFFSET_MV:.2f} mV offsets (dB)"
     head = ("| k0 | k1 | I2 (uA) | Vth (mV) | Vth / Vk0 | thresholds | SNDR nominal (dB) | SNDR worst (dB) | "
             "worst RC | worst alpha | worst tone (dBFS) | "
             f"worst of {args.seeds + 1} seeds, {aim_uv:g} uV (dB) | worst of {args.seeds + 1} seeds, "
@@ -811,8 +812,10 @@ def three_level_report(args, study):
         f"The best {args.three_level_top} are run again with {args.seeds} more seed pairs at {aim_uv:g} uV, and with "
         f"{args.seeds + 1} seed pairs at {today_uv:g} uV. "
         f"Then both comparators of each candidate take offsets from {OFFSET_DRAWS} fixed draws "
-        f"(seed {OFFSET_SEED}) at a sigma of {PICK_OFFSET_MV:g} mV, near what an offset row can hold by "
-        f"preamplifier gain and area. There the noise powers of {SCREEN_SEEDS} seed pairs are averaged at each case, "
+        f"(seed {OFFSET_SEED}) at today's spread, a sigma of {TODAY_OFFSET_MV:.2f} mV "
+        "(the worst of five mismatch samples of comp_k0 at tt was -7.8 mV, and the largest magnitude of five "
+        "normal draws is 1.57 sigma on average). "
+        f"There the noise powers of {SCREEN_SEEDS} seed pairs are averaged at each case, "
         "and the worst over draws and cases is taken. "
         "The chosen point is the candidate with the best worst case with offsets. "
         "Vth is given in mV at v2 for nominal RC, and as a fraction of Vk0 = k0 times the v2 unit.",
@@ -853,9 +856,10 @@ def three_level_report(args, study):
         f"{study['scatter_db'] / np.sqrt(args.target_seeds):.2f} dB of scatter, which is not small against "
         f"{LOSS_DB:g} dB. Each target is therefore read from a fit of the in-band noise power, P0 + c v^2, "
         "to the baseline and the sweep up to the first value that loses "
-        f"{FIT_STOP_DB:g} dB, every point weighted by its own power. The offsets, the unswapped mismatch and the "
-        "skew each add an error whose power grows as the square of its size, and the sweeps follow that. "
-        "The first crossing of the sweep, interpolated linearly, is given beside it.",
+        f"{FIT_STOP_DB:g} dB, every point weighted by its own power. The mismatch and the skew add an error "
+        "whose power grows as the square of its size. The offsets do so only until the gap between the two "
+        "thresholds closes at the worst draw, and the loop then loses its zero code, so their fit is the least "
+        "certain of the four. The first crossing of the sweep, interpolated linearly, is given beside each fit.",
         "",
         "| Figure | Value |",
         "|---|---|",
@@ -888,19 +892,21 @@ def three_level_report(args, study):
         "| H | " + " | ".join(f"{high:+.2f}" for high, _ in study["draws"]) + " |",
         "| L | " + " | ".join(f"{low:+.2f}" for _, low in study["draws"]) + " |",
         "",
-        f"{TODAY_OFFSET_MV:.2f} mV is today's comparator offset spread: the worst of five mismatch samples at tt "
-        "was -7.8 mV, and the largest magnitude of five normal draws is 1.57 sigma on average.",
+        "The mean is taken over the draws or the two signs, each at its own worst case, with the noise powers "
+        f"averaged. It shows the trend that the worst of them hides: the worst of {OFFSET_DRAWS} offset draws spans "
+        f"{OFFSET_DRAWS} times as many records as the baseline, and so reads lower even where the offsets cost little.",
         "",
-        "| Sweep | Value | SNDR worst (dB) | Loss (dB) |",
-        "|---|---|---|---|",
+        "| Sweep | Value | SNDR worst (dB) | Loss (dB) | SNDR, mean of draws or signs (dB) |",
+        "|---|---|---|---|---|",
     ]
     sweeps = (("offset", "comparator offset sigma", 1, "mV"),
               ("swapped", "mismatch, swapping", 100, "%"),
               ("fixed", "mismatch, no swapping", 100, "%"),
               ("skew", "edge skew, either sign", 1, "ps"))
     for name, label, scale, unit in sweeps:
-        for value, figure, loss in zip(targets[name]["values"], targets[name]["worst_db"], targets[name]["loss_db"]):
-            lines.append(f"| {label} | {value * scale:.3g} {unit} | {figure:.1f} | {loss:.2f} |")
+        sweep = targets[name]
+        for value, figure, loss, mean in zip(sweep["values"], sweep["worst_db"], sweep["loss_db"], sweep["mean_db"]):
+            lines.append(f"| {label} | {value * scale:.3g} {unit} | {figure:.1f} | {loss:.2f} | {mean:.1f} |")
     lines += [
         "",
         "Not in this model: the comparators' own noise and hysteresis, a threshold that moves with the previous "

@@ -12,33 +12,127 @@ I2 is the switched part of DAC2 that sets k1 with R2 and C2 kept, I2 = k1 T I1 /
 
 | Direct path | k0 | k1 | I2 (uA) | SNDR nominal (dB) | SNDR worst (dB) | worst RC | worst alpha | worst tone (dBFS) | worst of 5 seeds (dB) | peak y1 | peak y2 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| fixed in volts, first circuit | 1.4 | 3.2 | 80.0 | 63.2 | 60.5 | 1.54 | 0.52 | -6.5 | 58.7 | 4.88 | 16.95 |
-| tracking T/(RC), first circuit | 1.4 | 3.2 | 80.0 | 63.2 | 60.6 | 1.54 | 0.52 | -5.5 | 59.8 | 4.21 | 12.76 |
-| fixed in volts, best pair | 1.2 | 3.0 | 75.0 | 62.2 | 60.7 | 1.54 | 0.52 | -6.5 | 60.2 | 4.99 | 18.20 |
-| tracking T/(RC), best pair | 1.3 | 2.0 | 50.0 | 64.9 | 62.7 | 1.54 | 0.56 | -6.0 | 61.2 | 5.78 | 25.07 |
-| tracking (T/RC)^2, best pair | 1.5 | 2.0 | 50.0 | 64.2 | 62.9 | 0.71 | 0.56 | -6.5 | 62.3 | 3.99 | 13.79 |
+| fixed in volts, first circuit | 1.4 | 3.2 | 80.0 | 63.7 | 59.9 | 1.54 | 0.52 | -6.5 | 59.0 | 4.94 | 17.66 |
+| tracking T/(RC), first circuit | 1.4 | 3.2 | 80.0 | 63.7 | 61.3 | 1.54 | 0.52 | -6.0 | 60.4 | 4.22 | 12.99 |
+| fixed in volts, best pair | 1.3 | 3.2 | 80.0 | 62.6 | 60.5 | 0.71 | 0.56 | -5.5 | 59.4 | 4.98 | 17.95 |
+| tracking T/(RC), best pair | 1.4 | 2.2 | 55.0 | 65.1 | 62.7 | 1.54 | 0.52 | -6.0 | 61.7 | 5.04 | 18.37 |
+| tracking (T/RC)^2, best pair | 1.4 | 2.0 | 50.0 | 64.5 | 63.0 | 1.54 | 0.60 | -6.5 | 62.2 | 4.12 | 14.53 |
 
 ## Tracking T/(RC), best 20 pairs
 
 | k0 | k1 | I2 (uA) | SNDR nominal (dB) | SNDR worst (dB) | worst RC | worst alpha | worst tone (dBFS) | worst of 5 seeds (dB) | peak y1 | peak y2 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 1.3 | 2.0 | 50.0 | 64.9 | 62.7 | 1.54 | 0.56 | -6.0 | 61.2 | 5.78 | 25.07 |
-| 1.3 | 2.2 | 55.0 | 64.8 | 62.6 | 1.54 | 0.52 | -6.5 | 61.9 | 4.52 | 15.56 |
-| 1.4 | 2.2 | 55.0 | 63.8 | 62.5 | 1.54 | 0.52 | -6.0 | 61.5 | 4.02 | 12.68 |
-| 1.4 | 2.0 | 50.0 | 64.6 | 62.4 | 1.54 | 0.56 | -6.5 | 61.7 | 4.43 | 15.22 |
-| 1.5 | 2.2 | 55.0 | 64.4 | 62.1 | 1.54 | 0.56 | -6.5 | 60.9 | 3.75 | 11.03 |
-| 1.4 | 2.4 | 60.0 | 64.0 | 62.1 | 1.54 | 0.60 | -6.5 | 61.8 | 4.29 | 13.96 |
-| 1.5 | 2.4 | 60.0 | 64.4 | 61.9 | 1.54 | 0.52 | -6.5 | 61.4 | 3.55 | 9.64 |
-| 1.5 | 2.0 | 50.0 | 64.2 | 61.8 | 1.54 | 0.52 | -5.5 | 60.9 | 4.13 | 13.08 |
-| 1.3 | 2.6 | 65.0 | 64.1 | 61.8 | 1.54 | 0.52 | -6.5 | 61.4 | 4.34 | 14.17 |
-| 1.3 | 2.4 | 60.0 | 64.1 | 61.8 | 1.54 | 0.56 | -6.5 | 61.7 | 4.38 | 14.53 |
-| 1.2 | 2.4 | 60.0 | 64.9 | 61.7 | 0.71 | 0.60 | -6.5 | 61.2 | 4.56 | 15.55 |
-| 1.4 | 2.6 | 65.0 | 63.9 | 61.6 | 1.54 | 0.56 | -6.5 | 61.4 | 3.77 | 10.75 |
-| 1.2 | 2.2 | 55.0 | 63.9 | 61.6 | 0.71 | 0.60 | -6.5 | 60.3 | 5.46 | 21.79 |
-| 1.4 | 2.8 | 70.0 | 64.0 | 61.6 | 1.54 | 0.52 | -6.0 | 60.9 | 3.89 | 11.24 |
-| 1.2 | 2.8 | 70.0 | 63.8 | 61.5 | 1.00 | 0.60 | -6.5 | 60.7 | 4.61 | 15.61 |
-| 1.5 | 2.8 | 70.0 | 63.9 | 61.5 | 1.54 | 0.60 | -6.5 | 60.2 | 3.78 | 10.61 |
-| 1.5 | 2.6 | 65.0 | 64.6 | 61.5 | 1.54 | 0.52 | -6.5 | 61.2 | 3.67 | 10.16 |
-| 1.7 | 2.6 | 65.0 | 63.8 | 61.4 | 1.54 | 0.52 | -6.0 | 60.7 | 3.49 | 9.43 |
-| 1.3 | 2.8 | 70.0 | 64.0 | 61.4 | 1.54 | 0.52 | -6.5 | 61.1 | 4.32 | 13.89 |
-| 1.8 | 3.0 | 75.0 | 63.8 | 61.3 | 1.54 | 0.52 | -6.5 | 59.6 | 3.55 | 9.54 |
+| 1.4 | 2.2 | 55.0 | 65.1 | 62.7 | 1.54 | 0.52 | -6.0 | 61.7 | 5.04 | 18.37 |
+| 1.4 | 2.0 | 50.0 | 64.5 | 62.7 | 1.54 | 0.52 | -6.5 | 61.7 | 6.41 | 31.29 |
+| 1.5 | 2.2 | 55.0 | 64.2 | 62.3 | 1.54 | 0.52 | -6.0 | 61.6 | 4.07 | 12.51 |
+| 1.2 | 2.6 | 65.0 | 64.8 | 62.0 | 1.54 | 0.52 | -6.5 | 61.4 | 4.67 | 16.91 |
+| 1.5 | 2.4 | 60.0 | 64.5 | 61.9 | 1.54 | 0.52 | -6.5 | 61.4 | 3.61 | 10.10 |
+| 1.2 | 2.8 | 70.0 | 63.2 | 61.9 | 1.54 | 0.52 | -6.0 | 61.2 | 4.67 | 16.29 |
+| 1.4 | 2.4 | 60.0 | 64.2 | 61.9 | 1.54 | 0.52 | -6.5 | 61.8 | 4.15 | 13.28 |
+| 1.3 | 2.4 | 60.0 | 64.6 | 61.8 | 1.54 | 0.52 | -6.5 | 61.6 | 4.66 | 17.07 |
+| 1.2 | 2.4 | 60.0 | 64.4 | 61.8 | 0.71 | 0.60 | -5.5 | 61.2 | 4.92 | 18.04 |
+| 1.3 | 2.2 | 55.0 | 64.4 | 61.7 | 0.71 | 0.60 | -6.0 | 61.6 | 5.04 | 19.40 |
+| 1.5 | 2.0 | 50.0 | 64.0 | 61.7 | 1.54 | 0.52 | -6.5 | 61.0 | 4.98 | 19.76 |
+| 1.7 | 2.6 | 65.0 | 64.2 | 61.7 | 1.54 | 0.52 | -6.5 | 60.6 | 3.38 | 9.66 |
+| 1.2 | 2.2 | 55.0 | 65.0 | 61.6 | 0.71 | 0.60 | -5.5 | 60.5 | 5.39 | 23.44 |
+| 1.6 | 2.4 | 60.0 | 64.0 | 61.5 | 1.54 | 0.60 | -6.5 | 61.0 | 3.52 | 9.52 |
+| 1.3 | 3.0 | 75.0 | 64.2 | 61.5 | 1.54 | 0.52 | -6.0 | 60.0 | 4.42 | 14.49 |
+| 1.6 | 2.6 | 65.0 | 64.2 | 61.5 | 1.54 | 0.52 | -6.5 | 60.6 | 3.53 | 9.59 |
+| 1.4 | 2.6 | 65.0 | 63.8 | 61.4 | 1.54 | 0.56 | -6.5 | 61.0 | 4.05 | 12.50 |
+| 1.3 | 2.6 | 65.0 | 64.6 | 61.4 | 1.54 | 0.52 | -6.5 | 61.4 | 4.62 | 16.27 |
+| 1.4 | 2.8 | 70.0 | 64.5 | 61.3 | 1.54 | 0.52 | -6.5 | 60.9 | 3.94 | 11.96 |
+| 1.4 | 3.2 | 80.0 | 63.7 | 61.3 | 1.54 | 0.52 | -6.0 | 60.4 | 4.22 | 12.99 |
+
+## Three-level mode
+
+The three-level loop is the same loop with two comparators on v2 plus the direct path, H against +Vth and L against -Vth, each with its own input offset. The code is corrected once (dH' = dH and dL), and the output y = dH' + dL - 1, the direct path k0 y, the DAC elements and the toggle all take it. DAC1 and the switched part of DAC2 are each two half elements, A and B, that add plus or minus half of the single-bit DAC level: eA = dL and (dH' or s), eB = dL and (dH' or not s), with s flipping after each code 0. An A-B mismatch m weights A by 1 + m/2 and B by 1 - m/2, the same in both DACs. Both elements share the clock edge and its jitter, and a rising element edge is delayed by the edge skew. The direct path tracks T/(RC), and the thresholds are either fixed in volts or a fraction of the tracking Vk0. The corners, tones, OTAs, record length and 5 ps of jitter are those of the single-bit search, and the first integrator's noise is 40 uV (the mode's aim) or 51.7 uV (the ss_hot .noise estimate of int1_noise).
+
+Every point of k0 0.6 to 1.5 in steps of 0.1, k1 1.2 to 3.0 in steps of 0.2 and Vth 0.3 to 1.0 in steps of 0.1 loop units at v2 (9.0 to 30.1 mV at nominal RC), each with both threshold scalings (1600 points), is scored by its worst SNDR of the 27 cases with ideal comparators at 40 uV and seeds 1000 and 2000. The best 12 are run again with 4 more seed pairs at 40 uV, and with 5 seed pairs at 51.7 uV. Then both comparators of each candidate take offsets from 8 fixed draws (seed 3000) at today's spread, a sigma of 4.97 mV (the worst of five mismatch samples of comp_k0 at tt was -7.8 mV, and the largest magnitude of five normal draws is 1.57 sigma on average). There the noise powers of 4 seed pairs are averaged at each case, and the worst over draws and cases is taken. The chosen point is the candidate with the best worst case with offsets. Vth is given in mV at v2 for nominal RC, and as a fraction of Vk0 = k0 times the v2 unit.
+
+### Candidates
+
+| k0 | k1 | I2 (uA) | Vth (mV) | Vth / Vk0 | thresholds | SNDR nominal (dB) | SNDR worst (dB) | worst RC | worst alpha | worst tone (dBFS) | worst of 5 seeds, 40 uV (dB) | worst of 5 seeds, 51.7 uV (dB) | worst with 4.97 mV offsets (dB) | peak y1 | peak y2 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.1 | 2.0 | 50.0 | 27.0 | 0.82 | tracking Vk0 | 69.5 | 67.1 | 1.54 | 0.52 | -6.5 | 65.9 | 64.7 | 62.5 | 3.03 | 8.69 |
+| 1.0 | 2.2 | 55.0 | 18.0 | 0.60 | tracking Vk0 | 68.2 | 67.1 | 1.54 | 0.56 | -6.0 | 66.1 | 64.6 | 65.9 | 3.43 | 9.53 |
+| 1.1 | 1.8 | 45.0 | 18.0 | 0.55 | fixed in volts | 68.7 | 67.1 | 1.54 | 0.52 | -6.5 | 65.8 | 65.0 | 61.6 | 3.14 | 8.10 |
+| 0.9 | 2.6 | 65.0 | 24.0 | 0.89 | tracking Vk0 | 68.1 | 67.0 | 1.54 | 0.60 | -6.5 | 65.8 | 64.5 | 65.6 | 3.35 | 9.30 |
+| 1.1 | 2.6 | 65.0 | 21.0 | 0.64 | tracking Vk0 | 68.7 | 67.0 | 1.00 | 0.52 | -6.5 | 66.0 | 64.3 | 65.9 | 3.00 | 7.15 |
+| 1.0 | 2.0 | 50.0 | 27.0 | 0.90 | tracking Vk0 | 69.4 | 67.0 | 0.71 | 0.60 | -6.5 | 66.3 | 65.3 | 62.3 | 3.76 | 11.33 |
+| 1.0 | 2.0 | 50.0 | 18.0 | 0.60 | tracking Vk0 | 68.6 | 66.9 | 1.54 | 0.52 | -6.0 | 66.2 | 64.9 | 65.8 | 3.47 | 10.55 |
+| 1.1 | 1.8 | 45.0 | 15.0 | 0.45 | tracking Vk0 | 68.4 | 66.9 | 1.54 | 0.52 | -6.5 | 66.6 | 65.2 | 65.2 | 2.81 | 6.44 |
+| 1.2 | 2.4 | 60.0 | 18.0 | 0.50 | tracking Vk0 | 68.2 | 66.9 | 1.54 | 0.60 | -6.5 | 65.8 | 64.7 | 64.4 | 2.83 | 6.10 |
+| 1.0 | 2.4 | 60.0 | 18.0 | 0.60 | tracking Vk0 | 68.7 | 66.9 | 1.54 | 0.52 | -6.5 | 66.0 | 65.3 | 65.8 | 3.45 | 9.16 |
+| 1.1 | 2.2 | 55.0 | 18.0 | 0.55 | tracking Vk0 | 69.0 | 66.9 | 1.54 | 0.52 | -6.5 | 66.2 | 65.0 | 65.1 | 2.73 | 6.00 |
+| 1.0 | 2.2 | 55.0 | 27.0 | 0.90 | tracking Vk0 | 68.6 | 66.8 | 1.54 | 0.56 | -6.5 | 65.8 | 64.5 | 63.2 | 3.56 | 9.78 |
+
+The best point of each threshold scaling on the first seed pair alone:
+
+| thresholds | k0 | k1 | Vth (mV) | Vth / Vk0 | SNDR worst (dB) | worst RC | worst alpha |
+|---|---|---|---|---|---|---|---|
+| fixed in volts | 1.1 | 1.8 | 18.0 | 0.55 | 67.1 | 1.54 | 0.52 |
+| tracking Vk0 | 1.1 | 2.0 | 27.0 | 0.82 | 67.1 | 1.54 | 0.52 |
+
+### Chosen point and targets
+
+The chosen point is k0 = 1.0, k1 = 2.2 (I2 = 55.0 uA) and Vth = 18.0 mV at nominal RC (0.60 Vk0), tracking Vk0. Its targets are the values that cost 0.5 dB of worst-case SNDR there, at 40 uV. For the sweeps below the noise powers of 8 seed pairs are averaged at each of the 27 cases, and the worst is taken over the cases and over the offset draws or both signs of the mismatch and skew. A single record's SNDR scatters by 0.45 dB rms at a case in this run (the chosen point's 8 seed pairs), so each figure of a sweep carries about 0.16 dB of scatter, which is not small against 0.5 dB. Each target is therefore read from a fit of the in-band noise power, P0 + c v^2, to the baseline and the sweep up to the first value that loses 3 dB, every point weighted by its own power. The mismatch and the skew add an error whose power grows as the square of its size. The offsets do so only until the gap between the two thresholds closes at the worst draw, and the loop then loses its zero code, so their fit is the least certain of the four. The first crossing of the sweep, interpolated linearly, is given beside each fit.
+
+| Figure | Value |
+|---|---|
+| SNDR worst, ideal comparators and elements, 40 uV, first seed pair | 67.1 dB |
+| SNDR worst of 5 seed pairs, 40 uV | 66.1 dB |
+| SNDR worst of 5 seed pairs, 51.7 uV | 64.6 dB |
+| SNDR worst, noise powers of 8 seed pairs averaged, 40 uV | 66.7 dB |
+| SNDR worst, noise powers of 8 seed pairs averaged, 51.7 uV | 65.5 dB |
+
+| Target, for 0.5 dB of worst-case SNDR | From the fit | First crossing |
+|---|---|---|
+| Comparator offset, sigma of each comparator | 5.42 mV | 0.91 mV |
+| A-B element mismatch with swapping | 4.93 % | 5.28 % |
+| A-B element mismatch without swapping | 0.12 % | 0.15 % |
+| DAC edge skew, either sign | 3.59 ps | 3.36 ps |
+
+With everything at once, both comparators' offsets drawn at 5.42 mV, an edge skew of 3.59 ps of either sign and a 0.6% A-B mismatch with swapping (the sigma of a DAC1 half from its sink area), the worst case at 40 uV is 65.8 dB (0.96 dB under the baseline).
+
+The offset sweep scales the same 8 draws (H and L, in sigmas):
+
+| draw | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| H | +0.44 | -0.59 | -0.74 | -0.59 | +0.44 | -0.89 | +0.47 | -1.01 |
+| L | -0.65 | -0.93 | +0.39 | -0.07 | -0.61 | +1.16 | +0.31 | +1.46 |
+
+The mean is taken over the draws or the two signs, each at its own worst case, with the noise powers averaged. It shows the trend that the worst of them hides: the worst of 8 offset draws spans 8 times as many records as the baseline, and so reads lower even where the offsets cost little.
+
+| Sweep | Value | SNDR worst (dB) | Loss (dB) | SNDR, mean of draws or signs (dB) |
+|---|---|---|---|---|
+| comparator offset sigma | 0.5 mV | 66.4 | 0.37 | 66.6 |
+| comparator offset sigma | 1 mV | 66.2 | 0.53 | 66.5 |
+| comparator offset sigma | 1.5 mV | 65.9 | 0.79 | 66.5 |
+| comparator offset sigma | 2 mV | 65.8 | 0.91 | 66.4 |
+| comparator offset sigma | 2.5 mV | 66.0 | 0.77 | 66.4 |
+| comparator offset sigma | 3 mV | 66.2 | 0.56 | 66.5 |
+| comparator offset sigma | 4 mV | 66.1 | 0.67 | 66.4 |
+| comparator offset sigma | 4.97 mV | 66.1 | 0.64 | 66.5 |
+| comparator offset sigma | 7.8 mV | 65.2 | 1.50 | 66.1 |
+| mismatch, swapping | 1 % | 66.6 | 0.12 | 66.7 |
+| mismatch, swapping | 2 % | 66.5 | 0.28 | 66.6 |
+| mismatch, swapping | 5 % | 66.3 | 0.45 | 66.4 |
+| mismatch, swapping | 10 % | 65.3 | 1.39 | 65.6 |
+| mismatch, swapping | 20 % | 61.7 | 5.02 | 61.9 |
+| mismatch, swapping | 30 % | 58.5 | 8.24 | 58.7 |
+| mismatch, no swapping | 0.05 % | 66.7 | 0.05 | 66.7 |
+| mismatch, no swapping | 0.1 % | 66.5 | 0.19 | 66.6 |
+| mismatch, no swapping | 0.2 % | 65.9 | 0.78 | 65.9 |
+| mismatch, no swapping | 0.5 % | 61.7 | 5.01 | 62.0 |
+| mismatch, no swapping | 1 % | 57.0 | 9.73 | 57.0 |
+| edge skew, either sign | 0.5 ps | 66.6 | 0.09 | 66.7 |
+| edge skew, either sign | 1 ps | 66.8 | -0.04 | 66.8 |
+| edge skew, either sign | 2 ps | 66.4 | 0.28 | 66.5 |
+| edge skew, either sign | 3 ps | 66.3 | 0.42 | 66.4 |
+| edge skew, either sign | 5 ps | 65.8 | 0.88 | 65.9 |
+| edge skew, either sign | 7 ps | 65.0 | 1.76 | 65.1 |
+| edge skew, either sign | 10 ps | 63.8 | 2.89 | 63.8 |
+
+Not in this model: the comparators' own noise and hysteresis, a threshold that moves with the previous code (one full pair B per comparator is assumed), separate mismatches in DAC1 and DAC2, OTA slew and clipping, and the excess third harmonic that the transistor tones show against the model. The figures are the loop model's, not the schematic's.
+
+The whole run took 503 s of CPU on one core.
