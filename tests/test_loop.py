@@ -459,3 +459,11 @@ def test_offset_draws_repeat():
     assert offset_draws(4).shape == (4, 2)
     with pytest.raises(ValueError):
         offset_draws(0)
+
+
+@pytest.mark.parametrize("argv", [["--target-seeds", "1"], ["--three-level-top", "0"], ["--clocks", "many"],
+                                  ["--scaling", "volts"]])
+def test_garbled_search_arguments_stop_the_run(argv):
+    with pytest.raises(SystemExit) as stop:
+        main(argv)
+    assert stop.value.code != 0
