@@ -13,6 +13,11 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **19 mV servo offset in that slow servo.** Its weak-inversion 1/16 output mirrors sat at unequal drain voltages. The slow servo was dropped.
 - **Regulation lost at ss_hot with PMOS W/L = 1.** The reference amplifier ran out of headroom and the replica top fell to 0.565 V. W/L = 2 was kept.
 
+### DAC1 noise toward 40 uV
+
+- **DAC1 current 8.7% low behind a gate filter (bias_idac, ss_hot).** A filter of about 227 MOhm (five subthreshold NMOS in series, biased from a replica) and 20 pF was placed between the DAC1 servo and the DAC1 sink gate. The sink's gate leakage, 39 pA at 100 C in the kit's model, dropped 8.6 mV across it. A filter resistor low enough for the leakage (a few MOhm) leaves its own noise in the band unless the capacitor is near a nanofarad, so the filter was dropped. The chain's noise is thermal at ss_hot, and its current was raised instead: R_rep in five strings, the copy at eight DAC currents and the reference amplifier at 120 uA.
+- **Reference loop margin of 41.6 degrees at ff_cold (bias_loop).** The reference amplifier at 80 uA with a 96 um by 4 um pair put a large gate capacitance on rtop and raised the loop's unity-gain frequency to 7.2 MHz. The pair is now 2 um long at the same current density, and 10 pF from pgate to vdd keeps pgate dominant (59.6 degrees at ff_cold with the amplifier at 120 uA).
+
 ## Comparator
 
 - **Hysteresis toward the previous decision (comp_k0).** The SR latch's NAND inputs loaded the two StrongARM outputs differently depending on the stored state, which shrank the direct-path voltage from 36 to 30 mV. Equal two-inverter buffers now sit between the StrongARM latch and the SR latch.
