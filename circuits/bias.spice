@@ -1,7 +1,7 @@
 .subckt bias vref ibias1 ibias2 ipre ik0 vbdac1 vbdac2 vdd vss
 
 * REFERENCE LOOP
-xref1 refmirror rtop reftail vss sg13_lv_nmos w=72u l=2u ng=18 ; 60 uA a side in weak inversion, a sixth of the 10 uA pair's noise power
+xref1 refmirror rtop reftail vss sg13_lv_nmos w=72u l=2u ng=18 ; 60 uA a side at the density of a 10 uA pair, a sixth of its noise power
 xref2 pgate vref reftail vss sg13_lv_nmos w=72u l=2u ng=18
 xrefload1 refmirror refmirror vdd vdd sg13_lv_pmos w=72u l=6u ng=18 ; six mirror units, so its Vsg tracks pgate
 xrefload2 pgate refmirror vdd vdd sg13_lv_pmos w=72u l=6u ng=18
