@@ -175,3 +175,73 @@ Review repairs
      - high
      - The DC runs take trtol 50 and steps of up to 1 ns between the edges, at reltol 1e-4 (reltol 1e-3 stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs). dac_step and dac_skew take steps of up to 50 ps. Mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only.
      - The CI run of the README: SIGNOFF PASS for both configurations in 2761 s of wall time on 8 cores, over the 30 minute aim. DC runs 200 to 289 s of CPU each, with 0.0078, 0 and 0 FS of mean error at -0.5, 0 and +0.5 at every corner, as before the change; dac_step unchanged (0.32 ns, alpha 0.53648 at tt); dac_skew -4.66 ps at tt against -4.51 ps.
+
+Third round: the landed work and the three-level plan
+-----------------------------------------------------
+
+With the specification built and signed off, the landed circuits, benches, model, layout script and decimator were read again, and the plan's Three-level mode was read against the whole design. L1 to L6 are faults in the landed work, T1 to T5 faults in the three-level plan, which were fixed in the plan before any three-level circuit exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - The model leaked 1/(A rho) a clock from each integrator, where an RC integrator leaks T/(A R C): 3.2 times too much in the first integrator and 4.2 times in the second. loop.py carried the same leak.
+     - high
+     - LEAK1 = (V1 unit / FS) / (A1 rho) and LEAK2 = (V2 unit / V1 unit) / (A2 rho) in model/passo_sigma.sv and model/loop.py. The loop search and every model row were run again.
+     - tests/test_model.py ``test_open_integrator_gain_is_ota_gain``: the open first integrator of the SystemVerilog model (tests/open_integrator_tb.sv) gives a DC gain of 31.62 for 30 dB at rho 0.72 and 1.53, within 1% (the old leak reads 9.9). tests/test_loop.py holds the same test on loop.py's integrator map. doc/loop_search.md regenerated (``make loop``).
+   * - L2
+     - The model against the transistors was judged on one quiet 2^12-clock record a corner, which is chaotic, with the transistors on the schematic and the model on the extracted integrator1's block figures. doc/tone.md explained the model's higher H2 by one DAC's skew applied to both DACs, while the two views' skews differed.
+     - high
+     - benches/modulator_tone.py feeds seeded input noise at the corner's int1_noise density (a PWL source, one draw a clock) and 5 ps rms of seeded jitter on every clock edge, on the extracted integrator1 that CI simulates. ``python3 -m model.sweep tone LOG --seeds 16`` runs the model with the same corner's block figures over 16 seeds. The H2 text was corrected.
+     - L2_RUN
+   * - L3
+     - The decimator raised valid on the words whose 190-bit sinc3 window still reached into the reset state (-0.85 and -0.19 of full scale at a zero input), and the bench's reference padded with zeros the same way.
+     - high
+     - valid stays low for the first three words after every reset, the windows that reach back before it, and the first valid word is the first full window.
+     - decimator_tb checks valid low for those words after each of its two resets, and compares the first valid word with the full-window reference (272 words, 0 failures). The old decimator fails it with 6 failures, and a planted fault (tests/faults/valid_on_partial_word.patch, valid on the third word) with 2. The logic fault comb_double_delay stays caught.
+   * - L4
+     - integrator1's capacitor channel ran zp at the bottom, so its drops from Cc_p and Rz crossed eight tracks and zp carried 5 fF more than zn. The drawn block moved the DAC edge skew from -1.99 ps (schematic) to -4.66 ps at tt. The comment claimed equal wiring.
+     - medium
+     - The zero nodes run as a pair on the top tracks and outn runs below outp (zp 29.4 and zn 28.8 fF, outp 293.4 and outn 294.6 fF). The comment states what is drawn.
+     - ``dac_skew`` at tt: -2.21 ps on the extracted integrator1 against -1.99 ps on the schematic, before the bias block's noise change (doc/design_failures.md). Own row ``dac_edge_skew`` at every corner in CI. integrator1's analog configuration: DRC clean and LVS matched.
+   * - L5
+     - integrator2's C2 comment said it set k1 = 3.2 with the 80 uA DAC2, and integrator1's cited k0 = 1.4 and k1 = 3.2.
+     - low
+     - Both comments state today's values: k1 = 2.2 from the 55 uA switched part of DAC2, and C2 setting the 30.05 mV loop unit at v2, the scale of k0 = 1.3.
+     - Read again in circuits/integrator1.spice and circuits/integrator2.spice.
+   * - L6
+     - L6_CASE
+     - medium
+     - L6_FIX
+     - L6_RUN
+   * - T1
+     - Offsets can cross the two thresholds and give dH = 1 with dL = 0, which the first plan fed back as -1 while its code read 0.
+     - high
+     - The code is corrected once (dH' = dH and dL) and the output, DAC elements, direct path, toggle and model all take it.
+     - The loop model: tests/test_loop.py forces dH = 1 with dL = 0 and gets y = -1 with both elements negative and no toggle. Open for the transistor bench, which waits for the three-level circuits.
+   * - T2
+     - The thresholds are of the size of the comparators' offsets (-7.8 mV in five samples at tt), far beyond the first plan's plus or minus 20%.
+     - high
+     - The search takes the measured offset spread, and an own row will hold each comparator's mode-1 offset to what the search tolerates.
+     - doc/loop_search.md (``make loop``, loop model): at k0 = 1.0, k1 = 2.2 and Vth = 18 mV tracking Vk0, an offset sigma of 5.4 mV costs 0.5 dB of worst case by a fit of the sweep (the sweep first loses 0.5 dB at 0.9 mV), and offsets drawn at today's 4.97 mV give 65.9 dB against 66.1 dB ideal. Open for the mode-1 offset row, which waits for the three-level circuits.
+   * - T3
+     - The first budget took 76 dB for jitter, left out the edge skew, and its noise remedy left the reference amplifier's share, a floor near 41 uV.
+     - high
+     - Targets from the three-level min-max search. The bias block's reference chain now runs at five DAC currents with a 120 uA reference amplifier, so the first integrator's noise is under 40 uV at every corner.
+     - doc/loop_search.md: worst case 66.1 dB at 40 uV and 64.6 dB at 51.7 uV (worst of 5 seed pairs, loop model), an edge skew of 3.6 ps for 0.5 dB. Own row ``int1_noise_low`` (40 uV, .noise estimate) at every corner in CI.
+   * - T4
+     - The three-level runs had no CPU budget while CI already took 2761 s.
+     - high
+     - A CPU line for each new run measured at tt on the first mode-1 schematic before its bench is written; CI under 3600 s.
+     - Open: waits for the first mode-1 schematic. The CI wall time of this round is in the README.
+   * - T5
+     - Pair B split into half pairs switched by the two elements makes each threshold depend on the previous code.
+     - medium
+     - One full pair B per comparator, whose gates select one tap voltage per code.
+     - Open: waits for the three-level comparator. The loop model assumes one full pair B per comparator (doc/loop_search.md).
