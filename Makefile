@@ -27,6 +27,7 @@ RHO ?= 1.0
 ALPHA ?= 0.54
 K0 ?= 1.3
 SEED ?= 1
+SEEDS ?= 16
 QUIET ?=
 VIEW ?=
 TONE_NAME = tone_$(CORNER)$(if $(QUIET),_quiet,_seed$(SEED))
@@ -44,7 +45,7 @@ MODEL_LOG ?= build/signoff/passo_sigma.sim.model_tone/spec/model_tone/$(CORNER)/
 $(MODEL_LOG):
 	signoff sim $(CONFIG) model_tone --corner $(CORNER)
 model-tone: $(MODEL_LOG)
-	$(PYTHON) -m model.sweep tone $(MODEL_LOG) $(if $(QUIET),--quiet)
+	$(PYTHON) -m model.sweep tone $(MODEL_LOG) $(if $(QUIET),--quiet,--seeds $(SEEDS))
 sweep: $(MODEL_LOG)
 	$(PYTHON) -m model.sweep amplitude $(MODEL_LOG)
 

@@ -66,9 +66,9 @@ The whole CI run took 2761 s of wall time on 8 cores (the spec check 1837 s, the
 
 dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
 
-The ideal-loop search (doc/loop_search.md, made by `make loop`) scores each pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop. The first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 60.5 dB there and 58.7 dB over five noise seeds. The chosen pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 62.6 dB and 61.9 dB over five seeds, with 64.8 dB at the nominal corner. These are model figures of the loop alone. The sndr row takes its figure from the real-number SystemVerilog model instead (model_tone). The loop model also takes the DAC's edge skew (`python3 -m model.loop --predict --skew-ps S`), and with the skews of dac_skew it gives H2 of -75 dBc at tt and -79, -78 and -84 dBc at ss_hot, ss_cold and ff_cold (records of 2^14 clocks, RC over nominal 1.0, 1.53, 1.53 and 0.72).
+The loop search (doc/loop_search.md, made by `make loop`, loop model) scores each single-bit pair of k0 and k1 by its worst SNDR over RC 0.71 to 1.54, loop delay 0.52 to 0.60 and tones at -6.5, -6 and -5.5 dBFS, with 51.6 uV of input noise and 5 ps of DAC jitter inside the loop, and with each integrator leaking T/(A R C) a clock. The circuit's pair (k0 = 1.3, k1 = 2.2, tracking T/(RC)) reaches 61.7 dB there, 61.6 dB over five noise seeds and 64.4 dB at the nominal corner. The best tracking pair is now k0 = 1.4, k1 = 2.2 with 62.7 dB, 1 dB better, and the first circuit's pair (k0 = 1.4, k1 = 3.2, fixed in volts) reaches 59.9 dB. The same search sets the three-level mode's targets. Its chosen point is k0 = 1.0, k1 = 2.2 and thresholds at 18 mV (0.6 Vk0) that track Vk0, with a worst case of 66.1 dB at 40 uV and 64.6 dB at 51.7 uV (worst of five seed pairs). There, each of the following costs 0.5 dB of worst case: a comparator offset sigma of 5.4 mV, an A-B element mismatch of 4.9% with swapping or 0.12% without it, and an edge skew of 3.6 ps. With all of them together the worst case is 65.8 dB. These are loop-model figures. The sndr row takes its figure from the real-number SystemVerilog model (model_tone). The loop model also takes the DAC's edge skew (`python3 -m model.loop --predict --skew-ps S`).
 
-The first integrator's noise was not lowered toward 45 uV in this round. The noise summary of int1_noise at ss_hot (the same deck with ngspice's per-device summary, run once, extracted integrator1 with the other blocks' schematics, a .noise estimate) puts 55% of the noise power in the bias block's DAC1 reference (the main mirror 18%, the copy sink and the copy 10% each, the reference pair and loads the rest), 19% in the DAC1 sink, 15% in OTA1 and 11% in R1. Reaching 45 uV needs the DAC current's noise power about halved, which means about twice the overdrive on the long mirror devices. xmain has 0.48 V of source-drain voltage at 1.08 V, so that needs a new reference arrangement, not a resize, and was left for a later round.
+The first integrator's noise is under 40 uV at every corner (own row int1_noise_low, a .noise estimate), against 51.7 uV at ss_hot before. The bias block's reference chain now runs at five DAC currents: R_rep is five strings of the 50-unit replica in parallel, the main mirror and the DAC1 copy carry five and eight DAC currents, and the reference amplifier runs on 120 uA with 10 pF on its output. The noise summary of int1_noise at ss_hot (a copy of the deck with ngspice's per-device summary, extracted integrator1, the other blocks' schematics) now puts 33% of the noise power in the DAC1 sink, 27% in OTA1, 18% in R1 and 22% in the reference chain, against 55% before. A low-pass filter between the servo and the DAC1 sink gate was tried and dropped: a resistor large enough to take the chain's noise out of the band (227 MOhm with 20 pF) dropped 8.6 mV of the sink's gate leakage at 100 C and set the DAC current 8.7% low (doc/design_failures.md). The bias block now draws 1.30 mA at tt instead of 0.41 mA.
 
 The transistor tone runs (`make tone`, schematic, no noise or jitter, 2^12 clocks) are recorded in doc/tone.md beside the loop's prediction for the same record. They give an SNDR of 70.1, 65.6 and 71.6 dB and an H2 of -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md) held every row. The least margins there are int1_pm_cm at 54.1 deg and int1_pm_dm at 55.8 deg (ss devices, bcs passives, 0 C, 1.08 V), the transfer window at 1.95 ns at the same crossing, and the edge skew at -5.5 ps (ff devices, bcs passives, 100 C, 1.08 V).
 
@@ -94,9 +94,9 @@ Other targets:
 |---|---|
 | `make sim BENCH=int1_loop CORNER=ss_hot` | one bench at one corner |
 | `make layout` | integrator1 from layout/integrator1.tcl, its extraction and the reduced netlist in build/ |
-| `make loop` | the loop-search table, doc/loop_search.md |
-| `make tone CORNER=tt` | the whole transistor modulator on a -6 dBFS 250 kHz tone for 2^12 clocks (schematic, outside CI), then the loop's prediction (set RHO, ALPHA and K0, the measured k0 times rho, for the corner) |
-| `make model-tone CORNER=tt` | the model on the quiet 2^12-clock tone of `make tone`, from model_tone's block figures at the corner |
+| `make loop` | the loop-search tables of both modes, doc/loop_search.md (about 500 s of CPU) |
+| `make tone CORNER=tt SEED=1` | the whole transistor modulator on a -6 dBFS 250 kHz tone for 2^12 clocks, outside CI, on the view CI simulates (extracted integrator1), with input noise at the corner's int1_noise density and 5 ps rms on every clock edge from SEED (QUIET=1 for neither, VIEW=--schematic for the schematic), then the loop's prediction (set RHO, ALPHA and K0, the measured k0 times rho, for the corner) |
+| `make model-tone CORNER=tt` | the model on the record of `make tone` over noise and jitter seeds 1 to SEEDS (16), mean and spread (QUIET=1 for one quiet record), from model_tone's block figures at the corner |
 | `make sweep CORNER=tt` | the model's SNDR from -60 to 0 dBFS, doc/sweep.md |
 | `make decimator`, `make flow` | the decimator's testbench, and its OpenROAD flow |
 | `make crossings` | the short block benches at the five crossings of the ranges, doc/crossings.md |
