@@ -39,8 +39,9 @@ tone: layout
 	signoff sim build/tone/$(TONE_NAME).toml modulator_tone --corner $(CORNER) --samples 0 $(VIEW)
 	$(PYTHON) -m model.loop --predict --rho $(RHO) --alpha $(ALPHA) --k0 $(K0) --k1 2.2 --scaling track
 
-# the model on the same quiet 2^12-clock tone as make tone, and SNDR against amplitude from
-# -60 to 0 dBFS with noise and jitter, each from the block figures model_tone prints at CORNER
+# the model on the same 2^12-clock record as make tone over SEEDS noise and jitter seeds (QUIET=1
+# for one quiet record), and SNDR against amplitude from -60 to 0 dBFS with noise and jitter,
+# each from the block figures model_tone prints at CORNER
 MODEL_LOG ?= build/signoff/passo_sigma.sim.model_tone/spec/model_tone/$(CORNER)/command.log
 $(MODEL_LOG):
 	signoff sim $(CONFIG) model_tone --corner $(CORNER)
