@@ -1,29 +1,27 @@
 # Transistor tone runs
 
-`make tone CORNER=...` runs the whole modulator on transistors (schematic, devices silent in transient, no jitter) on a -6 dBFS 250 kHz tone for 2^12 clocks after 8 reset clocks, and measures the bitstream with model/sndr.py (Hann window, 1 MHz band). ngspice's devices make no noise in a transient, so these figures hold no thermal noise. Beside each run stands the ideal loop's prediction for the same record, from `python3 -m model.loop --predict --rho RHO --alpha ALPHA --k0 K0 --k1 2.2 --scaling track`. RHO (RC over nominal) and K0 (k0 times rho, the mean of the two toggle rates) are from comp_k0 and ALPHA from dac_step, all from the CI run of this round.
+We compare the whole transistor modulator with the SystemVerilog model on the main figure, a -6 dBFS 250 kHz tone in the 1 MHz band, on the same view and with the same noise and jitter on both sides. A single-bit record of 2^12 clocks without noise is chaotic (its SNDR moves by about 2 dB with the last digits of a parameter), so neither side is judged on a quiet record.
 
-| Corner | rho | alpha | k0 times rho | Loop prediction SNDR / SNR / H2 / H3 | Transistors SNDR / SNR / H2 / H3 | CPU |
-|---|---|---|---|---|---|---|
-| tt | 1.000 | 0.536 | 1.30 | 75.2 dB / 78.9 dB / -92.1 dBc / -81.9 dBc | 70.1 dB / 71.0 dB / -82.0 dBc / -74.2 dBc | 11568 s |
-| ss_hot | 1.528 | 0.556 | 1.23 | 68.3 dB / 70.4 dB / -84.4 dBc / -73.0 dBc | 65.6 dB / 69.5 dB / -87.5 dBc / -68.9 dBc | 10609 s |
-| ff_cold | 0.716 | 0.524 | 1.35 | 72.6 dB / 75.4 dB / -88.7 dBc / -78.8 dBc | 71.6 dB / 73.7 dB / -85.4 dBc / -75.8 dBc | 11759 s |
+- **Transistors.** `make tone CORNER=C SEED=1`, which runs benches/modulator_tone.py through `signoff sim` on the view that CI simulates: integrator1 from the reduced netlist of `make layout` (the schematic's devices with Magic's wiring capacitors), the other blocks as schematics. The tone starts from the reset state and 2^12 clocks after 8 reset clocks are taken. A seeded PWL source in series with each input adds the first integrator's input-referred noise at the corner's int1_noise .noise density, one normal draw a clock held for the clock (the in-band rms times the square root of 64 per clock). Every clock edge is moved by its own normal draw of 5 ps rms. One numpy generator seeded with SEED gives the noise draws first, then the edges. Devices are silent in the transient, so the injected noise stands in for all of them.
+- **Model.** `python3 -m model.sweep tone LOG --seeds 16` (`make model-tone`), the model on the same record with the block figures that model_tone printed at the corner (LOG), its input noise at the same int1_noise figure and 5 ps rms on every DAC edge, over seeds 1 to 16. We give the mean and the standard deviation of the 16 records and judge the transistor record against them.
 
-The runs started together at the beginning of this round, on the circuits of this round (the SR-latch dummies in the comparator, the split DAC2, the tracking direct path), and ran beside the block runs and the CI run at a lower priority. A whole-modulator transient at reltol 1e-4 with KLU costs 2.6 to 2.9 s of CPU a clock, so one run takes about three hours of CPU, far more than the 50 minutes planned.
+Both sides ran on the circuits of commit 23bedc1: integrator1 drawn with its zero nodes paired on the top capacitor tracks, the model with the corrected finite-gain leak, and the bias block before its reference chain was raised to five DAC currents. The block figures are those of `signoff sim signoff/passo_sigma.toml model_tone --corner C` on that commit (rho 1.000 and 1.528, alpha 0.536 and 0.557, k0 1.293 and 0.801, edge skew -2.21 and -1.70 ps at tt and ss_hot).
 
-Every run is above the specification's 60 dB before noise and jitter, the least being 65.6 dB at ss_hot. The second harmonic that the first circuit showed at ss_hot (-61.4 dBc) is gone. H2 is -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold, under the -70 dBc aim at each. The transistors stand 1.0 to 5.1 dB under the loop's prediction in SNDR, and H3 is 3 to 8 dB higher than the loop's. The cause of the higher H3 was not looked into in this round. The loop's OTA is a single pole without slew, so the transistor integrators' large-signal behaviour is the first place to look.
+| Corner | Noise | Transistors SNDR / SNR / H2 / H3 | Model mean and spread, SNDR / SNR / H2 / H3 | Transistors less model, in spreads | CPU |
+|---|---|---|---|---|---|
+| tt | 41.2 uV | 65.8 dB / 67.5 dB / -73.8 dBc / -69.4 dBc | 65.8 +- 1.4 dB / 66.4 +- 2.0 dB / -73.4 +- 2.0 dBc / -72.8 +- 2.4 dBc | 0.0 / +0.6 / -0.2 / +1.4 | 7126 s |
+| ss_hot | 51.7 uV | 63.1 dB / 69.2 dB / -68.5 dBc / -67.6 dBc | 63.5 +- 1.6 dB / 64.5 +- 2.0 dB / -73.2 +- 3.1 dBc / -69.4 +- 2.0 dBc | -0.2 / +2.3 / +1.5 / +0.9 | 6651 s |
 
-A single 2^12-clock tone is a coarse figure. The loop's prediction at tt moves from 70.2 to 75.2 dB when alpha goes from 0.538 to 0.536, so a difference of a few dB between the transistor run and the loop is within the spread of the record.
+The model's 16 records span 62.9 to 68.0 dB at tt and 60.8 to 66.4 dB at ss_hot in SNDR. CPU is ngspice's, one thread, 1.6 to 1.7 s a clock at reltol 1e-4 with KLU and 100 ps steps, beside other runs on the same machine.
 
-## Model against transistors
+On the main figure the transistors lie inside the model's spread at both corners: 0.0 dB from the model's mean at tt and 0.2 dB under it at ss_hot. At ss_hot the transistor record splits its error differently, with 4.7 dB more SNR than the model's mean (2.3 spreads, above the highest of the 16 model records) and more H2 and H3. H2 and H3 of a 2^12-clock record with noise are not distortion figures alone. The harmonic bins hold noise too, and the model's quiet records at ss_hot put H3 near -72 dBc, while its noisy ones read -69.4 dBc in the mean. One transistor record a corner was run, so the split at ss_hot may be the record's own.
 
-`python3 -m model.sweep tone LOG`, the command behind `make model-tone`, runs the SystemVerilog model without noise or jitter on the same record (-6 dBFS, 250 kHz, 2^12 clocks from reset), with the block figures in LOG, the log of model_tone at that corner in the CI run of this round (extracted integrator1, the other blocks' schematics). The transistor figures are the runs above (schematic).
+The previous version of this page compared one quiet record a corner, the transistors on the schematic against the model with the extracted integrator1's block figures. It explained the model's higher H2 by one DAC's skew applied to both DACs. That explanation was wrong: the two views had different skews (-4.7 ps extracted against -1.5 ps on the schematic at tt at the time), and the model took the extracted one. With the capacitor channel redrawn the two views now give -2.21 and -1.99 ps at tt (dac_skew).
 
-| Corner | Model SNDR / SNR / H2 / H3 | Transistors SNDR / SNR / H2 / H3 | SNDR difference, model less transistors |
-|---|---|---|---|
-| tt | 69.3 dB / 71.3 dB / -74.7 dBc / -75.4 dBc | 70.1 dB / 71.0 dB / -82.0 dBc / -74.2 dBc | -0.8 dB |
-| ss_hot | 68.1 dB / 71.4 dB / -75.4 dBc / -73.4 dBc | 65.6 dB / 69.5 dB / -87.5 dBc / -68.9 dBc | +2.5 dB |
-| ff_cold | 71.9 dB / 74.9 dB / -80.1 dBc / -76.7 dBc | 71.6 dB / 73.7 dB / -85.4 dBc / -75.8 dBc | +0.3 dB |
+## Second record at ss_hot
 
-At tt and ff_cold the model is within 1 dB of the transistors. At ss_hot it is 2.5 dB above them. Of that, H3 accounts for most: the transistors' H3 is 4.5 dB higher than the model's, and with the harmonics left out the gap is 1.9 dB (SNR). The model's integrators are linear up to their slew limit and swing, so it carries no distortion of the OTAs' large-signal gain or of rsil's voltage coefficient, and ss_hot has the least OTA gain (39.6 dB) and slew (0.32 V/ns). The rest lies within the spread of a single 2^12-clock record, which moves by several dB with small changes of alpha. We did not separate the two further in this round.
+`make tone CORNER=ss_hot SEED=2` on the circuits of this round (the bias block with its reference chain at five DAC currents, int1_noise 39.5 uV at ss_hot) was started near the end of this round, beside the CI run. SEED2_RESULT
 
-The model's H2 comes from the measured edge skew (-4.5, -2.3 and -2.0 ps), and is 5 to 12 dB above the transistors' H2. The skew figure of dac_skew is the charge asymmetry of one DAC1, while the model applies it to both DACs at once, so the model overstates H2.
+## Loop prediction
+
+`make tone` also prints the ideal loop's prediction for a quiet record (`python3 -m model.loop --predict`), which has neither noise nor jitter and is not compared here.
