@@ -61,3 +61,9 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 
 - **Block runs voided by an ngspice warning.** benches/blocks.py read ngspice's stdout and stderr from one file and took the warning "True gmin stepping failed", printed at ss_cold and under some mismatch draws before the operating point is found by source stepping, for a failed deck. OSDI warnings on stderr also landed inside printed figures. It voided modulator_dc at ss_cold and in eight of fifteen mismatch runs, and model_tone at ss_cold, in one CI run. The block runs now read figures from stdout alone and take only a deck's own "NAME failed" line as a failure; tests/test_blocks.py covers the warning.
 - **CI past its 7200 s.** With the model's block runs added, the spec check alone took 5408 s, and the faults check did not finish. A whole-modulator DC run took 793 to 1056 s of CPU in that CI run; in single `signoff sim` runs at tt (extracted integrator1) a DC run took 405 to 475 s, comp_k0 323 s, dac_skew 295 s and dac_step 93 s, each at its tightest time step. The DC runs now take steps of up to 1 ns between the edges and trtol 50, which loosens the truncation-error bound and not the Newton tolerance; dac_step and dac_skew take steps of up to 50 ps; mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only. The figures each change moved, from single `signoff sim` runs at tt, are in the comment beside it. reltol 1e-3 on the DC runs was tried first and rejected: in `signoff sim` runs at ss_hot, ss_cold and tt with five mismatch samples (extracted integrator1) it stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs with "timestep too small". trtol 50 on comp_k0 was tried as well and taken out: it moved k0 by 0.5% in a single run at tt (schematic comparator), but in the first CI run with it, at ss_hot, the short threshold run of model_tone (20 clocks a phase) ended a phase without a decision leaving its pattern, and the run failed; the same deck from that run with the default trtol gives k0 0.801.
+
+## Third harmonic at ss_hot (diagnostics)
+
+- **DC step settings stopped a tone record at ss_hot.** A whole-modulator tone with the DC runs' trtol 50 and steps of up to 1 ns (benches/diagnostics/modulator_tone.py, schematic) stopped with "timestep too small" at vref at 1.637 us, about 200 clocks in. The same record ran through at trtol 20 (1.09 s of CPU a clock), so whole-modulator diagnostic tones take `--trtol 20`. The committed tone bench keeps its own settings.
+- **The ideal-comparator loop is not a copy of the modulator.** With the transistor bias, integrators and DACs and an XSPICE comparator, H2 came out at -68 to -74 dBc and SNDR 4 to 6 dB under the whole transistor modulator, with either OTA1 and at both step settings. The cause in the ideal comparator was not found, so that loop is used only to compare one OTA against the other inside it.
+- **Ideal DAC stand-in off in gain.** A DAC1 stand-in whose current copies a sink replica held at 0.25 V missed the real DAC's current, and integrator1 drifted by up to 0.25 V in the 256-clock block run. It was not used for a figure.
