@@ -38,6 +38,14 @@ cells='cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "
       "command = \"python3 benches/diagnostics/modulator_tone.py --variant $variant --save-vg --default-steps\"" \
       "$cells" 'minutes = 600'
   done
+  for clocks in 4096 16; do
+    printf '%s\n' '' '[[bench]]' "name = \"dac_hybrid_$clocks\"" \
+      "command = \"python3 benches/diagnostics/modulator_tone.py --variant hybrid_dac1_probe --save-dac --default-steps --clocks $clocks\"" \
+      "$cells" 'minutes = 600'
+  done
+  printf '%s\n' '' '[[bench]]' "name = \"dac_hybrid_d410\"" \
+    "command = \"python3 benches/diagnostics/modulator_tone.py --variant hybrid_dac1_probe --save-dac --default-steps --set latch_delay=410p\"" \
+    "$cells" 'minutes = 600'
   for deck in ota1_static rsil_vc int1_vg int1_vg_linear int1_vg_dac_linear int1_vg_512; do
     printf '%s\n' '' '[[bench]]' "name = \"$deck\"" "deck = \"benches/diagnostics/$deck.sp\""
   done

@@ -36,6 +36,7 @@ VARIANTS = {
     "hybrid": {"comparator": "comparator_ideal"},
     "hybrid_ota1_linear": {"comparator": "comparator_ideal", "integrator1": "integrator1_ota_linear"},
     "hybrid_dac1_linear": {"comparator": "comparator_ideal", "dac": "dac1_linear"},
+    "hybrid_dac1_probe": {"comparator": "comparator_ideal", "dac": "dac_probe"},
     "hybrid_r1_linear": {"comparator": "comparator_ideal", "integrator1": "integrator1_r1_linear"},
 }
 DAC1_LINE = re.compile(r"^(Xdac1 .*\s)dac\s*$", re.MULTILINE)
@@ -68,6 +69,13 @@ def variant_modulator(folder, variant):
     return path
 
 
+def clock_means(times, values, first_edge, clocks):
+    """Mean of a waveform over each clock from first_edge, by its trapezoidal integral."""
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(times) * (values[1:] + values[:-1]) / 2)))
+    bounds = first_edge + modulator_dc.PERIOD_NS * np.arange(clocks + 1)
+    return np.diff(np.interp(bounds, times, integral)) / modulator_dc.PERIOD_NS
+
+
 def virtual_ground_figures(data, run, clocks):
     """Harmonics of integrator1's differential virtual ground, a clock mean each, against the input tone.
 
@@ -77,9 +85,7 @@ def virtual_ground_figures(data, run, clocks):
     table = np.loadtxt(data)
     times = table[:, 0] * 1e9
     ground = table[:, 5] - table[:, 7]
-    points = 64
-    grid = run["first_edge"] + modulator_dc.PERIOD_NS * (np.arange(clocks * points) + 0.5) / points
-    means = np.interp(grid, times, ground).reshape(clocks, points).mean(axis=1)
+    means = clock_means(times, ground, run["first_edge"], clocks)
     window = np.hanning(clocks)
     periods = round(TONE_HZ * clocks * modulator_dc.PERIOD_NS * 1e-9)
     amplitude_in = TONE_AMPLITUDE * FULL_SCALE_V
@@ -89,7 +95,34 @@ def virtual_ground_figures(data, run, clocks):
         amplitude = 2 * abs(phasor) / window.sum()
         figures[f"vg_h{harmonic}_dbc"] = 20 * np.log10(amplitude / amplitude_in)
     figures["vg_mean_mv"] = 1e3 * means.mean()
-    figures["vg_peak_mv"] = 1e3 * np.max(np.abs(np.interp(grid, times, ground)))
+    after = times >= run["first_edge"]
+    figures["vg_peak_mv"] = 1e3 * np.max(np.abs(ground[after]))
+    return figures
+
+
+def dac_error_figures(data, run, bits):
+    """Harmonics of DAC1's charge error, clock by clock, against the input tone.
+
+    Each clock's differential charge is fitted to the decision of that clock and of the one before
+    (the edge falls inside the clock), and the residual is the DAC's own error, in full-scale units.
+    """
+    table = np.loadtxt(data)
+    times = table[:, 0] * 1e9
+    current = table[:, 5] - table[:, 7]
+    clocks = len(bits)
+    charge = clock_means(times, current, run["first_edge"], clocks)
+    levels = 2.0 * bits - 1.0
+    previous = np.concatenate(([-1.0], levels[:-1]))
+    basis = np.column_stack([levels, previous, np.ones(clocks)])
+    fit, *_ = np.linalg.lstsq(basis, charge, rcond=None)
+    scale = fit[0] + fit[1]
+    residual = (charge - basis @ fit) / scale
+    window = np.hanning(clocks)
+    periods = round(TONE_HZ * clocks * modulator_dc.PERIOD_NS * 1e-9)
+    figures = {"dac_full_ua": 1e6 * scale, "dac_edge_share": fit[1] / scale}
+    for harmonic in (1, 2, 3):
+        phasor = np.sum(residual * window * np.exp(-2j * np.pi * harmonic * periods * np.arange(clocks) / clocks))
+        figures[f"dac_h{harmonic}_dbc"] = 20 * np.log10(2 * abs(phasor) / window.sum() / TONE_AMPLITUDE)
     return figures
 
 
@@ -100,6 +133,7 @@ def main(argv=None):
     parser.add_argument("--default-steps", action="store_true", help="the tone runs' 100 ps steps and truncation bound")
     parser.add_argument("--set", action="append", default=[], help="NAME=VALUE, a .param of the stand-ins")
     parser.add_argument("--save-vg", action="store_true", help="also save integrator1's virtual grounds and print their H3")
+    parser.add_argument("--save-dac", action="store_true", help="also save DAC1's currents (dac_probe) and print its error harmonics")
     parser.add_argument("--trtol", type=float, help="truncation bound in place of the DC runs' 50")
     args = parser.parse_args(argv)
     if args.clocks <= 0:
@@ -118,6 +152,10 @@ def main(argv=None):
         nodes = "v(xdut.vg1p) v(xdut.vg1n)"
         modulator_dc.DECK = modulator_dc.DECK.replace("save v(bit) i(Vdd)", f"save v(bit) i(Vdd) {nodes}")
         modulator_dc.DECK = modulator_dc.DECK.replace("v(bit) i(Vdd)\n.endc", f"v(bit) i(Vdd) {nodes}\n.endc")
+    if args.save_dac:
+        nodes = "i(v.xdut.xdac1.vsensep) i(v.xdut.xdac1.vsensen)"
+        modulator_dc.DECK = modulator_dc.DECK.replace("save v(bit) i(Vdd)", f"save v(bit) i(Vdd) {nodes}")
+        modulator_dc.DECK = modulator_dc.DECK.replace("v(bit) i(Vdd)\n.endc", f"v(bit) i(Vdd) {nodes}\n.endc")
     steps = {} if args.default_steps else dict(DC_STEPS)
     if args.trtol is not None:
         steps["options"] = f" trtol={args.trtol:g}"
@@ -133,6 +171,9 @@ def main(argv=None):
     if args.save_vg and args.clocks >= CLOCKS:
         for name, value in virtual_ground_figures(setup["folder"] / f"tone_{args.variant}.data", run, args.clocks).items():
             print(f"{name} = {value:.2f}")
+    if args.save_dac and args.clocks >= CLOCKS:
+        for name, value in dac_error_figures(setup["folder"] / f"tone_{args.variant}.data", run, bits).items():
+            print(f"{name} = {value:.3f}")
     print(f"cpu_s = {run['cpu_seconds']:.1f}")
     return 0
 

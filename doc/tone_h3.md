@@ -21,8 +21,11 @@ The model's block figures come from `signoff sim signoff/passo_sigma.toml model_
 | model_spread, extracted log, both OTA gains 30 dB | 7 | -72.59 dBc | -73.78 dBc | -79.44 to -67.87 dBc |
 | model_spread, schematic log, K0 0.76 | 7 | -71.65 dBc | -73.07 dBc | -74.18 to -69.00 dBc |
 | model_spread, schematic log, K0 0.84 | 7 | -70.31 dBc | -70.67 dBc | -75.26 to -68.03 dBc |
+| model_spread, schematic log, K0 0.76, alpha +-0.010 | 21 | -71.45 dBc | -72.66 dBc | -77.18 to -67.94 dBc |
+| model_spread, schematic log, K0 0.84, alpha +-0.010 | 21 | -71.36 dBc | -72.07 dBc | -75.85 to -68.03 dBc |
+| model_spread, schematic log, UGF1 140 MHz, alpha +-0.010 | 21 | -72.38 dBc | -72.72 dBc | -76.34 to -68.50 dBc |
 
-The model's mean H3 at ss_hot is -72.2 dBc, and it hardly depends on the OTA gain or on the leak correction. A single record lies anywhere from -78 to -70 dBc.
+The model's mean H3 at ss_hot is -72.2 dBc. It hardly depends on the OTA gain, on OTA1's unity-gain frequency or on the leak correction, and k0 5% off its block figure either way raises it by under 1 dB. A single record lies anywhere from -78 to -68 dBc.
 
 ## Transistor records
 
@@ -62,7 +65,7 @@ The whole transistor modulator takes over an hour a record, so the OTA swap was 
 | tone_hybrid_ota1_linear_d390 | linear | trtol 50, 1 ns | 62.76 dB | -69.60 dBc | -68.80 dBc | | | 787 s |
 | vg_hybrid_ota1_linear_default | linear | 100 ps, default trtol | 60.67 dB | -67.82 dBc | -69.53 dBc | -96.4 dBc | 11.2 mV | 1100 s |
 
-d390 and d400 are the latch delay in ps. The "vg" columns are the harmonics of integrator1's differential virtual ground, one clock mean each, against the 0.2 V input tone. The virtual-ground voltage adds to the input across R1, so this is the first integrator's input-referred distortion, measured inside the loop.
+d390 and d400 are the latch delay in ps. The "vg" columns are the harmonics of integrator1's differential virtual ground, one clock mean each (from 64 samples a clock), against the 0.2 V input tone. The virtual-ground voltage adds to the input across R1, so this is the first integrator's input-referred distortion, measured inside the loop.
 
 The real OTA1 makes virtual-ground spikes twice as high as the linear one (22.3 against 11.2 mV), but its in-band H3 at the virtual ground stays at -101 dBc, about 30 dB under the bitstream's H3. OTA1's large-signal behaviour (candidates 1 and 2) therefore does not put H3 into the signal. The bitstream H3 of the ideal-comparator loop is 3 to 4 dB higher with the real OTA (-65.9 against -69.6 dBc, mean of power over three records each), which we read as the OTA's different step response moving the loop's own harmonics, as alpha and k0 do in the model, and not as distortion.
 
