@@ -24,8 +24,9 @@ The model's block figures come from `signoff sim signoff/passo_sigma.toml model_
 | model_spread, schematic log, K0 0.76, alpha +-0.010 | 21 | -71.45 dBc | -72.66 dBc | -77.18 to -67.94 dBc |
 | model_spread, schematic log, K0 0.84, alpha +-0.010 | 21 | -71.36 dBc | -72.07 dBc | -75.85 to -68.03 dBc |
 | model_spread, schematic log, UGF1 140 MHz, alpha +-0.010 | 21 | -72.38 dBc | -72.72 dBc | -76.34 to -68.50 dBc |
+| model_spread, schematic log, 51.7 uV noise and 5 ps jitter, seeds 1 to 21 | 21 | -69.26 dBc | -69.90 dBc | -75.17 to -65.63 dBc |
 
-The model's mean H3 at ss_hot is -72.2 dBc. It hardly depends on the OTA gain, on OTA1's unity-gain frequency or on the leak correction, and k0 5% off its block figure either way raises it by under 1 dB. A single record lies anywhere from -78 to -68 dBc.
+The model's mean H3 at ss_hot is -72.2 dBc. It hardly depends on the OTA gain, on OTA1's unity-gain frequency or on the leak correction, and k0 5% off its block figure either way raises it by under 1 dB. A single record lies anywhere from -78 to -68 dBc. With the corner's noise and jitter the 2^12-clock records read -69.3 dBc in the mean (mean SNDR 63.7 dB), partly from noise in the harmonic bins, which covers the -67 to -70 dBc of the noisy transistor records in the design review (third round, row L6).
 
 ## Transistor records
 
@@ -46,11 +47,21 @@ tone_base_4096 stopped with "timestep too small" at vref at 1.637 us (about 200 
 |---|---|---|---|
 | rsil_vc | 4, R1 voltage coefficient | R1 6878 Ohm at 0.2 V across; the differential cubic over +-0.3 V gives H3 of -229 dBc on a 0.2 V tone, open loop | under 1 s |
 | ota1_static | 2, OTA1 gain against output swing | 38.6 dB at 0, 38.5 dB at +-0.2 V, 38.4 dB at +-0.3 V, 38.1 dB at +-0.4 V differential (R2 loads to 0.4 V); cubic term 0.45% of the linear one at 0.2 V | seconds |
-| int1_vg | 1 and 2, virtual ground under DAC steps | mean differential vg over 192 clocks of a second-order bit pattern at five DC inputs: -476.4, -235.5, +1.0, +239.5, +477.1 uV at -0.5, -0.25, 0, +0.25, +0.5 FS. The cubic part is 4.5e-5 FS, an H3 near -111 dBc. The linear part is v1 / A. | 242 s |
+| int1_vg | 1, 2 and 3, virtual ground and charge under DAC steps | mean differential vg over 192 clocks of a second-order bit pattern at five DC inputs: -476.4, -235.5, +1.0, +239.5, +477.1 uV at -0.5, -0.25, 0, +0.25, +0.5 FS. The cubic part is 4.5e-5 FS, an H3 near -111 dBc. The linear part is v1 / A. | 242 s |
 
 `rsil_vc` sweeps the 33-unit R1 string from 0.45 to 0.75 V against a 0.4 V virtual ground. `ota1_static` holds both virtual grounds with sources, so the OTA's open-loop output is read directly. `int1_vg` (written by benches/diagnostics/int1_vg_deck.py) runs five copies of the bias block, integrator1 and DAC1 for 256 clocks after reset, each with a fixed bit pattern of an ideal second-order loop at its DC input and the input at the pattern's mean times dac_gain, with 6.95 kOhm loads standing in for R2.
 
-The same run prints each copy's v1 at the last clock. Against an ideal leaky integrator on the same pattern (rho 1.5285, 39.64 dB, DAC edge at 0.556 T) it is off by +5.9, 0.0, +6.7, +0.5 and -5.9 mV at the five inputs, against 0.082 V for one unit of one clock. That residual does not grow with the pattern as an input-referred error would, and does not follow a shift of the DAC edge either. It was not separated further, and DAC1's transition charge (candidate 3) has no block figure of its own here.
+The same run prints each copy's v1 at the last clock, which holds the first stage's whole charge error (R1, OTA1, DAC1 and the bias together), not only the virtual ground's. We compared it with an ideal leaky integrator on the same pattern (rho 1.5285, 39.64 dB, DAC edge at 0.556 T, 0.0818 V for one unit of one clock), and repeated the run over 512 clocks (int1_vg_512, 487 s of CPU) to tell an error that grows with the record from one at its ends.
+
+| DC input | v1 less ideal, 256 clocks | v1 less ideal, 512 clocks | Growth over the last 256 clocks |
+|---|---|---|---|
+| -0.50 FS | +5.86 mV | +11.34 mV | +5.48 mV |
+| -0.25 FS | 0.00 mV | +2.93 mV | +2.93 mV |
+| 0 | +6.66 mV | +6.68 mV | +0.02 mV |
+| +0.25 FS | +0.46 mV | -2.26 mV | -2.72 mV |
+| +0.50 FS | -5.89 mV | -11.40 mV | -5.51 mV |
+
+The growth is proportional to the input (5.5 mV at 0.5 FS, 2.8 mV at 0.25 FS), a gain error of 0.05% against the dac_gain figure. Its cubic part is 0.16 mV over 256 clocks, 8e-5 FS or an H3 near -106 dBc, within what this run resolves. The constant 6.7 mV at zero input is at the ends of the record. On DC patterns the transistor first stage therefore has no third-order error near the -74 dBc that would move the record's H3 by 2 dB.
 
 ## OTA1 replaced in the loop
 
@@ -65,9 +76,9 @@ The whole transistor modulator takes over an hour a record, so the OTA swap was 
 | tone_hybrid_ota1_linear_d390 | linear | trtol 50, 1 ns | 62.76 dB | -69.60 dBc | -68.80 dBc | | | 787 s |
 | vg_hybrid_ota1_linear_default | linear | 100 ps, default trtol | 60.67 dB | -67.82 dBc | -69.53 dBc | -96.4 dBc | 11.2 mV | 1100 s |
 
-d390 and d400 are the latch delay in ps. The "vg" columns are the harmonics of integrator1's differential virtual ground, one clock mean each (from 64 samples a clock), against the 0.2 V input tone. The virtual-ground voltage adds to the input across R1, so this is the first integrator's input-referred distortion, measured inside the loop.
+d390 and d400 are the latch delay in ps. The "vg" columns are the harmonics of integrator1's differential virtual ground, one clock mean each, against the 0.2 V input tone. The table has the figures the runs printed, from 64 samples a clock. Exact trapezoidal clock means, taken since from the same saved waveforms, give -101.25 and -96.53 dBc. The virtual-ground voltage adds to the input across R1, so this is the first integrator's input-referred distortion, measured inside the loop.
 
-The real OTA1 makes virtual-ground spikes twice as high as the linear one (22.3 against 11.2 mV), but its in-band H3 at the virtual ground stays at -101 dBc, about 30 dB under the bitstream's H3. OTA1's large-signal behaviour (candidates 1 and 2) therefore does not put H3 into the signal. The bitstream H3 of the ideal-comparator loop is 3 to 4 dB higher with the real OTA (-65.9 against -69.6 dBc, mean of power over three records each), which we read as the OTA's different step response moving the loop's own harmonics, as alpha and k0 do in the model, and not as distortion.
+The real OTA1 makes virtual-ground spikes twice as high as the linear one (22.3 against 11.2 mV), but its in-band H3 at the virtual ground stays at -101 dBc, about 30 dB under the bitstream's H3. OTA1's large-signal behaviour (candidates 1 and 2) therefore does not put H3 into the signal. The bitstream H3 of the ideal-comparator loop is 3 to 4 dB higher with the real OTA (-65.9 against -69.6 dBc, mean of power over three records each), while the virtual ground carries no such harmonic. The swap changes the loop's step response (the spikes above), and the loop's own harmonics move with its dynamics, as with alpha and k0 in the model. Which part of the OTA's step response does it in this loop was not found, and a slower single pole (UGF1 140 MHz) did not move the model's mean.
 
 This loop is not a faithful copy of the modulator. Its H2 is -68 to -74 dBc with either OTA, against -79 to -88 dBc on the transistor comparator, and its SNDR is 4 to 6 dB lower, so only the comparison inside it is used. The cause in the ideal comparator was not found.
 
@@ -76,4 +87,5 @@ This loop is not a faithful copy of the modulator. Its H2 is -68 to -74 dBc with
 - No transistor record with DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice). Its block run (int1_vg_dac_linear) drifted by up to 0.25 V, because the stand-in's current is set by a sink replica at a fixed drain voltage and misses dac_gain, and is not used.
 - No transistor record with R1 replaced (benches/diagnostics/integrator1_r1_linear.spice). rsil_vc puts its effect far below the record's spread.
 - The whole-modulator run with the linear OTA was started at trtol 50 and stopped after 1412 s of CPU to free its core for the faster loop.
-- No record at ss_cold, and no records with noise and jitter.
+- The block run with the linear OTA (int1_vg_linear) drifted by up to 0.39 V at +-0.5 FS, against 0.15 V with the transistor OTA, and was not used. The stand-in has no common-mode control at its inputs, which we suspect but did not check.
+- No transistor record at ss_cold, and no transistor record with noise and jitter.
