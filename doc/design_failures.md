@@ -65,5 +65,5 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 ## Third harmonic at ss_hot (diagnostics)
 
 - **DC step settings stopped a tone record at ss_hot.** A whole-modulator tone with the DC runs' trtol 50 and steps of up to 1 ns (benches/diagnostics/modulator_tone.py, schematic) stopped with "timestep too small" at vref at 1.637 us, about 200 clocks in. The same record ran through at trtol 20 (1.09 s of CPU a clock), so whole-modulator diagnostic tones take `--trtol 20`. The committed tone bench keeps its own settings.
-- **The ideal-comparator loop is not a copy of the modulator.** With the transistor bias, integrators and DACs and an XSPICE comparator, H2 came out at -68 to -74 dBc and SNDR 4 to 6 dB under the whole transistor modulator, with either OTA1 and at both step settings. The cause in the ideal comparator was not found, so that loop is used only to compare one OTA against the other inside it.
+- **The ideal-comparator loop is not a copy of the modulator.** With the transistor bias, integrators and DACs and an XSPICE comparator, H2 came out at -68 to -74 dBc and SNDR 4 to 6 dB under the whole transistor modulator, with either OTA1 and at both step settings. With DAC1 probed in that loop, its charge error carries H2 of -74 to -79 dBc, so the ideal drive of the DAC switches (dp and dn together in 100 ps) is the likely cause. That loop is used only to compare one stand-in against another inside it.
 - **Ideal DAC stand-in off in gain.** A DAC1 stand-in whose current copies a sink replica held at 0.25 V missed the real DAC's current, and integrator1 drifted by up to 0.25 V in the 256-clock block run. It was not used for a figure.

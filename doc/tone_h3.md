@@ -2,7 +2,9 @@
 
 The quiet transistor tone at ss_hot (schematic, -6 dBFS 250 kHz, 2^12 clocks after 8 reset clocks, devices silent, no jitter) was reported with H3 4 to 7 dB above the model on the same block figures. We looked for the mechanism among four candidates: OTA1's input pair compressed by the virtual-ground spikes of each DAC step, OTA1's gain falling with output swing, DAC1 transition charge that depends on the virtual ground, and rsil's voltage coefficient in R1. Each was measured at ss_hot (ss devices, wcs passives, 100 C, 1.08 V) in a short block run, and the OTA was also replaced by a linear stand-in inside the loop.
 
-None of the four carries H3 near the -70 dBc level, and on more than one record the transistors and the model differ by about 2 dB in H3, not 4 to 7 dB. The larger figures came from comparing single records, whose H3 moves by up to 9 dB with the last digits of alpha. No model parameter was added and no circuit was changed.
+R1 and OTA1 are cleared: rsil's voltage coefficient is far too small, and OTA1's virtual ground carries H3 near -100 dBc inside the loop. DAC1's transition charge is the candidate left open. On DC bit patterns the first stage shows no third-order error, but inside a loop with an ideal comparator DAC1's clock-by-clock charge error reached an H3 of -72 dBc in one of two records (-83 dBc in the other). That loop drives the DAC switches with ideal edges, so it does not tell what the transistor comparator's drivers do.
+
+On more than one record the transistors and the model differ by about 2 dB in H3, not 4 to 7 dB. The larger figures came from comparing single records, whose H3 moves by up to 9 dB with the last digits of alpha. No model parameter was added and no circuit was changed.
 
 Every run below was made at ss_hot on the schematic (`--schematic`), in this worktree, from the diagnostic benches in benches/diagnostics/ (outside CI). `benches/diagnostics/config.sh` writes build/diagnostics/h3.toml, the models configuration with those benches added, and each transistor run is `signoff sim build/diagnostics/h3.toml BENCH --corner ss_hot --samples 0 --schematic`. CPU times are ngspice's own, one thread, with other engineers' runs on the same machine.
 
@@ -40,6 +42,8 @@ The model's mean H3 at ss_hot is -72.2 dBc. It hardly depends on the OTA gain, o
 The three transistor records average -70.0 dBc in H3 (mean of power), median -70.4 dBc, against the model's -72.2 and -72.3 dBc. The gap is 2.2 dB in the mean and 1.9 dB in the median, with three transistor records against 21 model records, which is inside the spread of a single record. The one comparison with the model on the same figures and same record (-68.9 against -73.4 dBc) had the model at the low end of its range.
 
 tone_base_4096 stopped with "timestep too small" at vref at 1.637 us (about 200 clocks), so the DC runs' step settings are not safe for a tone record at ss_hot (doc/design_failures.md). trtol 20 ran through at 1.09 s of CPU a clock.
+
+At ss_cold the model (block figures from `signoff sim signoff/passo_sigma.toml model_tone --corner ss_cold --schematic`, 21 records with alpha +-0.010 about 0.55632) gives H3 of -74.32 dBc in the mean of power, median -75.09 dBc, from -77.67 to -71.22 dBc. The one transistor record at ss_cold (-71.7 dBc, from the design review) lies 2.6 dB over that mean and inside the range. No transistor run was made at ss_cold.
 
 ## Block runs of the candidates
 
@@ -80,10 +84,22 @@ d390 and d400 are the latch delay in ps. The "vg" columns are the harmonics of i
 
 The real OTA1 makes virtual-ground spikes twice as high as the linear one (22.3 against 11.2 mV), but its in-band H3 at the virtual ground stays at -101 dBc, about 30 dB under the bitstream's H3. OTA1's large-signal behaviour (candidates 1 and 2) therefore does not put H3 into the signal. The bitstream H3 of the ideal-comparator loop is 3 to 4 dB higher with the real OTA (-65.9 against -69.6 dBc, mean of power over three records each), while the virtual ground carries no such harmonic. The swap changes the loop's step response (the spikes above), and the loop's own harmonics move with its dynamics, as with alpha and k0 in the model. Which part of the OTA's step response does it in this loop was not found, and a slower single pole (UGF1 140 MHz) did not move the model's mean.
 
-This loop is not a faithful copy of the modulator. Its H2 is -68 to -74 dBc with either OTA, against -79 to -88 dBc on the transistor comparator, and its SNDR is 4 to 6 dB lower, so only the comparison inside it is used. The cause in the ideal comparator was not found.
+This loop is not a faithful copy of the modulator. Its H2 is -68 to -74 dBc with either OTA, against -79 to -88 dBc on the transistor comparator, and its SNDR is 4 to 6 dB lower, so only the comparison inside it is used. The DAC probe below points at DAC1's charge under the ideal drive as the cause.
+
+## DAC1 charge in the loop
+
+The same ideal-comparator loop was run with DAC1 as benches/diagnostics/dac_probe.spice, the DAC with a 0 V source in each output, at the tone steps (100 ps, default trtol). Each clock's differential DAC1 charge is fitted to that clock's decision and the one before (the edge falls inside the clock), and the residual, in full-scale units, is the DAC's own error, which adds to the input.
+
+| Run | Latch delay | SNDR | H2 | H3 | DAC full scale | Edge share | DAC error H2 | DAC error H3 | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| dac_hybrid_4096 | 400 ps | 63.37 dB | -71.44 dBc | -72.84 dBc | 57.387 uA | 0.694 | -78.5 dBc | -83.0 dBc | 1374 s |
+| dac_hybrid_d410 | 410 ps | 60.47 dB | -66.07 dBc | -66.51 dBc | 57.387 uA | 0.696 | -73.7 dBc | -72.2 dBc | 1371 s |
+
+The residual is 2.1e-3 FS rms a clock in both records, and terms of the bit pattern (a transition, its sign, the decision two clocks back, the product of two decisions, two transitions in a row) remove almost none of it, so it follows something other than the bits, the virtual ground being the first guess. Where the DAC error's H3 is -72 dBc the record's H3 is -66.5 dBc, and where it is -83 dBc the record's is -72.8 dBc, near the model's mean. The DAC error's H2 (-74 and -79 dBc) is of the size of this loop's excess H2, so the ideal drive (dp and dn switching together in 100 ps) is the likely cause of that artifact as well. Whether DAC1 in the transistor modulator, with its own drivers, carries the same error was not measured. It needs the probe in a whole-modulator record (about 75 minutes of CPU at trtol 20), which did not fit.
 
 ## What was not run
 
+- No whole-modulator record with the DAC1 probe, and no DAC1 model term.
 - No transistor record with DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice). Its block run (int1_vg_dac_linear) drifted by up to 0.25 V, because the stand-in's current is set by a sink replica at a fixed drain voltage and misses dac_gain, and is not used.
 - No transistor record with R1 replaced (benches/diagnostics/integrator1_r1_linear.spice). rsil_vc puts its effect far below the record's spread.
 - The whole-modulator run with the linear OTA was started at trtol 50 and stopped after 1412 s of CPU to free its core for the faster loop.
