@@ -46,6 +46,11 @@ cells='cell = ["integrator1", "integrator2", "comparator", "dac", "dac_fixed", "
   printf '%s\n' '' '[[bench]]' "name = \"dac_hybrid_d410\"" \
     "command = \"python3 benches/diagnostics/modulator_tone.py --variant hybrid_dac1_probe --save-dac --default-steps --set latch_delay=410p\"" \
     "$cells" 'minutes = 600'
+  for delay in 400 410; do
+    printf '%s\n' '' '[[bench]]' "name = \"dac_linear_hybrid_d${delay}\"" \
+      "command = \"python3 benches/diagnostics/modulator_tone.py --variant hybrid_dac1_linear --default-steps --set latch_delay=${delay}p\"" \
+      "$cells" 'minutes = 600'
+  done
   for deck in ota1_static rsil_vc int1_vg int1_vg_linear int1_vg_dac_linear int1_vg_512; do
     printf '%s\n' '' '[[bench]]' "name = \"$deck\"" "deck = \"benches/diagnostics/$deck.sp\""
   done
