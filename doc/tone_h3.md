@@ -97,6 +97,8 @@ The same ideal-comparator loop was run with DAC1 as benches/diagnostics/dac_prob
 
 The residual is 2.1e-3 FS rms a clock in both records, and terms of the bit pattern (a transition, its sign, the decision two clocks back, the product of two decisions, two transitions in a row) remove almost none of it, so it follows something other than the bits, the virtual ground being the first guess. Where the DAC error's H3 is -72 dBc the record's H3 is -66.5 dBc, and where it is -83 dBc the record's is -72.8 dBc, near the model's mean. The DAC error's H2 (-74 and -79 dBc) is of the size of this loop's excess H2, so the ideal drive (dp and dn switching together in 100 ps) is the likely cause of that artifact as well. Whether DAC1 in the transistor modulator, with its own drivers, carries the same error was not measured. It needs the probe in a whole-modulator record (about 75 minutes of CPU at trtol 20), which did not fit.
 
+With DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice) in the same loop, at the tone steps, the records gave SNDR 63.88 dB, H2 -83.38 dBc and H3 -75.23 dBc at a 400 ps latch delay (1301 s of CPU), and SNDR 61.00 dB, H2 -69.20 dBc and H3 -67.82 dBc at 410 ps (1338 s). The swap removes neither harmonic in both records, so DAC2, driven by the same ideal edges, or another part of this loop shares them, and the two records do not settle the DAC1 question.
+
 ## What was not run
 
 - No whole-modulator record with the DAC1 probe, and no DAC1 model term.
