@@ -72,3 +72,9 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 
 - **Targets read at single sweep points were scatter.** One 2^15-clock record of the three-level loop with 40 uV of noise and 5 ps of jitter scatters by about 0.5 dB rms at a case (model, `make loop`), which is the size of the 0.5 dB loss that each target is read at. Read at the first sweep value that lost 0.5 dB, a short run of the generator (`python3 -m model.loop --clocks 4096 --top 3 --seeds 1 --three-level-top 3 --target-seeds 2`, model) gave 0.18 mV of offset and 0.22 ps of skew, against 1.71 mV and 3.76 ps from a fit to the same sweeps. The sweeps now average the noise power of eight seed pairs at each case, and each target comes from a fit of noise power P0 + c v^2 to the sweep up to its first 3 dB of loss, with the first crossing printed beside it.
 - **A point chosen at 2 mV of offset lost 3.4 dB at today's spread.** With the candidates screened at a 2 mV offset sigma and two seed pairs, the search chose k0 = 1.0, k1 = 2.2 and Vth = 27 mV, which then lost 3.4 dB at 4.97 mV and 6.1 dB at 7.8 mV (model, `make loop` of that version). The candidates are now screened at today's offset spread with four seed pairs. The point chosen that way (k0 = 1.0, k1 = 2.2, Vth = 18 mV) loses 0.6 dB at 4.97 mV and 1.5 dB at 7.8 mV (model, `make loop`).
+
+## Third harmonic at ss_hot (diagnostics)
+
+- **DC step settings stopped a tone record at ss_hot.** A whole-modulator tone with the DC runs' trtol 50 and steps of up to 1 ns (benches/diagnostics/modulator_tone.py, schematic) stopped with "timestep too small" at vref at 1.637 us, about 200 clocks in. The same record ran through at trtol 20 (1.09 s of CPU a clock), so whole-modulator diagnostic tones take `--trtol 20`. The committed tone bench keeps its own settings.
+- **The ideal-comparator loop is not a copy of the modulator.** With the transistor bias, integrators and DACs and an XSPICE comparator, H2 came out at -68 to -74 dBc and SNDR 4 to 6 dB under the whole transistor modulator, with either OTA1 and at both step settings. With DAC1 probed in that loop, its charge error carries H2 of -74 to -79 dBc, so the ideal drive of the DAC switches (dp and dn together in 100 ps) is the likely cause. That loop is used only to compare one stand-in against another inside it.
+- **Ideal DAC stand-in off in gain.** A DAC1 stand-in whose current copies a sink replica held at 0.25 V missed the real DAC's current, and integrator1 drifted by up to 0.25 V in the 256-clock block run. It was not used for a figure.
