@@ -25,3 +25,113 @@ The previous version of this page compared one quiet record a corner, the transi
 ## Loop prediction
 
 `make tone` also prints the ideal loop's prediction for a quiet record (`python3 -m model.loop --predict`), which has neither noise nor jitter and is not compared here.
+
+## Third harmonic at ss_hot
+
+The quiet transistor tone at ss_hot (schematic, -6 dBFS 250 kHz, 2^12 clocks after 8 reset clocks, devices silent, no jitter) was reported with H3 4 to 7 dB above the model on the same block figures. We looked for the mechanism among four candidates: OTA1's input pair compressed by the virtual-ground spikes of each DAC step, OTA1's gain falling with output swing, DAC1 transition charge that depends on the virtual ground, and rsil's voltage coefficient in R1. Each was measured at ss_hot (ss devices, wcs passives, 100 C, 1.08 V) in a short block run, and the OTA was also replaced by a linear stand-in inside the loop.
+
+R1 and OTA1 are cleared: rsil's voltage coefficient is far too small, and OTA1's virtual ground carries H3 near -100 dBc inside the loop. DAC1's transition charge is the candidate left open. On DC bit patterns the first stage shows no third-order error, but inside a loop with an ideal comparator DAC1's clock-by-clock charge error reached an H3 of -72 dBc in one of two records (-83 dBc in the other). That loop drives the DAC switches with ideal edges, so it does not tell what the transistor comparator's drivers do.
+
+On more than one record the transistors and the model differ by about 2 dB in H3, not 4 to 7 dB. The record with noise and jitter of the comparison above agrees with this: -67.6 dBc at ss_hot against the model's -69.4 +- 2.0 dBc, 1.8 dB apart, and -69.4 against -72.8 +- 2.4 dBc at tt, 3.4 dB apart. Every transistor record so far lies above the model's mean, so a small systematic excess is likely, though no single comparison resolves it. The larger figures came from comparing single records, whose H3 moves by up to 9 dB with the last digits of alpha. No model parameter was added and no circuit was changed.
+
+Every run below was made at ss_hot on the schematic (`--schematic`), from the diagnostic benches in benches/diagnostics/ (outside CI). `benches/diagnostics/config.sh` writes build/diagnostics/h3.toml, the models configuration with those benches added, and each transistor run is `signoff sim build/diagnostics/h3.toml BENCH --corner ss_hot --samples 0 --schematic`. CPU times are ngspice's own, one thread, with other engineers' runs on the same machine.
+
+### Model records
+
+The model's block figures come from `signoff sim signoff/passo_sigma.toml model_tone --corner ss_hot` (extracted integrator1, ugf1 233.75 MHz, alpha 0.55696) and the same with `--schematic` (ugf1 275.64 MHz, slew1 0.389 V/ns, alpha 0.55632, skew -1.08 ps, k0 0.8011, rho 1.5285, dac_gain 0.994). Both include the corrected finite-gain leak. `python3 -m model.sweep tone LOG --quiet` gives one quiet record, and `python3 benches/diagnostics/model_spread.py LOG --steps ...` repeats it with alpha stepped about its block figure.
+
+| Model run | Records | H3, mean of power | H3 median | H3 range |
+|---|---|---|---|---|
+| `model.sweep tone --quiet`, extracted log | 1 | -69.81 dBc | | |
+| model_spread, extracted log, alpha +-0.003 | 7 | -72.11 dBc | -72.37 dBc | -74.91 to -69.81 dBc |
+| model_spread, schematic log, alpha +-0.003 | 7 | -72.14 dBc | -71.91 dBc | -76.61 to -69.98 dBc |
+| model_spread, schematic log, alpha +-0.010 in 0.001 steps | 21 | -72.21 dBc | -72.30 dBc | -78.28 to -69.59 dBc |
+| the same as the row above, model before the leak correction (def8606) | 7 | -72.49 dBc | -72.29 dBc | -75.93 to -69.65 dBc |
+| model_spread, extracted log, both OTA gains 80 dB | 7 | -70.94 dBc | -70.23 dBc | -75.02 to -69.68 dBc |
+| model_spread, extracted log, both OTA gains 30 dB | 7 | -72.59 dBc | -73.78 dBc | -79.44 to -67.87 dBc |
+| model_spread, schematic log, K0 0.76 | 7 | -71.65 dBc | -73.07 dBc | -74.18 to -69.00 dBc |
+| model_spread, schematic log, K0 0.84 | 7 | -70.31 dBc | -70.67 dBc | -75.26 to -68.03 dBc |
+| model_spread, schematic log, K0 0.76, alpha +-0.010 | 21 | -71.45 dBc | -72.66 dBc | -77.18 to -67.94 dBc |
+| model_spread, schematic log, K0 0.84, alpha +-0.010 | 21 | -71.36 dBc | -72.07 dBc | -75.85 to -68.03 dBc |
+| model_spread, schematic log, UGF1 140 MHz, alpha +-0.010 | 21 | -72.38 dBc | -72.72 dBc | -76.34 to -68.50 dBc |
+| model_spread, schematic log, 51.7 uV noise and 5 ps jitter, seeds 1 to 21 | 21 | -69.26 dBc | -69.90 dBc | -75.17 to -65.63 dBc |
+
+The model's mean H3 at ss_hot is -72.2 dBc. It hardly depends on the OTA gain, on OTA1's unity-gain frequency or on the leak correction, and k0 5% off its block figure either way raises it by under 1 dB. A single record lies anywhere from -78 to -68 dBc. With the corner's noise and jitter the 2^12-clock records read -69.3 dBc in the mean (mean SNDR 63.7 dB), partly from noise in the harmonic bins, which covers the -67 to -70 dBc of the noisy transistor records in the design review (third round, row L6).
+
+### Transistor records
+
+| Run | What it is | SNDR | H2 | H3 | CPU |
+|---|---|---|---|---|---|
+| the previous round's quiet record, `make tone CORNER=ss_hot QUIET=1 VIEW=--schematic` | whole modulator, tone steps (reltol 1e-4, 100 ps) | 65.6 dB | -87.5 dBc | -68.9 dBc | 10609 s |
+| a held-out record of the design review (third round) | whole modulator | | | -71.1 dBc | |
+| tone_base_trtol20 | whole modulator, trtol 20, steps of up to 1 ns | 66.95 dB | -79.32 dBc | -70.38 dBc | 4454 s |
+| tone_base_4096 | whole modulator, the DC runs' trtol 50 and 1 ns | failed | | | stopped at 1.637 us |
+
+The three transistor records average -70.0 dBc in H3 (mean of power), median -70.4 dBc, against the model's -72.2 and -72.3 dBc. The gap is 2.2 dB in the mean and 1.9 dB in the median, with three transistor records against 21 model records, which is inside the spread of a single record. The one comparison with the model on the same figures and same record (-68.9 against -73.4 dBc) had the model at the low end of its range.
+
+tone_base_4096 stopped with "timestep too small" at vref at 1.637 us (about 200 clocks), so the DC runs' step settings are not safe for a tone record at ss_hot (doc/design_failures.md). trtol 20 ran through at 1.09 s of CPU a clock.
+
+At ss_cold the model (block figures from `signoff sim signoff/passo_sigma.toml model_tone --corner ss_cold --schematic`, 21 records with alpha +-0.010 about 0.55632) gives H3 of -74.32 dBc in the mean of power, median -75.09 dBc, from -77.67 to -71.22 dBc. The one transistor record at ss_cold (-71.7 dBc, from the design review) lies 2.6 dB over that mean and inside the range. No transistor run was made at ss_cold.
+
+### Block runs of the candidates
+
+| Run | Candidate | Figure at ss_hot | CPU |
+|---|---|---|---|
+| rsil_vc | 4, R1 voltage coefficient | R1 6878 Ohm at 0.2 V across; the differential cubic over +-0.3 V gives H3 of -229 dBc on a 0.2 V tone, open loop | under 1 s |
+| ota1_static | 2, OTA1 gain against output swing | 38.6 dB at 0, 38.5 dB at +-0.2 V, 38.4 dB at +-0.3 V, 38.1 dB at +-0.4 V differential (R2 loads to 0.4 V); cubic term 0.45% of the linear one at 0.2 V | seconds |
+| int1_vg | 1, 2 and 3, virtual ground and charge under DAC steps | mean differential vg over 192 clocks of a second-order bit pattern at five DC inputs: -476.4, -235.5, +1.0, +239.5, +477.1 uV at -0.5, -0.25, 0, +0.25, +0.5 FS. The cubic part is 4.5e-5 FS, an H3 near -111 dBc. The linear part is v1 / A. | 242 s |
+
+`rsil_vc` sweeps the 33-unit R1 string from 0.45 to 0.75 V against a 0.4 V virtual ground. `ota1_static` holds both virtual grounds with sources, so the OTA's open-loop output is read directly. `int1_vg` (written by benches/diagnostics/int1_vg_deck.py) runs five copies of the bias block, integrator1 and DAC1 for 256 clocks after reset, each with a fixed bit pattern of an ideal second-order loop at its DC input and the input at the pattern's mean times dac_gain, with 6.95 kOhm loads standing in for R2.
+
+The same run prints each copy's v1 at the last clock, which holds the first stage's whole charge error (R1, OTA1, DAC1 and the bias together), not only the virtual ground's. We compared it with an ideal leaky integrator on the same pattern (rho 1.5285, 39.64 dB, DAC edge at 0.556 T, 0.0818 V for one unit of one clock), and repeated the run over 512 clocks (int1_vg_512, 487 s of CPU) to tell an error that grows with the record from one at its ends.
+
+| DC input | v1 less ideal, 256 clocks | v1 less ideal, 512 clocks | Growth over the last 256 clocks |
+|---|---|---|---|
+| -0.50 FS | +5.86 mV | +11.34 mV | +5.48 mV |
+| -0.25 FS | 0.00 mV | +2.93 mV | +2.93 mV |
+| 0 | +6.66 mV | +6.68 mV | +0.02 mV |
+| +0.25 FS | +0.46 mV | -2.26 mV | -2.72 mV |
+| +0.50 FS | -5.89 mV | -11.40 mV | -5.51 mV |
+
+The growth is proportional to the input (5.5 mV at 0.5 FS, 2.8 mV at 0.25 FS), a gain error of 0.05% against the dac_gain figure. Its cubic part is 0.16 mV over 256 clocks, 8e-5 FS or an H3 near -106 dBc, within what this run resolves. The constant 6.7 mV at zero input is at the ends of the record. On DC patterns the transistor first stage therefore has no third-order error near the -74 dBc that would move the record's H3 by 2 dB.
+
+### OTA1 replaced in the loop
+
+The whole transistor modulator takes over an hour a record, so the OTA swap was made in a faster loop: the transistor bias, integrators and DACs with an ideal clocked comparator (benches/diagnostics/comparator_ideal.spice, the direct path as a 24.07 mV threshold shift, sampling at the clk rise, a latch transparent while clk is low, DAC drive 0.4 ns after the falling edge). It costs about 0.25 s of CPU a clock at the DC steps. The linear OTA (benches/diagnostics/integrator1_ota_linear.spice) is one pole at 39.64 dB and 275.6 MHz with ideal outputs about vocm, the schematic's int1_loop figures at ss_hot.
+
+| Run | OTA1 | Steps | SNDR | H2 | H3 | vg H3 against the input | vg peak | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tone_hybrid_d400 | transistors | trtol 50, 1 ns | 61.30 dB | -72.04 dBc | -64.23 dBc | | | 1053 s |
+| tone_hybrid_d390 | transistors | trtol 50, 1 ns | 60.66 dB | -69.14 dBc | -66.86 dBc | | | 1125 s |
+| vg_hybrid_default | transistors | 100 ps, default trtol | 61.54 dB | -74.45 dBc | -67.75 dBc | -101.3 dBc | 22.3 mV | 1457 s |
+| tone_hybrid_ota1_linear_d400 | linear | trtol 50, 1 ns | 63.35 dB | -72.11 dBc | -70.90 dBc | | | 762 s |
+| tone_hybrid_ota1_linear_d390 | linear | trtol 50, 1 ns | 62.76 dB | -69.60 dBc | -68.80 dBc | | | 787 s |
+| vg_hybrid_ota1_linear_default | linear | 100 ps, default trtol | 60.67 dB | -67.82 dBc | -69.53 dBc | -96.4 dBc | 11.2 mV | 1100 s |
+
+d390 and d400 are the latch delay in ps. The "vg" columns are the harmonics of integrator1's differential virtual ground, one clock mean each, against the 0.2 V input tone. The table has the figures the runs printed, from 64 samples a clock. Exact trapezoidal clock means, taken since from the same saved waveforms, give -101.25 and -96.53 dBc. The virtual-ground voltage adds to the input across R1, so this is the first integrator's input-referred distortion, measured inside the loop.
+
+The real OTA1 makes virtual-ground spikes twice as high as the linear one (22.3 against 11.2 mV), but its in-band H3 at the virtual ground stays at -101 dBc, about 30 dB under the bitstream's H3. OTA1's large-signal behaviour (candidates 1 and 2) therefore does not put H3 into the signal. The bitstream H3 of the ideal-comparator loop is 3 to 4 dB higher with the real OTA (-65.9 against -69.6 dBc, mean of power over three records each), while the virtual ground carries no such harmonic. The swap changes the loop's step response (the spikes above), and the loop's own harmonics move with its dynamics, as with alpha and k0 in the model. Which part of the OTA's step response does it in this loop was not found, and a slower single pole (UGF1 140 MHz) did not move the model's mean.
+
+This loop is not a faithful copy of the modulator. Its H2 is -68 to -74 dBc with either OTA, against -79 to -88 dBc on the transistor comparator, and its SNDR is 4 to 6 dB lower, so only the comparison inside it is used. The DAC probe below points at DAC1's charge under the ideal drive as the cause.
+
+### DAC1 charge in the loop
+
+The same ideal-comparator loop was run with DAC1 as benches/diagnostics/dac_probe.spice, the DAC with a 0 V source in each output, at the tone steps (100 ps, default trtol). Each clock's differential DAC1 charge is fitted to that clock's decision and the one before (the edge falls inside the clock), and the residual, in full-scale units, is the DAC's own error, which adds to the input.
+
+| Run | Latch delay | SNDR | H2 | H3 | DAC full scale | Edge share | DAC error H2 | DAC error H3 | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| dac_hybrid_4096 | 400 ps | 63.37 dB | -71.44 dBc | -72.84 dBc | 57.387 uA | 0.694 | -78.5 dBc | -83.0 dBc | 1374 s |
+| dac_hybrid_d410 | 410 ps | 60.47 dB | -66.07 dBc | -66.51 dBc | 57.387 uA | 0.696 | -73.7 dBc | -72.2 dBc | 1371 s |
+
+The residual is 2.1e-3 FS rms a clock in both records, and terms of the bit pattern (a transition, its sign, the decision two clocks back, the product of two decisions, two transitions in a row) remove almost none of it, so it follows something other than the bits, the virtual ground being the first guess. Where the DAC error's H3 is -72 dBc the record's H3 is -66.5 dBc, and where it is -83 dBc the record's is -72.8 dBc, near the model's mean. The DAC error's H2 (-74 and -79 dBc) is of the size of this loop's excess H2, so the ideal drive (dp and dn switching together in 100 ps) is the likely cause of that artifact as well. Whether DAC1 in the transistor modulator, with its own drivers, carries the same error was not measured. It needs the probe in a whole-modulator record (about 75 minutes of CPU at trtol 20), which did not fit.
+
+With DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice) in the same loop, at the tone steps, the records gave SNDR 63.88 dB, H2 -83.38 dBc and H3 -75.23 dBc at a 400 ps latch delay (1301 s of CPU), and SNDR 61.00 dB, H2 -69.20 dBc and H3 -67.82 dBc at 410 ps (1338 s). The swap removes neither harmonic in both records, so DAC2, driven by the same ideal edges, or another part of this loop shares them, and the two records do not settle the DAC1 question.
+
+### What was not run
+
+- No whole-modulator record with the DAC1 probe, and no DAC1 model term.
+- No transistor record with DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice). Its block run (int1_vg_dac_linear) drifted by up to 0.25 V, because the stand-in's current is set by a sink replica at a fixed drain voltage and misses dac_gain, and is not used.
+- No transistor record with R1 replaced (benches/diagnostics/integrator1_r1_linear.spice). rsil_vc puts its effect far below the record's spread.
+- The whole-modulator run with the linear OTA was started at trtol 50 and stopped after 1412 s of CPU to free its core for the faster loop.
+- The block run with the linear OTA (int1_vg_linear) drifted by up to 0.39 V at +-0.5 FS, against 0.15 V with the transistor OTA, and was not used. The stand-in has no common-mode control at its inputs, which we suspect but did not check.
+- No transistor record at ss_cold. The records with noise and jitter are the two of the comparison above, on the extracted integrator1.
