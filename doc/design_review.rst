@@ -199,7 +199,7 @@ With the specification built and signed off, the landed circuits, benches, model
      - The model against the transistors was judged on one quiet 2^12-clock record a corner, which is chaotic, with the transistors on the schematic and the model on the extracted integrator1's block figures. doc/tone.md explained the model's higher H2 by one DAC's skew applied to both DACs, while the two views' skews differed.
      - high
      - benches/modulator_tone.py feeds seeded input noise at the corner's int1_noise density (a PWL source, one draw a clock) and 5 ps rms of seeded jitter on every clock edge, on the extracted integrator1 that CI simulates. ``python3 -m model.sweep tone LOG --seeds 16`` runs the model with the same corner's block figures over 16 seeds. The H2 text was corrected.
-     - L2_RUN
+     - doc/tone.md: ``make tone CORNER=tt SEED=1`` and ``CORNER=ss_hot`` on the extracted integrator1 against ``make model-tone`` over 16 seeds on the same block figures. SNDR 65.8 dB against 65.8 +- 1.4 dB at tt and 63.1 dB against 63.5 +- 1.6 dB at ss_hot, so the transistors lie inside the model's spread. One transistor record a corner.
    * - L3
      - The decimator raised valid on the words whose 190-bit sinc3 window still reached into the reset state (-0.85 and -0.19 of full scale at a zero input), and the bench's reference padded with zeros the same way.
      - high
@@ -216,10 +216,10 @@ With the specification built and signed off, the landed circuits, benches, model
      - Both comments state today's values: k1 = 2.2 from the 55 uA switched part of DAC2, and C2 setting the 30.05 mV loop unit at v2, the scale of k0 = 1.3.
      - Read again in circuits/integrator1.spice and circuits/integrator2.spice.
    * - L6
-     - L6_CASE
+     - At the slow corners quiet transistor records carried H3 4 to 7 dB above the model's on the same block figures (ss_hot -68.9 against -73.4 dBc). In the three-level mode an H3 near -70 dBc alone would cost about 1 dB against its 66 dB aim, and the model would not show it.
      - medium
-     - L6_FIX
-     - L6_RUN
+     - None found. The four suspects were measured at ss_hot: rsil's voltage coefficient (equivalent H3 -229 dBc) and OTA1 (H3 at its virtual ground near -100 dBc inside a loop) are cleared, DAC1's transition charge is left open. Over several records the excess is about 2 dB, not 4 to 7 dB: 21 model records average -72.2 dBc and three quiet transistor records -70.0 dBc. No model term was added and no circuit changed.
+     - doc/tone.md, Third harmonic at ss_hot (diagnostic benches in benches/diagnostics/, outside CI), and the records with noise and jitter there: -67.6 dBc against the model's -69.4 +- 2.0 dBc at ss_hot. Open in signoff/pending (third_harmonic).
    * - T1
      - Offsets can cross the two thresholds and give dH = 1 with dL = 0, which the first plan fed back as -1 while its code read 0.
      - high
