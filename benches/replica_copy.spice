@@ -1,5 +1,5 @@
 .subckt replica_copy top bottom
-* the bias block's R_rep: fifty 150 Ohm rsil units in series
+* one string of the bias block's R_rep, fifty 150 Ohm rsil units in series, which carries one DAC current
 xunit1 top n1 bottom rsil w=1u l=20.545u
 xunit2 n1 n2 bottom rsil w=1u l=20.545u
 xunit3 n2 n3 bottom rsil w=1u l=20.545u

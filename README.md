@@ -70,7 +70,7 @@ The loop search (doc/loop_search.md, made by `make loop`, loop model) scores eac
 
 The first integrator's noise is under 40 uV at every corner (own row int1_noise_low, a .noise estimate), against 51.7 uV at ss_hot before. The bias block's reference chain now runs at five DAC currents: R_rep is five strings of the 50-unit replica in parallel, the main mirror and the DAC1 copy carry five and eight DAC currents, and the reference amplifier runs on 120 uA with 10 pF on its output. The noise summary of int1_noise at ss_hot (a copy of the deck with ngspice's per-device summary, extracted integrator1, the other blocks' schematics) now puts 33% of the noise power in the DAC1 sink, 27% in OTA1, 18% in R1 and 22% in the reference chain, against 55% before. A low-pass filter between the servo and the DAC1 sink gate was tried and dropped: a resistor large enough to take the chain's noise out of the band (227 MOhm with 20 pF) dropped 8.6 mV of the sink's gate leakage at 100 C and set the DAC current 8.7% low (doc/design_failures.md). The bias block now draws 1.30 mA at tt instead of 0.41 mA.
 
-The transistor tone runs (`make tone`, schematic, no noise or jitter, 2^12 clocks) are recorded in doc/tone.md beside the loop's prediction for the same record. They give an SNDR of 70.1, 65.6 and 71.6 dB and an H2 of -82.0, -87.5 and -85.4 dBc at tt, ss_hot and ff_cold. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md) held every row. The least margins there are int1_pm_cm at 54.1 deg and int1_pm_dm at 55.8 deg (ss devices, bcs passives, 0 C, 1.08 V), the transfer window at 1.95 ns at the same crossing, and the edge skew at -5.5 ps (ff devices, bcs passives, 100 C, 1.08 V).
+The transistor tone runs (`make tone`, outside CI) now run on the extracted integrator1 that CI simulates, with input noise at the corner's int1_noise density and 5 ps rms of jitter on every clock edge, and doc/tone.md judges them against the model over 16 seeds on the same block figures. The whole modulator gives 65.8 dB at tt and 63.1 dB at ss_hot, against the model's 65.8 +- 1.4 and 63.5 +- 1.6 dB, so the transistors lie inside the model's spread (one transistor record a corner, 1.6 to 1.7 s of CPU a clock). The search for the transistors' excess third harmonic at ss_hot cleared rsil and OTA1 and left DAC1's transition charge open. The excess is about 2 dB over several records, not the 4 to 7 dB of single records, and stays on the pending list. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md, run once on this round's circuits) held every row. The least margins there are int1_noise_low at 39.2 uV and the direct path's k0 times rho at 1.238 (ff devices, wcs passives, 100 C, 1.32 V), and the transfer window at 1.95 ns and the DAC's 90% time at 0.505 ns (ss devices, bcs passives, 0 C, 1.08 V). The run took 3333 s of CPU on three workers.
 
 ## Use
 
@@ -118,11 +118,11 @@ The project needs:
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, dac_fixed, bias, the level above (modulator) and the estimated routes between blocks (wires) |
-| benches/ | ngspice decks, the command benches (modulator_dc, model_tone, decimator_tb, decimator_flow, modulator_tone), the block runs for the model (blocks.py), the crossing runner and replica_copy.spice, the bench copy of R_rep |
+| benches/ | ngspice decks, the command benches (modulator_dc, model_tone, decimator_tb, decimator_flow, modulator_tone), the block runs for the model (blocks.py), the crossing runner and replica_copy.spice, a bench copy of one string of R_rep, and diagnostics/, the third-harmonic decks outside CI |
 | layout/ | the Magic script of integrator1, its picture script and the netlist reduction |
 | model/ | the SystemVerilog model and its stimulus, its Verilator runner (run.py) and long records (sweep.py), loop search (loop.py), bitstream SNDR and harmonics (sndr.py), DC bitstream mean (dc.py) |
 | rtl/ | the sinc3 decimator |
 | flow/ | the decimator's stock OpenROAD flow settings, SDC and hooks |
 | signoff/ | the models configuration, integrator1's analog configuration, the locked limits and the pending list |
-| tests/ | Python tests, and planted faults in tests/faults/ |
+| tests/ | Python tests, their own inputs in tests/cases/ with the generator, and planted faults in tests/faults/ |
 | doc/ | datasheet and its curves (plots.py), design review, design failures, loop-search table, tone, sweep and crossing records, layout picture |
