@@ -56,13 +56,13 @@ wrdata {data} v(bit) i(Vdd)
 .end
 """
 
-# Step settings of the DC runs, whose figure is a 256-clock bitstream mean. trtol 50 (7 by
+# Step settings of the DC runs, whose figure is a 256-clock bitstream mean. trtol 20 (7 by
 # default) loosens the truncation-error bound alone, and steps of up to 1 ns between the edges
-# replace the 100 ps ones. In single runs at tt (signoff sim, extracted integrator1) the three
-# means came out as with the defaults for under half the CPU time. reltol 1e-3 quartered it but
-# stopped runs at ss_hot, ss_cold and two of five mismatch samples with "timestep too small" at
-# vref or clk. The tone runs (modulator_tone.py) keep the defaults, on which doc/tone.md was made.
-DC_STEPS = {"options": " trtol=50", "max_step": " 0 1n"}
+# replace the 100 ps ones. trtol 50 stopped the ff_cold run at -0.5 FS with "timestep too small"
+# at vref once the bias block carried its larger reference chain, and reltol 1e-3 stopped runs at
+# ss_hot, ss_cold and in mismatch samples the same way. The tone runs (modulator_tone.py) keep
+# the defaults, on which doc/tone.md was made.
+DC_STEPS = {"options": " trtol=20", "max_step": " 0 1n"}
 
 CLOCK_PULSE = "Vclk clk_source 0 PULSE(0 {vdd} {clock_delay}n {edge}n {edge}n {high}n {period}n)"
 

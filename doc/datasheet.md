@@ -24,7 +24,7 @@ Passo-Sigma is a second-order, single-bit, continuous-time delta-sigma modulator
 | vdd, vss | modulator | supply | 1.08 to 1.32 V |
 | bitstream | decimator | in | the modulator's bit |
 | data[18:0] | decimator | out | two's complement, count of ones in the sinc3 window less 2^17, so +-2^17 at full scale |
-| valid | decimator | out | one-clock strobe with each word, 2 MS/s |
+| valid | decimator | out | one-clock strobe with each word, 2 MS/s; low for the first three words after each reset, whose 190-bit windows reach back before it |
 
 ## Operating conditions
 
@@ -83,7 +83,7 @@ The drawn first integrator passes DRC and LVS in its analog configuration (integ
 
 ## Model
 
-The real-number model (model/passo_sigma.sv) is the loop of two integrators, the comparator with its direct path and the NRZ DACs in real numbers. Each integrator is an ideal RC integrator with the leak of its OTA's finite gain, followed by a single pole at the OTA's in-place unity-gain frequency with a slew limit, and both are clipped at 0.6 V differential (int_slew measures 0.79 and 0.67 V at tt, so the model clips early). The DAC edge follows the deciding clock edge by alpha T, a rising decision later by the measured edge skew, and every edge carries 5 ps rms of jitter from a fixed seed. The first integrator's input-referred noise is the .noise estimate of int1_noise, held for one clock. The model starts from the reset state at rst release, as the transistors do.
+The real-number model (model/passo_sigma.sv) is the loop of two integrators, the comparator with its direct path and the NRZ DACs in real numbers. Each integrator is an ideal RC integrator with the leak of its OTA's finite gain, T/(A R C) a clock, followed by a single pole at the OTA's in-place unity-gain frequency with a slew limit, and both are clipped at 0.6 V differential (int_slew measures 0.79 and 0.67 V at tt, so the model clips early). The DAC edge follows the deciding clock edge by alpha T, a rising decision later by the measured edge skew, and every edge carries 5 ps rms of jitter from a fixed seed. The first integrator's input-referred noise is the .noise estimate of int1_noise, held for one clock. The model starts from the reset state at rst release, as the transistors do.
 
 model_tone measures the parameters at each corner with short block runs through the corner's netlist (extracted integrator1, the other blocks' schematics), then runs the model for 2^16 clocks. The model runs under Verilator, which takes 0.7 s for 2^16 clocks after a 14 s build, against about 220 s in Icarus.
 

@@ -20,7 +20,7 @@ The previous version of this page compared one quiet record a corner, the transi
 
 ## Second record at ss_hot
 
-`make tone CORNER=ss_hot SEED=2` on the circuits of this round (the bias block with its reference chain at five DAC currents, int1_noise 39.5 uV at ss_hot) was started near the end of this round, beside the CI run. SEED2_RESULT
+`make tone CORNER=ss_hot SEED=2` on the circuits of this round (the bias block with its reference chain at five DAC currents, int1_noise 39.5 uV at ss_hot) was started near the end of this round at low priority, beside the CI run. It was stopped after about 2740 s of CPU, well short of the record's 6600 s, to free its core for the CI run, so it gave no figures.
 
 ## Loop prediction
 
