@@ -173,7 +173,7 @@ Review repairs
    * - R9
      - The whole CI run went past its 7200 s once the model's block runs were added: the whole-modulator DC runs were held to 100 ps steps at ngspice's default truncation bound, and the DAC decks to 5 ps steps throughout.
      - high
-     - The DC runs take trtol 50 and steps of up to 1 ns between the edges, at reltol 1e-4 (reltol 1e-3 stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs). dac_step and dac_skew take steps of up to 50 ps. Mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only.
+     - The DC runs take a looser truncation bound (trtol 50, since taken to 20 after an ff_cold run stopped with the larger reference chain) and steps of up to 1 ns between the edges, at reltol 1e-4 (reltol 1e-3 stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs). dac_step and dac_skew take steps of up to 50 ps. Mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only.
      - The CI run of the README: SIGNOFF PASS for both configurations in 2761 s of wall time on 8 cores, over the 30 minute aim. DC runs 200 to 289 s of CPU each, with 0.0078, 0 and 0 FS of mean error at -0.5, 0 and +0.5 at every corner, as before the change; dac_step unchanged (0.32 ns, alpha 0.53648 at tt); dac_skew -4.66 ps at tt against -4.51 ps.
 
 Third round: the landed work and the three-level plan

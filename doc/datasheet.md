@@ -122,7 +122,7 @@ Each picture names the run that made it.
 
 ## Decimator
 
-The decimator (rtl/decimator.sv) has three 19-bit integrators at 128 MHz, wrapping modulo 2^19, and three combs at 2 MHz behind a clock enable in the same clock domain. The count of ones in a 190-clock sinc3 window lies between 0 and 64^3 = 2^18, so 19 bits of wrap-around arithmetic are exact. The self-checking testbench drives it with the model's bitstream and compares every word with the 190-tap kernel applied to the same bits.
+The decimator (rtl/decimator.sv) has three 19-bit integrators at 128 MHz, wrapping modulo 2^19, and three combs at 2 MHz behind a clock enable in the same clock domain. The count of ones in a 190-clock sinc3 window lies between 0 and 64^3 = 2^18, so 19 bits of wrap-around arithmetic are exact. valid stays low for the first three words after every reset, whose windows reach back before it, so the first valid word holds a full window. The self-checking testbench drives the decimator with the model's bitstream, compares every valid word with the 190-tap kernel applied to the same bits, and checks that valid is low for the partial words after each of its two resets.
 
 | Figure | Value |
 |---|---|

@@ -68,6 +68,9 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **Block runs voided by an ngspice warning.** benches/blocks.py read ngspice's stdout and stderr from one file and took the warning "True gmin stepping failed", printed at ss_cold and under some mismatch draws before the operating point is found by source stepping, for a failed deck. OSDI warnings on stderr also landed inside printed figures. It voided modulator_dc at ss_cold and in eight of fifteen mismatch runs, and model_tone at ss_cold, in one CI run. The block runs now read figures from stdout alone and take only a deck's own "NAME failed" line as a failure; tests/test_blocks.py covers the warning.
 - **CI past its 7200 s.** With the model's block runs added, the spec check alone took 5408 s, and the faults check did not finish. A whole-modulator DC run took 793 to 1056 s of CPU in that CI run; in single `signoff sim` runs at tt (extracted integrator1) a DC run took 405 to 475 s, comp_k0 323 s, dac_skew 295 s and dac_step 93 s, each at its tightest time step. The DC runs now take steps of up to 1 ns between the edges and trtol 50, which loosens the truncation-error bound and not the Newton tolerance; dac_step and dac_skew take steps of up to 50 ps; mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only. The figures each change moved, from single `signoff sim` runs at tt, are in the comment beside it. reltol 1e-3 on the DC runs was tried first and rejected: in `signoff sim` runs at ss_hot, ss_cold and tt with five mismatch samples (extracted integrator1) it stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs with "timestep too small". trtol 50 on comp_k0 was tried as well and taken out: it moved k0 by 0.5% in a single run at tt (schematic comparator), but in the first CI run with it, at ss_hot, the short threshold run of model_tone (20 clocks a phase) ended a phase without a decision leaving its pattern, and the run failed; the same deck from that run with the default trtol gives k0 0.801.
 
+- **DC run stopped at ff_cold after the bias change (CI run).** With the bias block's reference chain at five DAC currents, the ff_cold run at -0.5 FS stopped at 1.66 us with "timestep too small" at vref, at the DC runs' trtol 50. At trtol 20 the three ff_cold runs went through (0.0078, 0 and 0.0078 FS of mean error, 282 to 297 s of CPU each beside other runs), so the DC runs now take trtol 20.
+- **No threshold in comp_k0's mismatch sample 3 (CI run, tt).** After the bias change the run of sample 3 ended with "a phase ended without leaving its pattern", so direct_path and comparator_offset got no value there. Widening the offset ramp from 10 to 20 mV about Vk0 did not find it either, while samples 1, 2, 4 and 5 gave k0 times rho 1.275 to 1.316 and offsets of -4.8 to 2.3 mV. The cause was not found, and both rows stand in signoff/pending.
+
 ## Three-level loop search
 
 - **Targets read at single sweep points were scatter.** One 2^15-clock record of the three-level loop with 40 uV of noise and 5 ps of jitter scatters by about 0.5 dB rms at a case (model, `make loop`), which is the size of the 0.5 dB loss that each target is read at. Read at the first sweep value that lost 0.5 dB, a short run of the generator (`python3 -m model.loop --clocks 4096 --top 3 --seeds 1 --three-level-top 3 --target-seeds 2`, model) gave 0.18 mV of offset and 0.22 ps of skew, against 1.71 mV and 3.76 ps from a fit to the same sweeps. The sweeps now average the noise power of eight seed pairs at each case, and each target comes from a fit of noise power P0 + c v^2 to the sweep up to its first 3 dB of loss, with the first crossing printed beside it.
