@@ -22,47 +22,48 @@ The datasheet, with every row, the pin table and the main curves, is doc/datashe
 
 Figures from the run of `.ci/run` of this round on a clean clone, with an empty HOME: four corners, five mismatch samples where a row asks for them. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics, and the SNDR and overload rows come from the SystemVerilog model with parameters from block runs at each corner.
 
-That run ended SIGNOFF PASS for both configurations, with signoff/pending empty. Against the previous round's CI run, dac_skew (extracted integrator1) now takes steps of up to 50 ps, and its figures moved by up to about 0.5 ps (-4.51 to -4.66 ps at tt). The model's SNDR in model_tone, which takes the skew and every other block figure from its own runs, moved by 0.1 to 0.7 dB with them: one 2^16-clock record of a single-bit loop with noise moves by that much when any parameter moves in its last digits.
+That run ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for integrator1: comp_k0's mismatch sample 3 at tt gives no threshold, so direct_path and comparator_offset have no value for that sample and stand in signoff/pending with the cause open (doc/design_failures.md). Every other row is met. Against the previous round, the model leaks T/(A R C) a clock, integrator1's capacitor channel is redrawn, the bias block's reference chain runs at five DAC currents, and the DC runs take trtol 20.
 
 | Row | Limit | Worst figure | Where | Source, bench |
 |---|---|---|---|---|
-| DC error, whole modulator, 256 clocks | 0.03 FS | 0.0078 FS | every corner, at -0.5 FS | extracted integrator1, modulator_dc |
+| DC error, whole modulator, 256 clocks | 0.03 FS | 0.0078 FS | every corner | extracted integrator1, modulator_dc |
 | DC error at tt | 0.03 FS | 0.0078 FS (0.0078, 0, 0 at -0.5, 0, +0.5) | tt | extracted integrator1, modulator_dc |
-| DC error under mismatch | 0.03 FS | 0.0078 FS (15 runs) | tt, 5 samples | extracted integrator1, modulator_dc |
-| Supply power at tt | 7 mW | 4.59 mW | tt | extracted integrator1, modulator_dc |
-| OTA1 unity-gain frequency | 200 MHz | 234 MHz (381 at tt) | ss_hot | extracted, int1_loop |
-| OTA1 differential phase margin | 50 deg | 55.8 deg | ff_cold | extracted, int1_loop |
-| OTA1 common-mode phase margin | 50 deg | 66.9 deg | ff_cold | extracted, int1_loop |
+| DC error under mismatch | 0.03 FS | 0.0156 FS (15 runs) | tt, sample 1, -0.5 FS | extracted integrator1, modulator_dc |
+| Supply power at tt | 7 mW | 5.66 mW | tt | extracted integrator1, modulator_dc |
+| OTA1 unity-gain frequency | 200 MHz | 237 MHz (386 at tt) | ss_hot | extracted, int1_loop |
+| OTA1 differential phase margin | 50 deg | 55.0 deg | ff_cold | extracted, int1_loop |
+| OTA1 common-mode phase margin | 50 deg | 69.2 deg | ff_cold | extracted, int1_loop |
 | OTA2 differential phase margin | 50 deg | 60.7 deg | ff_cold | schematic, int2_loop |
 | OTA2 common-mode phase margin | 50 deg | 79.3 deg | ss_cold | schematic, int2_loop |
-| First integrator input noise, 1 kHz to 1 MHz | 60 uV | 51.7 uV | ss_hot | extracted, .noise estimate, int1_noise |
-| Clock edge to 90% of DAC step (from the falling edge that launches the DAC) | 1.5 ns | 0.51 ns, alpha 0.556 | ss_hot | extracted integrator1, dac_step |
-| Bias loop phase margin | 50 deg | 68.3 deg | ff_cold | schematic, bias_loop |
-| Bias start-up from a 1 us ramp | 5 us | 1.96 us | ss_hot | schematic, bias_startup |
-| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.224 to 1.347 | ss_hot to ff_cold | schematic, comp_k0 |
-| Direct path under mismatch (own) | 1.17 to 1.43 | 1.282 to 1.315 | tt, 5 samples | schematic, comp_k0 |
-| Comparator offset (own) | 10 mV | -7.8 mV | tt, 5 samples | schematic, comp_k0 |
+| First integrator input noise, 1 kHz to 1 MHz | 60 uV | 39.5 uV | ss_hot | extracted, .noise estimate, int1_noise |
+| First integrator input noise, three-level budget (own) | 40 uV | 39.5 uV (32.5, 32.1, 29.0 at tt, ss_cold, ff_cold) | ss_hot | extracted, .noise estimate, int1_noise |
+| Clock edge to 90% of DAC step (from the falling edge that launches the DAC) | 1.5 ns | 0.515 ns | ss_hot | extracted integrator1, dac_step |
+| Bias loop phase margin | 50 deg | 59.6 deg | ff_cold | schematic, bias_loop |
+| Bias start-up from a 1 us ramp | 5 us | 2.4 us | ss_hot | schematic, bias_startup |
+| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.225 to 1.347 | ss_hot to ff_cold | schematic, comp_k0 |
+| Direct path under mismatch (own) | 1.17 to 1.43 | 1.275 to 1.316 | tt, samples 1, 2, 4, 5; sample 3 gives no value (pending) | schematic, comp_k0 |
+| Comparator offset (own) | 10 mV | -4.8 mV | tt, samples 1, 2, 4, 5; sample 3 gives no value (pending) | schematic, comp_k0 |
 | Tap settling from release (own) | 16 clocks | 14 clocks | ff_cold | schematic, comp_k0 |
-| Transfer ends before the rising edge (own) | 1 ns | 1.46 ns | ss_hot | schematic, comp_k0 |
-| DAC edge skew, rising against falling (own) | 7 ps | -4.7 ps | tt | extracted integrator1, dac_skew |
-| DAC current against vref over R_rep (own) | 0.5 % | 0.32 % | ss_hot | schematic, bias_idac |
-| DAC1 copy servo phase margin (own) | 50 deg | 79.1 deg | ff_cold | schematic, bias_loop |
-| DAC2 copy servo phase margin (own) | 50 deg | 77.4 deg | ff_cold | schematic, bias_loop |
+| Transfer ends before the rising edge (own) | 1 ns | 1.47 ns | ss_hot | schematic, comp_k0 |
+| DAC edge skew, rising against falling (own) | 7 ps | -1.83 ps | tt | extracted integrator1, dac_skew |
+| DAC current against vref over R_rep (own) | 0.5 % | 0.27 % | ss_hot | schematic, bias_idac |
+| DAC1 copy servo phase margin (own) | 50 deg | 82.6 deg | ff_cold | schematic, bias_loop |
+| DAC2 copy servo phase margin (own) | 50 deg | 77.5 deg | ff_cold | schematic, bias_loop |
 | Bias start-up after a 100 us ramp (own) | 5 us | 0 us (settled before the ramp ends) | every corner | schematic, bias_startup |
-| Bias start-up from a 10 ns ramp (own) | 5 us | 0.83 us | ss_hot | schematic, bias_startup |
+| Bias start-up from a 10 ns ramp (own) | 5 us | 1.62 us | ss_hot | schematic, bias_startup |
 | Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
-| integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 216 MHz | ss_hot | extracted, int1_alone |
-| OTA1 unity-gain frequency, stretch | 300 MHz | 234 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
-| SNDR, -6 dBFS at 250 kHz | 60 dB | 63.5 dB (64.5 tt, 64.9 ss_cold, 65.8 ff_cold) | ss_hot | model, model_tone |
-| SNDR, stretch | 66 dB | missed (gates nothing), 65.8 dB at best (ff_cold) | | model, model_tone |
-| Model against transistors, DC mean | 0.02 FS | 0.0078 FS | every corner | model and extracted integrator1, modulator_dc |
-| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.39 dB | ff_cold | model, model_tone |
-| OTAs back within swing after the overload (own) | 64 clocks | 7.0 clocks | ss_hot | model, model_tone |
-| Decimator, mismatched words / unknown outputs | 0 / 0 | 0 / 0 (278 words) | tt | RTL, decimator_tb |
-| Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 1.944 ns (slow) / 0.109 ns (fast) | | routed, decimator_flow |
+| integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 218 MHz | ss_hot | extracted, int1_alone |
+| OTA1 unity-gain frequency, stretch | 300 MHz | 237 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
+| SNDR, -6 dBFS at 250 kHz | 60 dB | 64.1 dB (65.7 tt, 65.0 ss_cold, 66.3 ff_cold) | ss_hot | model, model_tone |
+| SNDR, stretch | 66 dB | 64.1 dB, missed at three corners (gates nothing), 66.3 dB at ff_cold | ss_hot | model, model_tone |
+| Model against transistors, DC mean | 0.02 FS | 0.0078 FS | ff_cold, +0.5 FS | model and extracted integrator1, modulator_dc |
+| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.20 dB | ss_hot | model, model_tone |
+| OTAs back within swing after the overload (own) | 64 clocks | 7.6 clocks | ss_hot | model, model_tone |
+| Decimator, mismatched words or valid out of place / unknown outputs | 0 / 0 | 0 / 0 (272 words) | tt | RTL, decimator_tb |
+| Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 2.332 ns (slow) / 0.107 ns (fast) | | routed, decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed, decimator_flow |
 
-The whole CI run took 2761 s of wall time on 8 cores (the spec check 1837 s, the faults check 860 s), against the 30 minute aim, which it misses by 16 minutes. The run before it, with the DC runs at ngspice's default truncation bound and 100 ps steps, ran past the CI's 7200 s. One whole-modulator DC run with the extracted integrator1 now takes 200 to 289 s of CPU on one core (cpu_s of modulator_dc, reltol 1e-4, trtol 50, steps of up to 1 ns between the edges, KLU), against 793 to 1056 s in the previous round's CI run, with the same mean errors at every corner as before (0.0078, 0 and 0 FS at -0.5, 0 and +0.5); most of it goes to the comparator's edges. model_tone took about 6 minutes a corner, and comp_k0 6.5 to 7 minutes a run, which leaves comp_k0's nine runs as the last of the spec check. The faults check reruns model_tone at every corner for the switched-capacitor fault. doc/design_failures.md (Benches and CI) lists what each setting moved.
+The whole CI run took 2936 s of wall time on 8 cores (the models configuration's spec check 1939 s, its faults check 928 s), under the 3600 s limit and over the 30 minute aim. One whole-modulator DC run now takes 252 to 305 s of CPU at trtol 20 with the larger bias block (cpu_s of modulator_dc).
 
 dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
 
