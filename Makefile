@@ -17,7 +17,7 @@ sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 loop:
-	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m model.loop --top 20 > doc/loop_search.md
+	OPENBLAS_NUM_THREADS=1 OMP_NUM_THREADS=1 $(PYTHON) -m model.loop_search --top 20 > doc/loop_search.md
 
 # whole transistor modulator on a -6 dBFS tone for 2^12 clocks, outside CI, with the corner's
 # int1_noise density at the input and 5 ps rms on every clock edge from SEED (QUIET=1 for

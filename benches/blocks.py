@@ -34,10 +34,10 @@ SOURCES = {
 }
 EXTRA_DECKS = {"dac_gain": ["rc_unit"]}
 
-# Half the clocks a threshold phase halve comp_k0's CPU time. k0 moves by 1.3% at tt (the full
-# deck's own ramp resolution) and by less than 0.01% at ss_hot, and the mean offset by 0.25 mV.
+# Half the clocks a fine threshold phase take a quarter off comp_k0's CPU time. The fine ramp
+# then steps by 1.2 mV, so k0 may move by up to 1.5% and the mean offset by 0.6 mV.
 SHORT_PARAMS = {
-    "comp_k0": {"nphase": 20},
+    "comp_k0": {"nphase": 10},
 }
 
 NAME_VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")

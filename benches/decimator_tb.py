@@ -1,4 +1,4 @@
-"""Sinc3 decimator against its reference on the model's bitstream, under Icarus."""
+"""Sinc3 decimator against its reference on the model's single-bit and three-level codes, under Icarus."""
 
 import os
 import re
@@ -12,7 +12,7 @@ SOURCES = [
     ROOT / "model" / "passo_sigma.sv",
     ROOT / "rtl" / "decimator.sv",
 ]
-SEGMENTS = 4
+SEGMENTS = 8
 SETTLED_WORDS = 64          # least in each segment, with the window inside it
 FIGURES = ("failures", "unknown_outputs")
 

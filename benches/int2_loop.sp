@@ -29,6 +29,11 @@ xdac2 dp dn vg2p vg2n vbdac2 vdd 0 dac
 xdac2fixed vg2p vg2n vbdac2 vdd 0 dac_fixed
 xint2 outp outn vg2p vg2n ginp ginn out2p out2n cmo cmg vref ibias2 rst vdd2 0 integrator2
 xcomp out2p out2n clk rstcomp ipre ik0 bit dcomp ncomp vdd 0 comparator
+* The three-level quantizer puts a second comparator's pair A on v2. Its bias currents come
+* from ideal sources, because the bias block has one ipre and one ik0 output.
+xcompl out2p out2n clk rstcomp iprel ik0l bitl dcompl ncompl vdd 0 comparator
+iiprel iprel 0 20u
+iik0l vdd ik0l 10u
 * ROUTES
 xwires vgp vgn outp outn vg2p vg2n out2p out2n vbdac1 vbdac2 ibias1 ibias2 ipre ik0 vref rst clk 0 wires
 

@@ -26,10 +26,14 @@ xmta sa nb vss vss sg13_lv_nmos w=32u l=1u ng=8           $ 80 uA, four times th
 xmtb sb nb vss vss sg13_lv_nmos w=32u l=1u ng=8           $ same as xmta, so k0 is a voltage ratio
 
 * PREAMPLIFIER PAIRS
-xma1 on inp sa vss sg13_lv_nmos w=16u l=0.5u ng=8          $ near weak inversion for gm and headroom at 0.6 V
-xma2 op inn sa vss sg13_lv_nmos w=16u l=0.5u ng=8
-xmb1 on gbp sb vss sg13_lv_nmos w=16u l=0.5u ng=8           $ matched to pair A
-xmb2 op gbn sb vss sg13_lv_nmos w=16u l=0.5u ng=8
+* Pair B's offset adds to pair A's one for one. Its gates swing by 2 Vk0 every toggle, and at
+* 32 um2 their charge pulled the taps down by 13% at ss_hot against 3% at ff_cold, which put
+* k0 rho outside its row. Pair B keeps pair A's W/L, and so its current density and gm, at
+* 18 um2.
+xma1 on inp sa vss sg13_lv_nmos w=32u l=1u ng=8            $ 32 um2, weak inversion at 40 uA
+xma2 op inn sa vss sg13_lv_nmos w=32u l=1u ng=8
+xmb1 on gbp sb vss sg13_lv_nmos w=24u l=0.75u ng=8         $ 18 um2, pair A's W/L
+xmb2 op gbn sb vss sg13_lv_nmos w=24u l=0.75u ng=8
 
 * Load resistors carry the vref/rsil current, so the 0.4 V drop holds over corners.
 xrlp vdd on vss rsil w=0.5u l=385u                         $ 5 kOhm, 0.4 V drop
@@ -41,7 +45,7 @@ xrln vdd op vss rsil w=0.5u l=385u
 * NMOS switches are strong; matched PMOS followers lift both nodes to the taps and supply pair B's
 * gate charge, so the switched capacitor never sees the data.
 xrbase vk0base vss vss rsil w=0.5u l=1113u                   $ 15 kOhm, ik0 sets vk0base near 0.15 V
-xcsc sca vk0base cap_cmim w=37.8u l=37.8u                    $ about 2.2 pF, k0 = 1.3 at tt
+xcsc sca vk0base cap_cmim w=36.85u l=36.85u                  $ about 2.0 pF, k0 = 1.3 at tt with pair B's gate charge on the taps
 xchold ik0 vk0base cap_cmim w=65.4u l=65.4u                  $ three times csc against ripple
 xtran sca phtran ik0 vss sg13_lv_nmos w=10u l=0.13u ng=2      $ settles csc in the shortest window, ff_cold
 xclear sca phclear vk0base vss sg13_lv_nmos w=10u l=0.13u ng=2
@@ -49,8 +53,8 @@ xtrandum ik0 phtranb ik0 vss sg13_lv_nmos w=5u l=0.13u        $ half-size dummie
 xcleardum vk0base phclearb vk0base vss sg13_lv_nmos w=5u l=0.13u
 xfollowh vss ik0 vk0h vk0h sg13_lv_pmos w=80u l=2u ng=16      $ own well, weak inversion for gm and Vgs matching
 xfollowl vss vk0base vk0l vk0l sg13_lv_pmos w=80u l=2u ng=16
-xsourceh vk0h ipre vdd vdd sg13_lv_pmos w=128u l=4u ng=32     $ 40 uA, long for matching and output resistance
-xsourcel vk0l ipre vdd vdd sg13_lv_pmos w=128u l=4u ng=32
+xsourceh vk0h ipre vdd vdd sg13_lv_pmos w=128u l=2u ng=32     $ 80 uA, so pair B's gate charge moves the followers' Vgs little
+xsourcel vk0l ipre vdd vdd sg13_lv_pmos w=128u l=2u ng=32
 
 * TAP HOLD IN RESET
 * A switched capacitor has no DC path, so while rst is high the transfer stops and ik0 flows
@@ -100,25 +104,26 @@ xclb2n cleard phclearb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * DIRECT PATH SWITCHES
 * Wide devices, because both halves of each gate are barely on at 0.56 V with a 1.08 V
-* supply and pair B must settle well within half a clock.
-xmgp1n gbp d1 vk0l vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmgp1p gbp dbar1 vk0l vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xmgp0n gbp dbar1 vk0h vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmgp0p gbp d1 vk0h vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xmgn1n gbn d1 vk0h vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmgn1p gbn dbar1 vk0h vdd sg13_lv_pmos w=3u l=0.13u ng=1
-xmgn0n gbn dbar1 vk0l vss sg13_lv_nmos w=3u l=0.13u ng=1
-xmgn0p gbn d1 vk0l vdd sg13_lv_pmos w=3u l=0.13u ng=1
+* supply and the larger pair B must settle well within half a clock.
+xmgp1n gbp d1 vk0l vss sg13_lv_nmos w=6u l=0.13u ng=1
+xmgp1p gbp dbar1 vk0l vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xmgp0n gbp dbar1 vk0h vss sg13_lv_nmos w=6u l=0.13u ng=1
+xmgp0p gbp d1 vk0h vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xmgn1n gbn d1 vk0h vss sg13_lv_nmos w=6u l=0.13u ng=1
+xmgn1p gbn dbar1 vk0h vdd sg13_lv_pmos w=6u l=0.13u ng=1
+xmgn0n gbn dbar1 vk0l vss sg13_lv_nmos w=6u l=0.13u ng=1
+xmgn0p gbn d1 vk0l vdd sg13_lv_pmos w=6u l=0.13u ng=1
 
 * STRONGARM LATCH
 * la falls first when inp is above inn, which sets q.
-xmsat st clke vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmsi1 xp op st vss sg13_lv_nmos w=2u l=0.13u ng=2          $ offset is divided by the preamp gain of about 2.4
-xmsi2 xn on st vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmsn1 la lb xp vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmsn2 lb la xn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xmsp1 la lb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xmsp2 lb la vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* The input and cross-coupled devices are sized for offset, which the preamp gain divides.
+xmsat st clke vss vss sg13_lv_nmos w=4u l=0.13u ng=4       $ for the larger input pair
+xmsi1 xp op st vss sg13_lv_nmos w=8u l=1u ng=4             $ 8 um2, under 1 mV after the preamp gain
+xmsi2 xn on st vss sg13_lv_nmos w=8u l=1u ng=4
+xmsn1 la lb xp vss sg13_lv_nmos w=2u l=0.35u ng=1
+xmsn2 lb la xn vss sg13_lv_nmos w=2u l=0.35u ng=1
+xmsp1 la lb vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
+xmsp2 lb la vdd vdd sg13_lv_pmos w=2u l=0.26u ng=1
 xmpr1 la clke vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmpr2 lb clke vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 xmpr3 xp clke vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1

@@ -245,3 +245,76 @@ With the specification built and signed off, the landed circuits, benches, model
      - medium
      - One full pair B per comparator, whose gates select one tap voltage per code.
      - Open: waits for the three-level comparator. The loop model assumes one full pair B per comparator (doc/loop_search.md).
+
+Fourth round: the review repairs and the three-level search as landed
+---------------------------------------------------------------------
+
+The third round's work was read again: the bias block's larger reference chain, the comparator and comp_k0 with its failing sample, the three-level search and its targets, and the third-harmonic records (R1 to R5). The three-level plan was then read for faults at limits, errors and mode changes (M1 to M5). The table gives what this round built for each finding and what stays open. The third round's T rows are followed up below it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - comp_k0's mismatch sample 3 at tt printed no threshold: its threshold after d = 0 lay 0.7 mV beyond the 10.1 mV ramp, at an offset of -9.41 mV. Over 13 draws the offset sigma was 5.9 mV, mostly the StrongARM input pair behind a preamplifier gain near 2.4, so the 10 mV row held at five samples by chance.
+     - high
+     - Pair A at 32 um^2 a device, pair B at 18 um^2 with pair A's W/L, the StrongARM input at 8 by 1 um with longer cross-coupled devices, twice the tap followers' current and 6 um tap switches (doc/design_failures.md, Comparator). comp_k0 runs a coarse pass of plus and minus 28 mV and then a fine ramp of plus and minus 6 mV about the thresholds found, and falls back on the coarse figures where a fine phase finds nothing, so an offset outside the row prints and fails.
+     - ``signoff sim signoff/passo_sigma.toml comp_k0 --corner tt --samples 12`` (schematic): offset sigma 2.2 mV over 12 samples (-2.3 to +4.5 mV), against 5.9 mV over 13 draws before; k0 times rho 1.308 to 1.380 in the same samples. The rows direct_path and comparator_offset keep their five samples and are met in CI. The aim of about 1.5 mV is not reached: with pair B at 32 um^2 the sigma was 2.0 mV, but k0 times rho left its row at ss_hot and ff_cold. Open in signoff/pending (comparator_offset_sigma).
+   * - R2
+     - direct_path and comparator_offset, met before, failed after the bias change and went to signoff/pending, so the models configuration ended SIGNOFF OPEN.
+     - high
+     - The comparator and the bench above.
+     - The CI run of this round (README): both rows met at tt with five samples, and the models configuration ends SIGNOFF PASS.
+   * - R3
+     - The transistors' excess third harmonic (about 2 dB at ss_hot and 3.4 dB at tt above the model's mean) had DAC1's transition charge as its suspect, unmeasured.
+     - medium
+     - Measured. The charge each transition delivers beyond I T is linear in the virtual-ground voltage, about 100 aF/mV at tt and 77 aF/mV at ss_hot (160 and 172 ppm of the unit charge per mV), about twice a 50 fF tail capacitance, against the 5 fF strap the schematic carries. Fed into the loop model at each edge's voltage it raises H3 by 3.0 dB at ss_hot and 5.0 dB at tt over 16 noise seeds of 2^16 clocks, in phase with the loop's own H3. It is not yet carried in model/passo_sigma.sv.
+     - doc/tone.md, DAC1 transition charge against the virtual ground: benches/diagnostics/dac_charge.sp at tt and ss_hot (schematic, both the whole DAC1 and the two half elements) and benches/diagnostics/dac_charge_loop.py (loop model). The mode-1 transistor tones were not run, and third_harmonic stays in signoff/pending.
+   * - R4
+     - The three-level offset target was read from a fit that disagrees with the search's own sweep, and a separate loop model loses 0.9 dB at 5.4 mV of offset sigma and 0.1 dB at 2 mV.
+     - medium
+     - The comparators were sized toward 2 mV. The mode-1 model run carries the band closing at its row's 6 mV.
+     - comp_k0 with 12 samples above; model_tone's sndr_mode1 at every corner in CI (model). The mode-1 offset row waits for the second comparator.
+   * - R5
+     - model/loop.py held the loop's equations, two searches and the report writer in about 1000 lines, and benches/diagnostics/modulator_tone.py was a second copy of benches/modulator_tone.py.
+     - low
+     - model/loop.py holds the equations and the prediction (384 lines), model/loop_search.py the searches and the report, and benches/modulator_tone.py takes the diagnostic options (variant, step settings, saved nodes).
+     - ``make loop`` writes doc/loop_search.md from model/loop_search.py. tests/test_modulator_tone.py covers the tone script's options.
+   * - M1
+     - Each comparator's offset row alone does not protect the zero code: a sample with the two offsets in the closing signs narrows the band between the thresholds.
+     - high
+     - A band row in the plan, and the mode-1 model run with the band closed by 6 mV.
+     - model_tone's sndr_mode1 carries the band closed by 6 mV at every corner (model). The band row waits for the second comparator: open in signoff/pending (three_level_mode).
+   * - M2
+     - Mismatch is drawn at tt alone, so a mode-1 model row from corner block runs would see neither offsets nor element mismatch.
+     - medium
+     - At every corner the mode-1 model run carries the band closing (6 mV, 3 mV on each threshold) and a 1.5% A-B mismatch of both DACs' halves, the limits of their rows.
+     - Own row sndr_mode1 (model_tone, at least 66 dB at every corner): 68.8, 67.4, 68.7 and 69.5 dB at tt, ss_hot, ss_cold and ff_cold (``signoff sim signoff/passo_sigma.toml model_tone --corner C``, ss_hot on the comparator with pair B at 32 um^2) (model, the chosen point's thresholds and k0 scaled by the corner's rho, since the mode-1 quantizer is not yet on transistors).
+   * - M3
+     - Mode-1 DC runs, a second threshold bench and a mode-1 model_tone would take CI past 3600 s.
+     - high
+     - The mode-1 model run is part of model_tone, at a few seconds a corner. The element bench takes 80 s of CPU a corner. No mode-1 whole-modulator run is in CI yet.
+     - The CPU table and the CI wall time in the README: 4108 s, over the 3600 s limit (spec check 2784 s, faults check 1143 s). Open: the faults check's model_tone reruns and the longer comp_k0 and DC runs are the causes found.
+   * - M4
+     - The decimator took one bit, so in mode 1 neither dL nor dH' alone gives the right sum.
+     - medium
+     - rtl/decimator.sv takes a mode pin and a two-bit code, dH' + dL in mode 1 and 2b in mode 0, with 20-bit arithmetic and plus and minus 2^18 at full scale.
+     - decimator_tb on both modes' model streams: 544 words, 0 failures, 0 unknown outputs after reset, valid low on the partial windows in both modes; both logic faults caught. decimator_flow: setup slack 1.917 ns (slow), hold 0.105 ns (fast), no violation.
+   * - M5
+     - Nothing reset the toggle s.
+     - low
+     - rst clears s in circuits/element_logic.spice, as in the model.
+     - Own row toggle_reset (element_logic): s low right after each release at every corner. The planted fault toggle_every_clock is caught by element_code.
+
+The third round's plan rows, followed up:
+
+- T1 (the corrected code): circuits/element_logic.spice corrects the code once and drives both element pairs from it. The element bench forces dH = 1 with dL = 0 among its codes in both modes and finds no error at any corner (own rows element_code and element_balance). The block is not yet wired into the modulator.
+- T2 (offsets against thresholds): the comparator's sigma is now 2.2 mV at tt. The mode-1 offset row waits for the second comparator.
+- T3 (budget): closed in the third round.
+- T4 (CPU): each new run's CPU is measured and listed in the README. The mode-1 whole-modulator runs do not exist yet.
+- T5 (one full pair B): open, it waits for the three-level comparator and its taps.

@@ -1,16 +1,31 @@
-// Real-number model of the Passo-Sigma loop: two RC integrators, comparator with direct path, NRZ DACs.
+// Real-number model of the Passo-Sigma loop: two RC integrators, single-bit or three-level quantizer, NRZ DACs.
 
 `timescale 1ps / 1fs
 
 module passo_sigma #(
+  parameter int MODE = 0,                  // 0: single bit, 1: three levels
+
   // loop coefficients and timing, in loop units and clock periods
   parameter real RHO = 1.0,                // RC of the corner over nominal, both integrators
-  parameter real K0 = 1.3,                 // direct path at the corner, from the threshold shift
+  parameter real K0 = 1.3,                 // direct path at the corner, from the threshold shift, mode 0
   parameter real K1 = 2.2,                 // DAC2 over DAC1 in loop units
   parameter real ALPHA = 0.54,             // DAC edge after the deciding clock edge, over T
   parameter real SKEW_PS = 0.0,            // extra delay of a rising d against a falling one
   parameter real DAC_GAIN = 1.0,           // I_DAC1 (R1 + 50 Ohm) over full scale
-  parameter real OFFSET_MV = 0.0,          // comparator input offset at v2
+  parameter real OFFSET_MV = 0.0,          // comparator input offset at v2, mode 0
+
+  // three-level quantizer: thresholds of H and L at v2 after each previous code, with k0, Vth and
+  // the offsets folded in; by default k0 = 1.0 and Vth = 0.6 Vk0, both tracking T/(RC)
+  parameter real HIGH_AFTER_MINUS_MV = 30.05 * (-1.0 + 0.6) / RHO,
+  parameter real HIGH_AFTER_ZERO_MV = 30.05 * 0.6 / RHO,
+  parameter real HIGH_AFTER_PLUS_MV = 30.05 * (1.0 + 0.6) / RHO,
+  parameter real LOW_AFTER_MINUS_MV = 30.05 * (-1.0 - 0.6) / RHO,
+  parameter real LOW_AFTER_ZERO_MV = -30.05 * 0.6 / RHO,
+  parameter real LOW_AFTER_PLUS_MV = 30.05 * (1.0 - 0.6) / RHO,
+  parameter real DAC1_MISMATCH = 0.0,      // A over B less one, DAC1 halves
+  parameter real DAC2_MISMATCH = 0.0,      // the same for the switched part of DAC2
+  parameter real SKEW_A_PS = 0.0,          // extra delay of a rising element A edge
+  parameter real SKEW_B_PS = 0.0,
 
   // OTAs in place
   parameter real GAIN1_DB = 45.0,
@@ -29,7 +44,8 @@ module passo_sigma #(
   input  logic clk,
   input  logic rst,
   input  real  vin,                        // differential, volts
-  output logic bitstream
+  output logic high,                       // corrected dH', and d in mode 0
+  output logic low                         // dL, and d in mode 0
 );
 
   // SCALES
@@ -61,10 +77,14 @@ module passo_sigma #(
   real x1, y1, x2, y2;      // ideal integrator and OTA output, loop units
   real u;                   // input held since its last change
   real noise;               // input-referred noise, held for a clock
-  real dac;                 // DAC level, -1, 0 in reset, +1
-  real next_dac;
-  real edge_time;           // time of the pending DAC edge, clocks
-  bit  edge_pending;
+  real element_a, element_b;          // half elements, -1/2, 0 in reset, +1/2
+  real next_a, next_b;
+  real dac1, dac2;                    // DAC levels, single-bit units
+  real edge_time_a, edge_time_b;      // time of the pending element edge, clocks
+  bit  edge_pending_a, edge_pending_b;
+  bit  raw_high, raw_low;             // comparator decisions before the correction
+  bit  toggle;                        // 1: element A takes the positive side of the next code 0
+  int  code;                          // -1, 0, +1
   real now_time;            // model time, clocks
   real direct;              // retimed decision on the direct path
   real peak1, peak2;        // largest |y1|, |y2| since the last clear_peaks
@@ -93,16 +113,17 @@ module passo_sigma #(
   endfunction
 
   // LOOP EQUATIONS
-  // Time in clocks. With the DAC level constant over a step:
-  //   x1' = (u + n - g d) / rho - l1 x1               y1' = w1 (x1 - y1), |y1'| <= S1
-  //   x2' = (y1 - k1 g d) / rho - l2 x2               y2' = w2 (x2 - y2), |y2'| <= S2
-  // with l1 = (V1 unit / FS) / (A1 rho) and l2 = (V2 unit / V1 unit) / (A2 rho).
+  // Time in clocks. With the DAC levels constant over a step:
+  //   x1' = (u + n - g d1) / rho - l1 x1              y1' = w1 (x1 - y1), |y1'| <= S1
+  //   x2' = (y1 - k1 g d2) / rho - l2 x2              y2' = w2 (x2 - y2), |y2'| <= S2
+  // with di = (1 + mi/2) eA + (1 - mi/2) eB in mode 1 and eA + eB in mode 0,
+  // l1 = (V1 unit / FS) / (A1 rho) and l2 = (V2 unit / V1 unit) / (A2 rho).
   // Heun's method, at most 1/128 of a clock a step. An OTA at its swing stops its capacitor
   // charging, so the integrator state is held at the same limit as the output.
   task automatic derivatives(input real a1, b1, a2, b2, output real da1, db1, da2, db2);
-    da1 = (u + noise - DAC_GAIN * dac) / RHO - LEAK1 * a1;
+    da1 = (u + noise - DAC_GAIN * dac1) / RHO - LEAK1 * a1;
     db1 = clip(POLE1 * (a1 - b1), SLEW1);
-    da2 = (b1 - K1 * DAC_GAIN * dac) / RHO - LEAK2 * a2;
+    da2 = (b1 - K1 * DAC_GAIN * dac2) / RHO - LEAK2 * a2;
     db2 = clip(POLE2 * (a2 - b2), SLEW2);
   endtask
 
@@ -128,23 +149,40 @@ module passo_sigma #(
     if (-y2 > peak2) peak2 = -y2;
   endtask
 
-  // Steps end on the pending DAC edge, so the edge falls exactly where it is due.
+  // The sum of two halves is exact, so mode 0 keeps the single-bit levels to the last bit.
+  task automatic update_levels();
+    if (MODE == 0) begin
+      dac1 = element_a + element_b;
+      dac2 = dac1;
+    end else begin
+      dac1 = (1.0 + DAC1_MISMATCH / 2.0) * element_a + (1.0 - DAC1_MISMATCH / 2.0) * element_b;
+      dac2 = (1.0 + DAC2_MISMATCH / 2.0) * element_a + (1.0 - DAC2_MISMATCH / 2.0) * element_b;
+    end
+  endtask
+
+  // Steps end on the pending element edges, so each edge falls exactly where it is due.
   task automatic advance(input real target);
     real stop;
     while (now_time < target) begin
       stop = now_time + 1.0 / STEPS_PER_CLOCK;
       if (stop > target) stop = target;
-      if (edge_pending && edge_time < stop) stop = edge_time > now_time ? edge_time : now_time;
+      if (edge_pending_a && edge_time_a < stop) stop = edge_time_a > now_time ? edge_time_a : now_time;
+      if (edge_pending_b && edge_time_b < stop) stop = edge_time_b > now_time ? edge_time_b : now_time;
       if (rst) begin
         x1 = 0.0; y1 = 0.0; x2 = 0.0; y2 = 0.0;
       end else if (stop > now_time) begin
         integrate(stop - now_time);
       end
       now_time = stop;
-      if (edge_pending && edge_time <= now_time) begin
-        dac = next_dac;
-        edge_pending = 0;
+      if (edge_pending_a && edge_time_a <= now_time) begin
+        element_a = next_a;
+        edge_pending_a = 0;
       end
+      if (edge_pending_b && edge_time_b <= now_time) begin
+        element_b = next_b;
+        edge_pending_b = 0;
+      end
+      update_levels();
     end
   endtask
 
@@ -162,11 +200,15 @@ module passo_sigma #(
 
   initial begin
     x1 = 0.0; y1 = 0.0; x2 = 0.0; y2 = 0.0;
-    u = 0.0; noise = 0.0; dac = 0.0; direct = 0.0;
-    edge_pending = 0;
+    u = 0.0; noise = 0.0; direct = 0.0;
+    element_a = 0.0; element_b = 0.0;
+    update_levels();
+    edge_pending_a = 0; edge_pending_b = 0;
+    raw_high = 0; raw_low = 0; toggle = 0; code = 0;
     now_time = 0.0;
     clear_peaks();
-    bitstream = 1'b0;
+    high = 1'b0;
+    low = 1'b0;
   end
 
   // INPUT
@@ -176,30 +218,66 @@ module passo_sigma #(
   end
 
   // RESET
-  // While rst is high both DACs are balanced and the latch is cleared. At release the
-  // retiming latch, transparent while clk is low, passes the cleared decision (-1).
+  // While rst is high both DACs are balanced and the latches and the toggle are cleared. At
+  // release the retiming latches, transparent while clk is low, pass the cleared code (-1).
   always @(rst) begin
     advance(clocks_now());
-    edge_pending = 0;
-    bitstream = 1'b0;
+    edge_pending_a = 0;
+    edge_pending_b = 0;
+    high = 1'b0;
+    low = 1'b0;
+    toggle = 0;
+    code = -1;
     direct = rst ? 0.0 : -1.0;
-    dac = rst ? 0.0 : -1.0;
+    element_a = rst ? 0.0 : -0.5;
+    element_b = element_a;
+    update_levels();
   end
 
-  // COMPARATOR AND DACS
+  // COMPARATORS AND DACS
+  // Each element moves on the shared edge, a rising one later by its own skew.
+  task automatic schedule(input real jitter, skew_ps, level, element, output real next, inout real edge_time,
+                          inout bit edge_pending);
+    next = level;
+    if (next != element) begin
+      edge_time = now_time + ALPHA + jitter + (next > element ? skew_ps * 1e-3 / PERIOD_NS : 0.0);
+      edge_pending = 1;
+    end
+  endtask
+
+  // thresholds in loop units at v2 after the previous code
+  function automatic real threshold(input bit upper, input int previous);
+    case (previous)
+      -1: return (upper ? HIGH_AFTER_MINUS_MV : LOW_AFTER_MINUS_MV) * 1e-3 / V2_UNIT;
+      0: return (upper ? HIGH_AFTER_ZERO_MV : LOW_AFTER_ZERO_MV) * 1e-3 / V2_UNIT;
+      default: return (upper ? HIGH_AFTER_PLUS_MV : LOW_AFTER_PLUS_MV) * 1e-3 / V2_UNIT;
+    endcase
+  endfunction
+
   always @(posedge clk) begin
     real jitter;
     advance(clocks_now());
     noise = NOISE_SIGMA * gaussian();
     jitter = JITTER_SIGMA * gaussian();
-    if (!rst) begin
-      bitstream = (y2 + OFFSET - K0 * direct) >= 0.0;
-      next_dac = bitstream ? 1.0 : -1.0;
-      if (next_dac != dac) begin
-        edge_time = now_time + ALPHA + jitter + (next_dac > dac ? SKEW_PS * 1e-3 / PERIOD_NS : 0.0);
-        edge_pending = 1;
-      end
-      direct = next_dac;
+    if (!rst && MODE == 0) begin
+      high = (y2 + OFFSET - K0 * direct) >= 0.0;
+      low = high;
+      code = high ? 1 : -1;
+      schedule(jitter, SKEW_PS, high ? 0.5 : -0.5, element_a, next_a, edge_time_a, edge_pending_a);
+      schedule(jitter, SKEW_PS, high ? 0.5 : -0.5, element_b, next_b, edge_time_b, edge_pending_b);
+      direct = high ? 1.0 : -1.0;
+    end else if (!rst) begin
+      raw_high = y2 >= threshold(1, code);
+      raw_low = y2 >= threshold(0, code);
+      low = raw_low;
+      high = raw_high && raw_low;
+      code = int'(high) + int'(low) - 1;
+      schedule(jitter, SKEW_A_PS, low && (high || toggle) ? 0.5 : -0.5, element_a, next_a, edge_time_a,
+               edge_pending_a);
+      schedule(jitter, SKEW_B_PS, low && (high || !toggle) ? 0.5 : -0.5, element_b, next_b, edge_time_b,
+               edge_pending_b);
+      if (code == 0) toggle = !toggle;
+      direct = code;
     end
   end
 

@@ -3,6 +3,7 @@
 `timescale 1ps / 1fs
 
 module passo_sigma_tb #(
+  parameter int MODE = 0,
   parameter real RHO = 1.0,
   parameter real K0 = 1.3,
   parameter real K1 = 2.2,
@@ -10,6 +11,16 @@ module passo_sigma_tb #(
   parameter real SKEW_PS = 0.0,
   parameter real DAC_GAIN = 1.0,
   parameter real OFFSET_MV = 0.0,
+  parameter real HIGH_AFTER_MINUS_MV = 30.05 * (-1.0 + 0.6) / RHO,
+  parameter real HIGH_AFTER_ZERO_MV = 30.05 * 0.6 / RHO,
+  parameter real HIGH_AFTER_PLUS_MV = 30.05 * (1.0 + 0.6) / RHO,
+  parameter real LOW_AFTER_MINUS_MV = 30.05 * (-1.0 - 0.6) / RHO,
+  parameter real LOW_AFTER_ZERO_MV = -30.05 * 0.6 / RHO,
+  parameter real LOW_AFTER_PLUS_MV = 30.05 * (1.0 - 0.6) / RHO,
+  parameter real DAC1_MISMATCH = 0.0,
+  parameter real DAC2_MISMATCH = 0.0,
+  parameter real SKEW_A_PS = 0.0,
+  parameter real SKEW_B_PS = 0.0,
   parameter real GAIN1_DB = 45.0,
   parameter real UGF1_MHZ = 380.0,
   parameter real SLEW1_V_PER_NS = 1.0,
@@ -34,15 +45,19 @@ module passo_sigma_tb #(
   logic clk = 1'b0;
   logic rst = 1'b1;
   real vin = 0.0;
-  logic bitstream;
+  logic high, low;
 
   passo_sigma #(
+    .MODE(MODE), .HIGH_AFTER_MINUS_MV(HIGH_AFTER_MINUS_MV), .HIGH_AFTER_ZERO_MV(HIGH_AFTER_ZERO_MV),
+    .HIGH_AFTER_PLUS_MV(HIGH_AFTER_PLUS_MV), .LOW_AFTER_MINUS_MV(LOW_AFTER_MINUS_MV),
+    .LOW_AFTER_ZERO_MV(LOW_AFTER_ZERO_MV), .LOW_AFTER_PLUS_MV(LOW_AFTER_PLUS_MV), .DAC1_MISMATCH(DAC1_MISMATCH),
+    .DAC2_MISMATCH(DAC2_MISMATCH), .SKEW_A_PS(SKEW_A_PS), .SKEW_B_PS(SKEW_B_PS),
     .RHO(RHO), .K0(K0), .K1(K1), .ALPHA(ALPHA), .SKEW_PS(SKEW_PS), .DAC_GAIN(DAC_GAIN),
     .OFFSET_MV(OFFSET_MV), .GAIN1_DB(GAIN1_DB), .UGF1_MHZ(UGF1_MHZ), .SLEW1_V_PER_NS(SLEW1_V_PER_NS),
     .GAIN2_DB(GAIN2_DB), .UGF2_MHZ(UGF2_MHZ), .SLEW2_V_PER_NS(SLEW2_V_PER_NS), .SWING_V(SWING_V),
     .NOISE_UV(NOISE_UV), .JITTER_PS(JITTER_PS), .SEED(SEED)
   ) dut (
-    .clk(clk), .rst(rst), .vin(vin), .bitstream(bitstream)
+    .clk(clk), .rst(rst), .vin(vin), .high(high), .low(low)
   );
 
   // RUN SETTINGS
@@ -111,7 +126,8 @@ module passo_sigma_tb #(
     for (int clock = 0; clock < clocks; clock++) begin
       @(posedge clk);
       #1;
-      $fwrite(bits_file, "%0d", bitstream);
+      // mode 1 records the code dH' + dL, 0 to 2
+      $fwrite(bits_file, "%0d", MODE == 0 ? int'(high) : int'(high) + int'(low));
     end
     $fwrite(bits_file, "\n");
     $fclose(bits_file);
@@ -121,6 +137,7 @@ module passo_sigma_tb #(
     $display("clipped_steps = %0d", dut.clipped);
     $display("clipped_until_clocks = %.3f", dut.last_clip - dut.peaks_since);
     $display("model_clocks = %0d", clocks);
+    if (MODE != 0) $display("model_mode = %0d", MODE);
     $finish;
   end
 

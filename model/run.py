@@ -20,6 +20,19 @@ DEFAULTS = {
     "SWING_V": 0.6, "NOISE_UV": 0.0, "JITTER_PS": 0.0, "SEED": 1,
 }
 
+# Mode 1: the chosen point's direct path and thresholds in loop units at v2, at nominal RC,
+# both tracking T/(RC).
+V2_UNIT_MV = 30.05
+THREE_LEVEL_K0 = 1.0
+THREE_LEVEL_THRESHOLD = 0.6
+THRESHOLD_NAMES = {
+    (upper, previous): f"{'HIGH' if upper else 'LOW'}_AFTER_{word}_MV"
+    for upper in (True, False)
+    for previous, word in ((-1, "MINUS"), (0, "ZERO"), (1, "PLUS"))
+}
+THREE_LEVEL_DEFAULTS = {"MODE": 1, "DAC1_MISMATCH": 0.0, "DAC2_MISMATCH": 0.0, "SKEW_A_PS": 0.0, "SKEW_B_PS": 0.0}
+PARAMETERS = {*DEFAULTS, *THREE_LEVEL_DEFAULTS, *THRESHOLD_NAMES.values()}
+
 # Block figures and the model parameters they set.
 FROM_BLOCKS = {
     "rho": "RHO", "k0": "K0", "alpha": "ALPHA", "skew_ps": "SKEW_PS", "dac_gain": "DAC_GAIN",
@@ -41,16 +54,36 @@ def parameters_from_blocks(figures, **fixed):
         if name in FROM_BLOCKS:
             parameters[FROM_BLOCKS[name]] = float(value)
     for name, value in fixed.items():
-        if name not in DEFAULTS:
+        if name not in PARAMETERS:
             raise ModelError(f"the model has no parameter {name}")
         parameters[name] = value
     return parameters
 
 
+def thresholds(rho=1.0, k0=THREE_LEVEL_K0, threshold=THREE_LEVEL_THRESHOLD, offset_high_mv=0.0, offset_low_mv=0.0):
+    """Thresholds of H and L at v2 after each previous code, in mV, with k0 and Vth tracking T/(RC).
+
+    A comparator offset adds to its input, so it lowers its threshold.
+    """
+    values = {}
+    for (upper, previous), name in THRESHOLD_NAMES.items():
+        level = (k0 * previous + (threshold if upper else -threshold)) * V2_UNIT_MV / rho
+        values[name] = level - (offset_high_mv if upper else offset_low_mv)
+    return values
+
+
+def three_level_parameters(figures=None, **fixed):
+    """Mode-1 parameters from block figures, with the chosen point's thresholds at the rho in force
+    unless fixed values replace them."""
+    parameters = parameters_from_blocks(figures or {}, **THREE_LEVEL_DEFAULTS)
+    rho = fixed.get("RHO", parameters["RHO"])
+    return parameters_from_blocks({}, **{**parameters, **thresholds(rho), **fixed})
+
+
 def parameter_option(name, value):
-    if name not in DEFAULTS:
+    if name not in PARAMETERS:
         raise ModelError(f"the model has no parameter {name}")
-    if name == "SEED":
+    if name in ("SEED", "MODE"):
         if int(value) != value or value < 0:
             raise ModelError("SEED must be a whole number")
         return f"-G{name}={int(value)}"
@@ -83,8 +116,9 @@ def build(folder, parameters, name="model"):
     return executable
 
 
-def run(executable, folder, name, clocks, dc=None, amplitude=None, overload=0.0, overload_clocks=0, seed=None):
-    """Bits (0 and 1) of one run after reset, and the figures the model prints."""
+def run(executable, folder, name, clocks, dc=None, amplitude=None, overload=0.0, overload_clocks=0, seed=None,
+        mode=0):
+    """Bits (0 and 1) of one run after reset, or codes (-1, 0, +1) in mode 1, and the figures the model prints."""
     if (dc is None) == (amplitude is None):
         raise ModelError("give exactly one of dc and amplitude")
     if clocks <= 0 or overload_clocks < 0:
@@ -107,8 +141,12 @@ def run(executable, folder, name, clocks, dc=None, amplitude=None, overload=0.0,
     figures = read_figures(log.read_text(errors="replace"), log)
     if figures.get("model_clocks") != clocks:
         raise ModelError(f"the model ran {figures.get('model_clocks')} clocks of {clocks}; see {log}")
-    bits = read_bits(bits_path, clocks)
-    return bits, figures
+    if figures.get("model_mode", 0) != mode:
+        raise ModelError(f"the model was built for mode {figures.get('model_mode', 0):.0f}, not {mode}; see {log}")
+    if mode == 0:
+        return read_bits(bits_path, clocks), figures
+    figures.pop("model_mode")
+    return read_bits(bits_path, clocks, levels=3).astype(np.int8) - 1, figures
 
 
 def read_figures(text, where="the model's log"):
@@ -123,11 +161,13 @@ def read_figures(text, where="the model's log"):
     return figures
 
 
-def read_bits(path, clocks):
+def read_bits(path, clocks, levels=2):
     try:
         text = Path(path).read_text().strip()
     except OSError as error:
         raise ModelError(f"cannot read {path}: {error.strerror}") from error
-    if len(text) != clocks or set(text) - {"0", "1"}:
-        raise ModelError(f"{path} does not hold {clocks} bits of 0 and 1")
+    symbols = "012"[:levels]
+    if len(text) != clocks or set(text) - set(symbols):
+        raise ModelError(f"{path} does not hold {clocks} {'bits' if levels == 2 else 'codes'} of "
+                         f"{', '.join(symbols[:-1])} and {symbols[-1]}")
     return np.frombuffer(text.encode(), dtype=np.uint8) - ord("0")

@@ -1,4 +1,4 @@
-"""SNDR of a modulator bitstream from a 2^16-point FFT."""
+"""SNDR of a modulator bitstream or three-level code record from a 2^16-point FFT."""
 
 import argparse
 import sys
@@ -20,8 +20,7 @@ class BitstreamError(ValueError):
     pass
 
 
-def read_bitstream(path, points=FFT_POINTS):
-    """Bits as +1/-1 from a text file of 0 and 1, whitespace ignored."""
+def read_symbols(path, points, allowed, name):
     try:
         with open(path) as handle:
             text = handle.read()
@@ -29,14 +28,25 @@ def read_bitstream(path, points=FFT_POINTS):
         raise BitstreamError(f"cannot read {path}: {error.strerror}") from error
 
     symbols = "".join(text.split())
-    bad = set(symbols) - {"0", "1"}
+    bad = set(symbols) - set(allowed)
     if bad:
-        raise BitstreamError(f"{path}: characters other than 0 and 1: {''.join(sorted(bad))[:20]!r}")
+        raise BitstreamError(f"{path}: characters other than {' and '.join(allowed)}: {''.join(sorted(bad))[:20]!r}")
     if len(symbols) < points:
-        raise BitstreamError(f"{path}: {len(symbols)} bits, {points} needed")
+        raise BitstreamError(f"{path}: {len(symbols)} {name}, {points} needed")
+    return np.frombuffer(symbols[:points].encode(), dtype=np.uint8) - ord("0")
 
-    bits = np.frombuffer(symbols[:points].encode(), dtype=np.uint8) - ord("0")
-    return 2.0 * bits - 1.0
+
+def read_bitstream(path, points=FFT_POINTS):
+    """Bits as +1/-1 from a text file of 0 and 1, whitespace ignored."""
+    return 2.0 * read_symbols(path, points, ("0", "1"), "bits") - 1.0
+
+
+def read_codes(path, points=FFT_POINTS):
+    """Three-level codes y = dH' + dL - 1 (-1, 0, +1) from a text file of dH' + dL, whitespace ignored.
+
+    Code +1 and -1 carry the same DAC level as a single bit, so both records share one full scale.
+    """
+    return read_symbols(path, points, ("0", "1", "2"), "codes") - 1.0
 
 
 def spectrum(samples):
@@ -153,10 +163,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bitstream", help="text file of 0 and 1, at least 2^16 bits")
     parser.add_argument("--tone-hz", type=float, default=None)
+    parser.add_argument("--codes", action="store_true", help="the file holds three-level codes dH' + dL, 0 to 2")
     args = parser.parse_args(argv)
 
     try:
-        bits = read_bitstream(args.bitstream)
+        bits = read_codes(args.bitstream) if args.codes else read_bitstream(args.bitstream)
     except BitstreamError as error:
         print(f"sndr: {error}", file=sys.stderr)
         return 1

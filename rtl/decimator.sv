@@ -1,22 +1,26 @@
-// Sinc3 decimator by 64 for the modulator bitstream, in wrap-around integer arithmetic.
+// Sinc3 decimator by 64 for the modulator's code, in wrap-around integer arithmetic.
 module decimator (
     input  logic        clk,
     input  logic        rst,
-    input  logic        bitstream,
-    output logic [18:0] data,  // two's complement count of ones less 2^17, 19 bits to hold +2^17 at full scale
+    input  logic        mode,       // 0: single bit on code[0], 1: three-level code; changed only in reset
+    input  logic [1:0]  code,       // mode 1: dH' + dL, 0 to 2; mode 0: the bit b, taken as code 2b
+    output logic [19:0] data,       // two's complement window sum less 2^18, 20 bits to hold +2^18 at full scale
     output logic        valid
 );
 
-    localparam int WIDTH = 19;
-    localparam logic [WIDTH-1:0] MIDSCALE = WIDTH'(1 << 17);
+    localparam int WIDTH = 20;
+    localparam logic [WIDTH-1:0] MIDSCALE = WIDTH'(1 << 18);
     localparam logic [1:0] PARTIAL_WORDS = 2'd3;  // windows of 190 bits that reach back before the reset
 
     logic [5:0]       phase;
+    logic [1:0]       sample;
     logic [WIDTH-1:0] integral1, integral2, integral3;
     logic [WIDTH-1:0] delay1, delay2, delay3;
     logic [WIDTH-1:0] comb1, comb2;
     logic             strobe1, strobe2;
     logic [1:0]       words;
+
+    assign sample = mode ? code : {code[0], 1'b0};
 
     // INTEGRATORS
     always_ff @(posedge clk) begin
@@ -25,7 +29,7 @@ module decimator (
             integral2 <= '0;
             integral3 <= '0;
         end else begin
-            integral1 <= integral1 + WIDTH'(bitstream);
+            integral1 <= integral1 + WIDTH'(sample);
             integral2 <= integral2 + integral1;
             integral3 <= integral3 + integral2;
         end

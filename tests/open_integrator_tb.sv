@@ -16,9 +16,9 @@ module open_integrator_tb #(
   logic clk = 1'b0;
   logic rst = 1'b1;
   real vin = 0.0;
-  logic bitstream;
+  logic high, low;
 
-  passo_sigma #(.RHO(RHO), .GAIN1_DB(GAIN1_DB)) dut (.clk(clk), .rst(rst), .vin(vin), .bitstream(bitstream));
+  passo_sigma #(.RHO(RHO), .GAIN1_DB(GAIN1_DB)) dut (.clk(clk), .rst(rst), .vin(vin), .high(high), .low(low));
 
   // The model integrates up to each input change, so the input moves by a femtovolt every
   // sixteenth of a clock to carry time forward without a clock edge.

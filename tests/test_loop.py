@@ -1,11 +1,12 @@
 import numpy as np
 import pytest
 
-from model.loop import (BAND_FRACTION, FULL_SCALE_V, TONE_CYCLES_PER_CLOCK, V1_UNIT_V, V2_UNIT_V, amplitudes,
-                        correct_code, dac2_current_ua, dac_level, direct_gain, element_sequence, jitter_sequence, main,
-                        fitted_tolerance, millivolts_at_v2, noise_sequence, offset_draws, power_mean_db, predict, run_loop,
-                        run_three_level, score, search, segment_maps, tolerance, units_at_v2,
-                        worst_case)
+from model.loop import (BAND_FRACTION, FULL_SCALE_V, TONE_CYCLES_PER_CLOCK, V1_UNIT_V, V2_UNIT_V, correct_code,
+                        dac_level, direct_gain, element_sequence, jitter_sequence, main, millivolts_at_v2,
+                        noise_sequence, predict, run_loop, run_three_level, segment_maps, units_at_v2)
+from model.loop_search import (amplitudes, dac2_current_ua, fitted_tolerance, offset_draws, power_mean_db, score,
+                               search, tolerance, worst_case)
+from model.loop_search import main as search_main
 from model.sndr import sndr_db, tone_figures
 
 NOMINAL = {"k0": 1.4, "k1": 3.2, "rho": 1.0, "alpha": 0.56, "gain": 178.0, "ugf_t": 1.56}
@@ -465,5 +466,5 @@ def test_offset_draws_repeat():
                                   ["--scaling", "volts"]])
 def test_garbled_search_arguments_stop_the_run(argv):
     with pytest.raises(SystemExit) as stop:
-        main(argv)
+        search_main(argv)
     assert stop.value.code != 0

@@ -1,6 +1,6 @@
 # Passo-Sigma
 
-Passo-Sigma is a second-order, single-bit, continuous-time delta-sigma modulator on IHP SG13G2. It digitizes a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz bitstream, for a 1 MHz band at an oversampling ratio of 64. It runs from 1.08 to 1.32 V over 0 to 100 C, and takes its clock and a 0.6 V reference from outside. A direct path around the comparator compensates the half-period excess loop delay, and its gain follows the integrators' RC product. Every circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim.
+Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G2. It has two modes, chosen by a static pin that changes only while rst is high. Mode 0 is the single-bit loop, built on transistors and judged over corners and mismatch. Mode 1 is a three-level loop with element swapping in its DAC, the specification's later work: it stands in the model and the decimator, and its code correction, swapping logic and DAC half elements stand as transistor blocks that are not yet wired into the modulator (signoff/pending, three_level_mode). It digitizes a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz bitstream, for a 1 MHz band at an oversampling ratio of 64. It runs from 1.08 to 1.32 V over 0 to 100 C, and takes its clock and a 0.6 V reference from outside. A direct path around the comparator compensates the half-period excess loop delay, and its gain follows the integrators' RC product. Every circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim.
 
 ```
            R1        C1                 R2        C2
@@ -16,36 +16,38 @@ Passo-Sigma is a second-order, single-bit, continuous-time delta-sigma modulator
 
 The loop is a cascade of integrators with distributed feedback. The comparator decides at the rising clock edge, and a latch transparent while the clock is low passes the decision to both NRZ current-steering DACs and to pair B at the falling edge. The loop delay is therefore half a period plus the DAC switching time. Pair B, matched to pair A, is switched by the decision between two taps Vk0 apart, which adds k0 = 1.3 times the decision at the comparator input. Vk0 is a 10 uA copy of vref over rsil flowing through a switched-capacitor resistor of cmim, so k0 moves as T/(RC) with the integrators' own coefficients. While rst is high the switched capacitor stops and a rsil hold resistor sets Vk0 at its nominal value. k1 = 2.2 comes from the switched part of DAC2 (55 uA), and a fixed sink from the same gate reference carries the rest of the 80 uA, so both virtual grounds sit at 0.4 V. Full scale is the DAC current times the input resistance, and the DAC current is vref over an rsil replica of R1, so the gain tracks process without trim.
 
+In mode 1 two comparators, H and L, decide against thresholds Vth either side of the direct path's tap, and their pair (dH, dL) is corrected once, dH' = dH and dL, so the code y = dH' + dL - 1 is -1, 0 or +1. DAC1 and the switched part of DAC2 are each two half elements, A and B. Code +1 and -1 steer both, code 0 one of each, and a toggle s that flips after each code 0 and clears in reset chooses which, so the halves' mismatch is shaped out of the band: eA = dL and (dH' or s), eB = dL and (dH' or not s). In mode 0 both halves and both outputs take d. The decimator takes dH' + dL in mode 1 and 2d in mode 0.
+
 The datasheet, with every row, the pin table and the main curves, is doc/datasheet.md.
 
 ## Results
 
-Figures from the run of `.ci/run` of this round on a clean clone, with an empty HOME: four corners, five mismatch samples where a row asks for them. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics, and the SNDR and overload rows come from the SystemVerilog model with parameters from block runs at each corner.
+Figures from the run of `.ci/run` of this round on a clean clone, with an empty HOME: four corners, five mismatch samples where a row asks for them. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics, and the SNDR and overload rows come from the SystemVerilog model with parameters from block runs at each corner. Mode 1 has no whole-modulator row on transistors yet, so its rows are the model's and those of its blocks.
 
-That run ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for integrator1: comp_k0's mismatch sample 3 at tt gives no threshold, so direct_path and comparator_offset have no value for that sample and stand in signoff/pending with the cause open (doc/design_failures.md). Every other row is met. Against the previous round, the model leaks T/(A R C) a clock, integrator1's capacitor channel is redrawn, the bias block's reference chain runs at five DAC currents, and the DC runs take trtol 20.
+That run ended SIGNOFF PASS for both configurations, the models configuration again after a round at SIGNOFF OPEN: the comparator's offset sigma is 2.2 mV over 12 samples at tt (5.9 mV over 13 draws before), and comp_k0's coarse and fine search prints every threshold. Against the previous round, the comparator carries larger preamplifier pairs and a larger StrongARM input, which slows its decision and raises its kickback (signoff/pending, comparator_kickback), int2_loop loads OTA2 with two comparators' pair A, and the element logic, the DAC half elements and the mode-1 model row are new.
 
 | Row | Limit | Worst figure | Where | Source, bench |
 |---|---|---|---|---|
 | DC error, whole modulator, 256 clocks | 0.03 FS | 0.0078 FS | every corner | extracted integrator1, modulator_dc |
 | DC error at tt | 0.03 FS | 0.0078 FS (0.0078, 0, 0 at -0.5, 0, +0.5) | tt | extracted integrator1, modulator_dc |
-| DC error under mismatch | 0.03 FS | 0.0156 FS (15 runs) | tt, sample 1, -0.5 FS | extracted integrator1, modulator_dc |
-| Supply power at tt | 7 mW | 5.66 mW | tt | extracted integrator1, modulator_dc |
+| DC error under mismatch | 0.03 FS | 0.0234 FS (15 runs) | tt, sample 1, -0.5 FS | extracted integrator1, modulator_dc |
+| Supply power at tt, mode 0 | 7 mW | 5.79 mW | tt | extracted integrator1, modulator_dc |
 | OTA1 unity-gain frequency | 200 MHz | 237 MHz (386 at tt) | ss_hot | extracted, int1_loop |
 | OTA1 differential phase margin | 50 deg | 55.0 deg | ff_cold | extracted, int1_loop |
 | OTA1 common-mode phase margin | 50 deg | 69.2 deg | ff_cold | extracted, int1_loop |
-| OTA2 differential phase margin | 50 deg | 60.7 deg | ff_cold | schematic, int2_loop |
-| OTA2 common-mode phase margin | 50 deg | 79.3 deg | ss_cold | schematic, int2_loop |
+| OTA2 differential phase margin, two comparators on v2 | 50 deg | 57.1 deg | ff_cold | schematic, int2_loop |
+| OTA2 common-mode phase margin, two comparators on v2 | 50 deg | 79.4 deg | ss_cold | schematic, int2_loop |
 | First integrator input noise, 1 kHz to 1 MHz | 60 uV | 39.5 uV | ss_hot | extracted, .noise estimate, int1_noise |
 | First integrator input noise, three-level budget (own) | 40 uV | 39.5 uV (32.5, 32.1, 29.0 at tt, ss_cold, ff_cold) | ss_hot | extracted, .noise estimate, int1_noise |
 | Clock edge to 90% of DAC step (from the falling edge that launches the DAC) | 1.5 ns | 0.515 ns | ss_hot | extracted integrator1, dac_step |
 | Bias loop phase margin | 50 deg | 59.6 deg | ff_cold | schematic, bias_loop |
 | Bias start-up from a 1 us ramp | 5 us | 2.4 us | ss_hot | schematic, bias_startup |
-| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.225 to 1.347 | ss_hot to ff_cold | schematic, comp_k0 |
-| Direct path under mismatch (own) | 1.17 to 1.43 | 1.275 to 1.316 | tt, samples 1, 2, 4, 5; sample 3 gives no value (pending) | schematic, comp_k0 |
-| Comparator offset (own) | 10 mV | -4.8 mV | tt, samples 1, 2, 4, 5; sample 3 gives no value (pending) | schematic, comp_k0 |
-| Tap settling from release (own) | 16 clocks | 14 clocks | ff_cold | schematic, comp_k0 |
+| Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.200 to 1.389 | ss_hot to ff_cold | schematic, comp_k0 |
+| Direct path under mismatch (own) | 1.17 to 1.43 | 1.308 to 1.362 | tt, 5 samples | schematic, comp_k0 |
+| Comparator offset (own) | 10 mV | -2.3 mV (sigma 2.2 mV over 12 samples, outside CI) | tt, 5 samples | schematic, comp_k0 |
+| Tap settling from release (own) | 16 clocks | 15 clocks | ff_cold | schematic, comp_k0 |
 | Transfer ends before the rising edge (own) | 1 ns | 1.47 ns | ss_hot | schematic, comp_k0 |
-| DAC edge skew, rising against falling (own) | 7 ps | -1.83 ps | tt | extracted integrator1, dac_skew |
+| DAC edge skew, rising against falling (own) | 7 ps | -2.13 ps | tt | extracted integrator1, dac_skew |
 | DAC current against vref over R_rep (own) | 0.5 % | 0.27 % | ss_hot | schematic, bias_idac |
 | DAC1 copy servo phase margin (own) | 50 deg | 82.6 deg | ff_cold | schematic, bias_loop |
 | DAC2 copy servo phase margin (own) | 50 deg | 77.5 deg | ff_cold | schematic, bias_loop |
@@ -54,16 +56,39 @@ That run ended SIGNOFF OPEN for the models configuration and SIGNOFF PASS for in
 | Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
 | integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 218 MHz | ss_hot | extracted, int1_alone |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 237 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
-| SNDR, -6 dBFS at 250 kHz | 60 dB | 64.1 dB (65.7 tt, 65.0 ss_cold, 66.3 ff_cold) | ss_hot | model, model_tone |
-| SNDR, stretch | 66 dB | 64.1 dB, missed at three corners (gates nothing), 66.3 dB at ff_cold | ss_hot | model, model_tone |
+| SNDR, -6 dBFS at 250 kHz, mode 0 | 60 dB | 64.5 dB (65.1 tt, 65.1 ss_cold, 66.5 ff_cold) | ss_hot | model, model_tone |
+| SNDR, stretch, mode 0 | 66 dB | 64.5 dB, missed at three corners (gates nothing), 66.5 dB at ff_cold | ss_hot | model, model_tone |
+| SNDR, -6 dBFS at 250 kHz, mode 1 (own), band closed by 6 mV and halves 1.5% apart | 66 dB | 67.6 dB (68.8 tt, 68.7 ss_cold, 69.5 ff_cold) | ss_hot | model at the chosen point's thresholds and k0, model_tone |
 | Model against transistors, DC mean | 0.02 FS | 0.0078 FS | ff_cold, +0.5 FS | model and extracted integrator1, modulator_dc |
 | Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.20 dB | ss_hot | model, model_tone |
 | OTAs back within swing after the overload (own) | 64 clocks | 7.6 clocks | ss_hot | model, model_tone |
-| Decimator, mismatched words or valid out of place / unknown outputs | 0 / 0 | 0 / 0 (272 words) | tt | RTL, decimator_tb |
-| Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 2.332 ns (slow) / 0.107 ns (fast) | | routed, decimator_flow |
+| Mode 1 code correction and swapping, wrong clocks in forced sequences with dH = 1, dL = 0 (own) | 0 | 0 | every corner | schematic, element_logic |
+| Mode 1 element A against B positive steps (own) | 1 | 1 | every corner | schematic, element_logic |
+| Toggle low after rst release (own) | 1 | 1 | every corner | schematic, element_logic |
+| Code and element drives settled before the falling edge (own) | 1 ns | 2.39 ns | ss_cold | schematic, element_logic |
+| Element drive turn-on against turn-off skew (own) | 2.5 ps | 0.38 ps | ss_cold | schematic, element_logic |
+| DAC1 half elements, A against B (own) | 1.5 % | 0.84 % | tt, 5 samples | schematic, dac_halves |
+| Decimator, mismatched words or valid out of place / unknown outputs, both modes | 0 / 0 | 0 / 0 (544 words) | tt | RTL, decimator_tb |
+| Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 1.917 ns (slow) / 0.105 ns (fast) | | routed, decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed, decimator_flow |
 
-The whole CI run took 2936 s of wall time on 8 cores (the models configuration's spec check 1939 s, its faults check 928 s), under the 3600 s limit and over the 30 minute aim. One whole-modulator DC run now takes 252 to 305 s of CPU at trtol 20 with the larger bias block (cpu_s of modulator_dc).
+The whole CI run took 4108 s of wall time on 8 cores (the models configuration's spec check 2784 s, its faults check 1143 s), over the 3600 s limit. The DC runs are slower with the larger comparator, comp_k0's search is longer, and the planted csc fault reruns model_tone, now with the longer comp_k0 inside it, at every corner. Bringing CI back under 3600 s is the first task of the next round. An earlier run of the same circuits, with model_tone's block runs one at a time, took 2313 s in its spec check and stopped in the faults check on a planted patch that no longer applied. Running three block runs at once in model_tone shortens the faults check, where four model_tone runs are alone on the cores, but in the spec check it competes with the DC runs and cost about 470 s there.
+
+Runs in CI and their time, from the run folders of that CI run (wall seconds of each one-thread run beside the others, so above its CPU on an idle machine):
+
+| Run | Runs | Seconds a run | Seconds in all |
+|---|---|---|---|
+| modulator_dc (whole modulator, mode 0, 256 clocks and its model) | 12 corners and inputs, 15 under mismatch | 469 to 680 (cpu_s 406 to 518) | 14256 |
+| comp_k0 (coarse and fine threshold search) | 4 corners, 5 samples | 343 to 539 | about 4400 |
+| model_tone (block runs, then the model in both modes) | 4 corners | 432 to 541 | 1932 |
+| dac_skew | 4 corners | 137 to 159 | 599 |
+| element_logic (new) | 4 corners | 82 to 99 | 371 |
+| decimator_flow, decimator_tb | 1 each | 213, 119 | 332 |
+| dac_step, int2_loop, int1_loop, int1_noise, bias_startup | 4 corners each | 9 to 69 | 548 |
+| dac_halves (new), bias_idac, bias_loop, reset_op | 4 corners, and 5 samples for dac_halves | 1 to 4 | 40 |
+
+The faults check reruns model_tone at the four corners for csc_half_size and element_logic at the four corners for toggle_every_clock. The mode-1 model run adds a second Verilator build and a 2^16-clock record to each model_tone run, a few seconds. The comparator's resizing made each DC run slower: 346 to 430 s of cpu_s in the earlier run, against 252 to 305 s in the previous round.
+
 
 dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
 
@@ -71,7 +96,7 @@ The loop search (doc/loop_search.md, made by `make loop`, loop model) scores eac
 
 The first integrator's noise is under 40 uV at every corner (own row int1_noise_low, a .noise estimate), against 51.7 uV at ss_hot before. The bias block's reference chain now runs at five DAC currents: R_rep is five strings of the 50-unit replica in parallel, the main mirror and the DAC1 copy carry five and eight DAC currents, and the reference amplifier runs on 120 uA with 10 pF on its output. The noise summary of int1_noise at ss_hot (a copy of the deck with ngspice's per-device summary, extracted integrator1, the other blocks' schematics) now puts 33% of the noise power in the DAC1 sink, 27% in OTA1, 18% in R1 and 22% in the reference chain, against 55% before. A low-pass filter between the servo and the DAC1 sink gate was tried and dropped: a resistor large enough to take the chain's noise out of the band (227 MOhm with 20 pF) dropped 8.6 mV of the sink's gate leakage at 100 C and set the DAC current 8.7% low (doc/design_failures.md). The bias block now draws 1.30 mA at tt instead of 0.41 mA.
 
-The transistor tone runs (`make tone`, outside CI) now run on the extracted integrator1 that CI simulates, with input noise at the corner's int1_noise density and 5 ps rms of jitter on every clock edge, and doc/tone.md judges them against the model over 16 seeds on the same block figures. The whole modulator gives 65.8 dB at tt and 63.1 dB at ss_hot, against the model's 65.8 +- 1.4 and 63.5 +- 1.6 dB, so the transistors lie inside the model's spread (one transistor record a corner, 1.6 to 1.7 s of CPU a clock). The search for the transistors' excess third harmonic at ss_hot cleared rsil and OTA1 and left DAC1's transition charge open. The excess is about 2 dB over several records, not the 4 to 7 dB of single records, and stays on the pending list. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md, run once on this round's circuits) held every row. The least margins there are int1_noise_low at 39.2 uV and the direct path's k0 times rho at 1.238 (ff devices, wcs passives, 100 C, 1.32 V), and the transfer window at 1.95 ns and the DAC's 90% time at 0.505 ns (ss devices, bcs passives, 0 C, 1.08 V). The run took 3333 s of CPU on three workers.
+The transistor tone runs (`make tone`, outside CI) now run on the extracted integrator1 that CI simulates, with input noise at the corner's int1_noise density and 5 ps rms of jitter on every clock edge, and doc/tone.md judges them against the model over 16 seeds on the same block figures. The whole modulator gives 65.8 dB at tt and 63.1 dB at ss_hot, against the model's 65.8 +- 1.4 and 63.5 +- 1.6 dB, so the transistors lie inside the model's spread (one transistor record a corner, 1.6 to 1.7 s of CPU a clock). The search for the transistors' excess third harmonic at ss_hot cleared rsil and OTA1. DAC1's transition charge, measured this round against the virtual-ground voltage (about 100 aF/mV at tt, linear), raises the loop model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt when fed in at each edge's voltage, which covers the excess of about 2 dB over several records (doc/tone.md). It is not yet carried in the SystemVerilog model, so third_harmonic stays on the pending list. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md, run once on this round's circuits) held every row. The least margins there are int1_noise_low at 39.2 uV and the direct path's k0 times rho at 1.238 (ff devices, wcs passives, 100 C, 1.32 V), and the transfer window at 1.95 ns and the DAC's 90% time at 0.505 ns (ss devices, bcs passives, 0 C, 1.08 V). The run took 3333 s of CPU on three workers.
 
 ## Use
 
@@ -118,10 +143,10 @@ The project needs:
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, dac_fixed, bias, the level above (modulator) and the estimated routes between blocks (wires) |
-| benches/ | ngspice decks, the command benches (modulator_dc, model_tone, decimator_tb, decimator_flow, modulator_tone), the block runs for the model (blocks.py), the crossing runner and replica_copy.spice, a bench copy of one string of R_rep, and diagnostics/, the third-harmonic decks outside CI |
+| circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, dac_fixed, bias, the mode-1 code correction and swapping logic (element_logic) and DAC half element (dac_half), the level above (modulator) and the estimated routes between blocks (wires) |
+| benches/ | ngspice decks, the command benches (modulator_dc, model_tone, decimator_tb, decimator_flow, modulator_tone), the block runs for the model (blocks.py), the crossing runner and replica_copy.spice, a bench copy of one string of R_rep, and diagnostics/, the decks outside CI (third harmonic, DAC1 transition charge, comparator kickback) |
 | layout/ | the Magic script of integrator1, its picture script and the netlist reduction |
-| model/ | the SystemVerilog model and its stimulus, its Verilator runner (run.py) and long records (sweep.py), loop search (loop.py), bitstream SNDR and harmonics (sndr.py), DC bitstream mean (dc.py) |
+| model/ | the SystemVerilog model and its stimulus, its Verilator runner (run.py) and long records (sweep.py), the loop's equations (loop.py) and its searches (loop_search.py), the mode-1 model runner (three_level.py), bitstream SNDR and harmonics (sndr.py), DC bitstream mean (dc.py) |
 | rtl/ | the sinc3 decimator |
 | flow/ | the decimator's stock OpenROAD flow settings, SDC and hooks |
 | signoff/ | the models configuration, integrator1's analog configuration, the locked limits and the pending list |

@@ -29,6 +29,9 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **Unequal wiring from each output to its virtual ground.** outp's margin link ran up from below C1 beside vgn, while outn's started above C1 (53.8 fF from vgn to outp, 39.1 fF from vgp to outn). The links now run in mirror order (outn vgp vgn outp) and outn's link runs down to the outp bus beside vgp (53.8 and 47.6 fF). This left the skew where it was (-5.2 ps at tt) and is kept because it evens the two sides' feedback capacitance.
 - **Retiming by clocked inverters did not move the skew.** A version of the retiming latches with q and qb on gates only, the pull-downs opening a stage before the pull-ups, gave -6.3 ps against -6.4 ps for the transmission-gate latches (dac_skew, tt, one polarity), with faster edges but no better balance, and was not taken.
 - **An apparent skew from the bench's own state (dac_skew).** Alternating decisions left integrator1 stepping between 0 and -1 units while the pairs swung about zero, so the alternating run's charge held a part odd in the integrator's state: -2.6 ps in one polarity and -0.5 ps in the other on the schematic at tt. The bench now runs the alternating decisions in both polarities and takes their mean.
+- **Input offset sigma of 5.9 mV (comp_k0 at tt, the five samples and eight more seeds).** The StrongARM input pair (2 um by 0.13 um) sat behind a preamplifier gain near 2.4, and pairs A and B were 8 um^2 a device. A first resizing put both pairs at 51 um^2 (64 by 0.8 um) with neutralizing dummies. The taps then read 33 mV against 39 mV and k0 fell to 0.77 and 0.87 at tt, because pair B's gates swing by 2 Vk0 every toggle and their charge shifts the followers' Vgs, and the run took 12.5 minutes of CPU (`signoff sim signoff/passo_sigma.toml comp_k0 --corner tt --samples 0` on that version).
+- **k0 rho out of its row at the corners with both pairs at 32 um^2 (comp_k0, schematic, on the versions named).** With pairs A and B at 32 by 1 um and the StrongARM input at 8 by 1 um, twelve mismatch samples at tt gave an offset sigma of 2.0 mV, but k0 times rho read 1.057 to 1.156 at ss_hot and up to 1.438 at ff_cold. Twice the follower current (80 uA) brought ss_hot to 1.232 but left the ratio between ff_cold and ss_hot at 1.24, above the row's 1.22, because the gates still lose 13% of the tap voltage at ss_hot and 3% at ff_cold. Pair B now keeps pair A's W/L at 18 um^2, the followers run at 80 uA and the switches are 6 um, which gives 1.200 to 1.389 over the four corners, with pair A at 32 um^2 (comp_k0 in the CI run of this round), and an offset sigma of 2.2 mV over twelve samples at tt (`signoff sim signoff/passo_sigma.toml comp_k0 --corner tt --samples 12`).
+- **Slower decision and more kickback from the larger latch input.** benches/diagnostics/comp_kickback.sp (a 1 kOhm, 200 fF source standing in for OTA2, tt) gives 300 ps from the clock to the SR latch at 2 mV of overdrive and 1.9 mV differential and 1.0 mV common-mode disturbance at the inputs for the earlier comparator, against 420 ps, 2.7 mV and 9.0 mV now. With the earlier StrongARM and the new pairs it gives 299 ps, 3.1 mV and 1.3 mV, so the common-mode kick and the decision time come from the 8 um^2 latch input and the differential kick from the larger pairs. The latch input was kept for its offset, and the regression stands in signoff/pending.
 
 - **Integrators not reset to zero (modulator_dc, tt).** While rst was high the SR latch held d at 0, so each DAC sank its whole current from the n-side virtual ground. The virtual-ground reset switch then carried 40 uA and dropped 17 mV, which the OTA amplified, so integrator1 was released at 349 mV and integrator2 at 383 mV differential, and every DC run began with 5 to 14 ones. The DAC drivers are now NAND gates with rstb, so both switches of each DAC conduct during reset and the DAC draws half its current from either side. Both integrators are now released at 0.0 mV.
 
@@ -69,15 +72,18 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **CI past its 7200 s.** With the model's block runs added, the spec check alone took 5408 s, and the faults check did not finish. A whole-modulator DC run took 793 to 1056 s of CPU in that CI run; in single `signoff sim` runs at tt (extracted integrator1) a DC run took 405 to 475 s, comp_k0 323 s, dac_skew 295 s and dac_step 93 s, each at its tightest time step. The DC runs now take steps of up to 1 ns between the edges and trtol 50, which loosens the truncation-error bound and not the Newton tolerance; dac_step and dac_skew take steps of up to 50 ps; mismatch samples of modulator_dc skip the model step, whose row is judged at the corners only. The figures each change moved, from single `signoff sim` runs at tt, are in the comment beside it. reltol 1e-3 on the DC runs was tried first and rejected: in `signoff sim` runs at ss_hot, ss_cold and tt with five mismatch samples (extracted integrator1) it stopped five of six runs at ss_hot and ss_cold and six of fifteen mismatch runs with "timestep too small". trtol 50 on comp_k0 was tried as well and taken out: it moved k0 by 0.5% in a single run at tt (schematic comparator), but in the first CI run with it, at ss_hot, the short threshold run of model_tone (20 clocks a phase) ended a phase without a decision leaving its pattern, and the run failed; the same deck from that run with the default trtol gives k0 0.801.
 
 - **DC run stopped at ff_cold after the bias change (CI run).** With the bias block's reference chain at five DAC currents, the ff_cold run at -0.5 FS stopped at 1.66 us with "timestep too small" at vref, at the DC runs' trtol 50. At trtol 20 the three ff_cold runs went through (0.0078, 0 and 0.0078 FS of mean error, 282 to 297 s of CPU each beside other runs), so the DC runs now take trtol 20.
-- **No threshold in comp_k0's mismatch sample 3 (CI run, tt).** After the bias change the run of sample 3 ended with "a phase ended without leaving its pattern", so direct_path and comparator_offset got no value there. Widening the offset ramp from 10 to 20 mV about Vk0 did not find it either, while samples 1, 2, 4 and 5 gave k0 times rho 1.275 to 1.316 and offsets of -4.8 to 2.3 mV. The cause was not found, and both rows stand in signoff/pending.
+- **No threshold in comp_k0's mismatch sample 3 (CI run, tt).** After the bias change the run of sample 3 ended with "a phase ended without leaving its pattern", so direct_path and comparator_offset got no value there. Widening the offset ramp from 10 to 20 mV about Vk0 did not find it either, while samples 1, 2, 4 and 5 gave k0 times rho 1.275 to 1.316 and offsets of -4.8 to 2.3 mV. The sample's threshold after d = 0 lay 0.7 mV beyond the 10.1 mV ramp, at an offset of -9.41 mV. comp_k0 now runs a coarse pass of plus and minus 28 mV about the thresholds that the settled taps predict and then a fine ramp of plus and minus 6 mV about the thresholds found, so an offset far outside its row still prints, and the comparator was resized for offset (Comparator above).
+
+- **A planted patch that no longer applied (CI run).** The csc_half_size fault patches C_sc's line in circuits/comparator.spice, and the resized comparator changed that line, so the faults check ended in an error with "1 out of 1 hunk FAILED". The patch was made again against the new line (half of 36.85 um square), and the next CI run caught it at tt (model SNDR 55.6 dB against the 60 dB row).
+- **CI over 3600 s (CI run, 4108 s).** The resized comparator made each whole-modulator DC run slower (cpu_s 406 to 518 s against 252 to 305 s), comp_k0's coarse and fine search takes 343 to 539 s a run, and the csc_half_size fault reruns model_tone, with a short comp_k0 inside, at every corner (faults check 1143 s). Three block runs at once in model_tone cut the faults check but cost about 470 s in the spec check (2784 s against 2313 s with one at a time, in an earlier run that stopped in the faults check). Not fixed in this round.
 
 ## Three-level loop search
 
-- **Targets read at single sweep points were scatter.** One 2^15-clock record of the three-level loop with 40 uV of noise and 5 ps of jitter scatters by about 0.5 dB rms at a case (model, `make loop`), which is the size of the 0.5 dB loss that each target is read at. Read at the first sweep value that lost 0.5 dB, a short run of the generator (`python3 -m model.loop --clocks 4096 --top 3 --seeds 1 --three-level-top 3 --target-seeds 2`, model) gave 0.18 mV of offset and 0.22 ps of skew, against 1.71 mV and 3.76 ps from a fit to the same sweeps. The sweeps now average the noise power of eight seed pairs at each case, and each target comes from a fit of noise power P0 + c v^2 to the sweep up to its first 3 dB of loss, with the first crossing printed beside it.
+- **Targets read at single sweep points were scatter.** One 2^15-clock record of the three-level loop with 40 uV of noise and 5 ps of jitter scatters by about 0.5 dB rms at a case (model, `make loop`), which is the size of the 0.5 dB loss that each target is read at. Read at the first sweep value that lost 0.5 dB, a short run of the generator (`python3 -m model.loop --clocks 4096 --top 3 --seeds 1 --three-level-top 3 --target-seeds 2` of that version, now `python3 -m model.loop_search`, model) gave 0.18 mV of offset and 0.22 ps of skew, against 1.71 mV and 3.76 ps from a fit to the same sweeps. The sweeps now average the noise power of eight seed pairs at each case, and each target comes from a fit of noise power P0 + c v^2 to the sweep up to its first 3 dB of loss, with the first crossing printed beside it.
 - **A point chosen at 2 mV of offset lost 3.4 dB at today's spread.** With the candidates screened at a 2 mV offset sigma and two seed pairs, the search chose k0 = 1.0, k1 = 2.2 and Vth = 27 mV, which then lost 3.4 dB at 4.97 mV and 6.1 dB at 7.8 mV (model, `make loop` of that version). The candidates are now screened at today's offset spread with four seed pairs. The point chosen that way (k0 = 1.0, k1 = 2.2, Vth = 18 mV) loses 0.6 dB at 4.97 mV and 1.5 dB at 7.8 mV (model, `make loop`).
 
 ## Third harmonic at ss_hot (diagnostics)
 
-- **DC step settings stopped a tone record at ss_hot.** A whole-modulator tone with the DC runs' trtol 50 and steps of up to 1 ns (benches/diagnostics/modulator_tone.py, schematic) stopped with "timestep too small" at vref at 1.637 us, about 200 clocks in. The same record ran through at trtol 20 (1.09 s of CPU a clock), so whole-modulator diagnostic tones take `--trtol 20`. The committed tone bench keeps its own settings.
+- **DC step settings stopped a tone record at ss_hot.** A whole-modulator tone with the DC runs' trtol 50 and steps of up to 1 ns (the diagnostic tone script of that round, now `benches/modulator_tone.py --quiet --dc-steps`, schematic) stopped with "timestep too small" at vref at 1.637 us, about 200 clocks in. The same record ran through at trtol 20 (1.09 s of CPU a clock), so whole-modulator diagnostic tones take `--trtol 20`. The committed tone bench keeps its own settings.
 - **The ideal-comparator loop is not a copy of the modulator.** With the transistor bias, integrators and DACs and an XSPICE comparator, H2 came out at -68 to -74 dBc and SNDR 4 to 6 dB under the whole transistor modulator, with either OTA1 and at both step settings. With DAC1 probed in that loop, its charge error carries H2 of -74 to -79 dBc, so the ideal drive of the DAC switches (dp and dn together in 100 ps) is the likely cause. That loop is used only to compare one stand-in against another inside it.
 - **Ideal DAC stand-in off in gain.** A DAC1 stand-in whose current copies a sink replica held at 0.25 V missed the real DAC's current, and integrator1 drifted by up to 0.25 V in the 256-clock block run. It was not used for a figure.

@@ -127,9 +127,34 @@ The residual is 2.1e-3 FS rms a clock in both records, and terms of the bit patt
 
 With DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice) in the same loop, at the tone steps, the records gave SNDR 63.88 dB, H2 -83.38 dBc and H3 -75.23 dBc at a 400 ps latch delay (1301 s of CPU), and SNDR 61.00 dB, H2 -69.20 dBc and H3 -67.82 dBc at 410 ps (1338 s). The swap removes neither harmonic in both records, so DAC2, driven by the same ideal edges, or another part of this loop shares them, and the two records do not settle the DAC1 question.
 
+### DAC1 transition charge against the virtual ground
+
+The charge each DAC1 transition delivers beyond I T was measured in a block run with the outputs held at 0.4 V plus and minus dv by ideal sources and the switches driven through the comparator's driver sizes (benches/diagnostics/dac_charge.sp, schematic, `signoff sim build/diagnostics/h3.toml dac_charge --corner C --samples 0 --schematic` after `sh benches/diagnostics/config.sh`). dv runs from -20 to 20 mV per side. The deck carries today's DAC1 and the two half elements in parallel.
+
+| Figure | tt | ss_hot |
+|---|---|---|
+| Unit charge I T | 623.45 fC | 448.38 fC |
+| Excess charge at dv = 0, rise / fall | -2.86 / +2.87 fC (halves -3.27 / +3.27) | -1.54 / +1.55 fC (halves -1.91 / +1.91) |
+| Slope against dv, rise / fall | 99.7 / 99.9 aF/mV (halves 102.8 / 103.4) | 77.0 / 76.9 aF/mV (halves 79.4 / 79.3) |
+| Curvature | at most 0.2 aF/mV^2 | at most 0.2 aF/mV^2 |
+| Relative slope | 160 ppm/mV (halves 165) | 172 ppm/mV (halves 177) |
+| H3 of a static charge error over the transition density | -88.3 dBc | -87.8 dBc |
+| CPU | 133 s | 137 s |
+
+The charge is linear in dv. Its slope is about twice a tail capacitance of 50 fF at tt and 39 fF at ss_hot, against the 5 fF strap that circuits/dac.spice carries, so the switch and sink junctions make most of it (an inference, not a separate run). Taken as a static nonlinearity the error is far too small to matter. In the loop it is not static, because the virtual ground at an edge follows the first integrator's lag, about 1 to 6 mV per side and in the direction of the new code.
+
+`python3 benches/diagnostics/dac_charge_loop.py LOG --corner C` feeds the measured table into the loop model's first integrator at each transition, at the voltage the model gives for that edge, over 2^16 clocks with the corner's input noise and 16 seeds (no jitter, block figures of the comparison above). Its error lands in phase with the loop's own H3.
+
+| Corner | H3 without the charge | H3 with it | H3 with its sign flipped | SNDR without / with |
+|---|---|---|---|---|
+| tt | -79.80 dBc | -74.83 dBc | -81.52 dBc | 67.48 / 67.06 dB |
+| ss_hot | -75.62 dBc | -72.62 dBc | -78.42 dBc | 64.96 / 64.53 dB |
+
+With the sign that the charge balance gives (net charge into a node raises its virtual ground), the transition charge raises the model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt on these long records, which covers the 1.8 to 2.2 dB excess at ss_hot and the 3.4 dB at tt of the transistor records. The figure rests on that sign, as the flipped run shows, and on the model's edge voltage, which takes OTA1 as one pole and leaves out the spikes of up to 22 mV within the transition. DAC1's transition charge is therefore the likely cause of the excess H3, a loop-model estimate from a block measurement. The SystemVerilog model does not carry it yet, and no whole-modulator record has been run with the tail capacitance reduced.
+
 ### What was not run
 
-- No whole-modulator record with the DAC1 probe, and no DAC1 model term.
+- No whole-modulator record with the DAC1 probe. The transition-charge term is in the loop-model script above, not in model/passo_sigma.sv.
 - No transistor record with DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice). Its block run (int1_vg_dac_linear) drifted by up to 0.25 V, because the stand-in's current is set by a sink replica at a fixed drain voltage and misses dac_gain, and is not used.
 - No transistor record with R1 replaced (benches/diagnostics/integrator1_r1_linear.spice). rsil_vc puts its effect far below the record's spread.
 - The whole-modulator run with the linear OTA was started at trtol 50 and stopped after 1412 s of CPU to free its core for the faster loop.
