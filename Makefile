@@ -4,13 +4,24 @@ CORNER ?= tt
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all dc sim loop tone model-tone sweep decimator flow crossings layout test pytest signoff clean
+.PHONY: all dc sim loop tone model-tone sweep quantizer decimator flow crossings layout test pytest signoff clean
 
 all: test
 
-# main job: the whole modulator converting the three DC inputs at tt
+# main job: the whole modulator converting the three DC inputs at tt. MODE=1 runs the level above
+# with both modes (circuits/modulator_mode.spice) in the three-level mode at CORNER, outside CI;
+# dac and comparator serve the block runs of its model step.
+MODE ?= 0
+MODE1_CELLS = "integrator1", "integrator2", "dac_half", "dac_fixed", "bias", "decision", "taps", "element_logic", "dac", "comparator"
 dc: layout
+ifeq ($(MODE),1)
+	mkdir -p build/dc
+	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "modulator_dc_mode1"' \
+	  'command = "python3 benches/modulator_dc.py --mode 1"' 'cell = [$(MODE1_CELLS)]'; } > build/dc/mode1.toml
+	signoff sim build/dc/mode1.toml modulator_dc_mode1 --corner $(CORNER) --samples 0 --at vin=-0.5,0,0.5
+else
 	signoff sim $(CONFIG) modulator_dc --corner tt --samples 0
+endif
 
 # one bench at one corner
 sim:
@@ -49,6 +60,13 @@ model-tone: $(MODEL_LOG)
 	$(PYTHON) -m model.sweep tone $(MODEL_LOG) $(if $(QUIET),--quiet,--seeds $(SEEDS))
 sweep: $(MODEL_LOG)
 	$(PYTHON) -m model.sweep amplitude $(MODEL_LOG)
+
+# both comparators' thresholds after every previous code in both modes, the quantizer alone,
+# outside CI until its rows replace comp_k0's
+quantizer:
+	mkdir -p build/quantizer
+	{ cat $(CONFIG); printf '%s\n' '' '[[bench]]' 'name = "quantizer"' 'deck = "benches/quantizer.sp"'; } > build/quantizer/quantizer.toml
+	signoff sim build/quantizer/quantizer.toml quantizer --corner $(CORNER) --samples 0
 
 # sinc3 decimator against its reference on the model's bitstream, under Icarus
 decimator:

@@ -31,6 +31,14 @@ SOURCES = {
     "offset_mv": ("comp_k0", "offset_mv"),
     "dac_gain": ("bias_idac", "idac1_ua"),
     "noise_uv": ("int1_noise", "noise_uv"),
+    "dac1_unit_fc": ("dac_charge", "dac1_unit_fc"),
+    "dac1_rise_fc": ("dac_charge", "dac1_rise_fc"),
+    "dac1_fall_fc": ("dac_charge", "dac1_fall_fc"),
+    "dac1_slope_af_per_mv": ("dac_charge", "dac1_slope_af_per_mv"),
+    "halves_unit_fc": ("dac_charge", "halves_unit_fc"),
+    "halves_rise_fc": ("dac_charge", "halves_rise_fc"),
+    "halves_fall_fc": ("dac_charge", "halves_fall_fc"),
+    "halves_slope_af_per_mv": ("dac_charge", "halves_slope_af_per_mv"),
 }
 EXTRA_DECKS = {"dac_gain": ["rc_unit"]}
 

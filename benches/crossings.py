@@ -14,7 +14,11 @@ CONFIG = ROOT / "signoff" / "passo_sigma.toml"
 LIMITS = ROOT / "signoff" / "passo_sigma.limits.toml"
 FOLDER = ROOT / "build" / "crossings"
 
-BENCHES = ["int1_loop", "int2_loop", "int1_noise", "bias_loop", "bias_startup", "dac_step", "dac_skew", "comp_k0"]
+BENCHES = ["int1_loop", "int2_loop", "int1_noise", "bias_loop", "bias_startup", "dac_step", "dac_skew", "comp_k0",
+           "element_logic", "dac_halves"]
+
+# dac_halves has only a mismatch row, so it runs its samples at each crossing.
+SAMPLES = {"dac_halves": 5}
 
 # name, process, passives, temperature, supply, description
 CROSSINGS = [
@@ -58,7 +62,8 @@ def rows_by_bench():
 def run(config, bench, corner):
     log = FOLDER / f"{bench}.{corner}.log"
     with open(log, "w") as handle:
-        done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "--samples", "0"],
+        samples = str(SAMPLES.get(bench, 0))
+        done = subprocess.run(["signoff", "sim", str(config), bench, "--corner", corner, "--samples", samples],
                               cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
     values = ROOT / "build" / "signoff" / f"{config.stem}.sim.{bench}" / "spec" / "values.csv"
     figures = []

@@ -34,6 +34,8 @@ BLOCK_JOBS = 3
 
 BLOCK_FIGURES = ("gain1_db", "ugf1_mhz", "slew1_v_per_ns", "gain2_db", "ugf2_mhz", "slew2_v_per_ns",
                  "rho", "alpha", "skew_ps", "k0", "offset_mv", "dac_gain", "noise_uv")
+CHARGE_FIGURES = ("dac1_unit_fc", "dac1_rise_fc", "dac1_fall_fc", "dac1_slope_af_per_mv",
+                  "halves_unit_fc", "halves_rise_fc", "halves_fall_fc", "halves_slope_af_per_mv")
 
 
 def main():
@@ -43,11 +45,11 @@ def main():
     # BLOCK RUNS
     try:
         # comp_k0 is the longest block run by far, so it starts first.
-        ordered = sorted(BLOCK_FIGURES, key=lambda name: name != "k0")
+        ordered = sorted(BLOCK_FIGURES + CHARGE_FIGURES, key=lambda name: name != "k0")
         figures = measure(setup, ordered, SHORT_PARAMS, jobs=BLOCK_JOBS)
     except RuntimeError as error:
         fail(str(error))
-    for name in BLOCK_FIGURES:
+    for name in BLOCK_FIGURES + CHARGE_FIGURES:
         print(f"{name} = {figures[name]:.6g}")
     print("noise_uv is a .noise estimate of the first integrator, 1 kHz to 1 MHz")
 

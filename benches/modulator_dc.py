@@ -1,5 +1,6 @@
 """Whole modulator on transistors converting one DC input from the reset state."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -13,7 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from blocks import measure  # noqa: E402
 from model.dc import bitstream_mean, sample_times  # noqa: E402
-from model.run import ModelError, build, parameters_from_blocks, run as run_model  # noqa: E402
+from model.run import (ModelError, build, parameters_from_blocks, run as run_model, thresholds,  # noqa: E402
+                       three_level_parameters)
 
 PERIOD_NS = 1e3 / 128
 FULL_SCALE_V = 0.4
@@ -46,7 +48,7 @@ Cbit bit 0 20f
 
 * KLU holds the operating point with the drawn integrator1 at ss_cold. The deck runs no .noise,
 * which KLU would break. The DC runs add their looser step settings (DC_STEPS) here.
-.options method=gear reltol=1e-4 klu{options}
+.options method=gear reltol={reltol} klu{options}
 .control
 set num_threads=1
 save v(bit) i(Vdd)
@@ -56,21 +58,33 @@ wrdata {data} v(bit) i(Vdd)
 .end
 """
 
-# Step settings of the DC runs, whose figure is a 256-clock bitstream mean. trtol 20 (7 by
-# default) loosens the truncation-error bound alone, and steps of up to 1 ns between the edges
-# replace the 100 ps ones. trtol 50 stopped the ff_cold run at -0.5 FS with "timestep too small"
-# at vref once the bias block carried its larger reference chain, and reltol 1e-3 stopped runs at
-# ss_hot, ss_cold and in mismatch samples the same way. The tone runs (modulator_tone.py) keep
-# the defaults, on which doc/tone.md was made.
-DC_STEPS = {"options": " trtol=20", "max_step": " 0 1n"}
+# Step settings of the DC runs, whose figure is a 256-clock bitstream mean. reltol 3e-4 and
+# trtol 20 loosen the error bounds, and steps of up to 1 ns between the edges replace the 100 ps
+# ones. A run then takes about 300 s of CPU at tt against 400 s at reltol 1e-4, with the same means
+# in the runs compared (tt and two mismatch samples at -0.5 FS). Looser settings stopped runs with
+# "timestep too small" at vref: trtol 50 at ff_cold, reltol 1e-3 at ss_hot, ss_cold and in mismatch
+# samples. reltol 3e-4 stopped the first mode-1 run at -0.5 FS the same way, so a run that stops
+# is made again at 1e-4. The tone runs (modulator_tone.py) keep reltol 1e-4 and the default steps,
+# on which doc/tone.md was made.
+DC_STEPS = {"reltol": "3e-4", "options": " trtol=20", "max_step": " 0 1n"}
 
 CLOCK_PULSE = "Vclk clk_source 0 PULSE(0 {vdd} {clock_delay}n {edge}n {edge}n {high}n {period}n)"
+
+# Mode 1 runs the level above with both modes, which gives the corrected pair on outh and outl.
+MODE1_DUT = """Vmode mode 0 {vdd}
+Xdut inp inn clk rst mode vref outh outl vdd 0 modulator_mode
+Couth outh 0 20f
+Coutl outl 0 20f"""
 
 DC_INPUTS = """* DC INPUT, 50 OHM PER SIDE
 Vinp inp_source 0 {vinp}
 Rinp inp_source inp 50
 Vinn inn_source 0 {vinn}
 Rinn inn_source inn 50"""
+
+
+class StepTooSmall(RuntimeError):
+    pass
 
 
 def fail(message):
@@ -103,14 +117,26 @@ def bench_setup():
     }
 
 
-def simulate(setup, name, title, inputs, clocks, options="", max_step="", clock=CLOCK_PULSE):
+def mode1_deck(text, vdd):
+    """modulator_dc's deck turned to the level above with both modes, pin mode high."""
+    for old, new in (("/circuits/modulator.spice\n", "/circuits/modulator.spice\n.include {root}/circuits/modulator_mode.spice\n"),
+                     ("Xdut inp inn clk rst vref bit vdd 0 modulator\nCbit bit 0 20f", MODE1_DUT.format(vdd=vdd)),
+                     ("save v(bit) i(Vdd)", "save v(outh) v(outl) i(Vdd)"),
+                     (" v(bit) i(Vdd)\n", " v(outh) v(outl) i(Vdd)\n")):
+        if old not in text:
+            raise ValueError(f"the deck has no {old.strip()!r}")
+        text = text.replace(old, new.replace("{root}", str(ROOT)))
+    return text
+
+
+def simulate(setup, name, title, inputs, clocks, reltol="1e-4", options="", max_step="", clock=CLOCK_PULSE, mode=0):
     """Run the modulator from reset for the given clocks after release.
 
-    options are added to the deck's .options line and max_step to its tran line. clock is the
+    reltol and options go on the deck's .options line and max_step to its tran line. clock is the
     line of the clock source Vclk, formatted with the supply and the clock's timing (ns).
 
-    Returns time (ns), v(bit), i(Vdd), the edge and release times (ns) and the
-    CPU seconds of ngspice.
+    Returns time (ns), v(bit) (mode 0) or v(outh) and v(outl) (mode 1), i(Vdd), the edge and
+    release times (ns) and the CPU seconds of ngspice.
     """
     folder = setup["folder"]
 
@@ -125,11 +151,12 @@ def simulate(setup, name, title, inputs, clocks, options="", max_step="", clock=
     deck = folder / f"{name}.sp"
     timing = {"vdd": setup["vdd"], "clock_delay": clock_delay, "edge": EDGE_NS, "high": PERIOD_NS / 2 - EDGE_NS,
               "period": PERIOD_NS, "stop": stop}
-    deck.write_text(DECK.format(
+    text = DECK.format(
         title=title, corner=os.environ.get("SIGNOFF_CORNER", "?"), header=setup["header"],
-        netlist=setup["netlist"], root=ROOT, vref=setup["vref"], inputs=inputs, options=options,
+        netlist=setup["netlist"], root=ROOT, vref=setup["vref"], inputs=inputs, reltol=reltol, options=options,
         max_step=max_step, clock=clock.format(**timing), release=release, release_end=release + EDGE_NS,
-        data=data, **timing))
+        data=data, **timing)
+    deck.write_text(mode1_deck(text, setup["vdd"]) if mode == 1 else text)
 
     started = os.times()
     log = folder / f"{name}.log"
@@ -139,25 +166,33 @@ def simulate(setup, name, title, inputs, clocks, options="", max_step="", clock=
     cpu_seconds = (finished.children_user + finished.children_system) - (started.children_user + started.children_system)
     text = log.read_text(errors="replace")
     trouble = re.search(r"(?im)^.*(error|timestep too small|aborted).*$", text)
+    too_small = re.search(r"(?im)^.*timestep too small.*$", text)
+    if too_small:
+        error = StepTooSmall(f"ngspice stopped at reltol {reltol}: {too_small[0].strip()}; see {log}")
+        error.cpu_seconds = cpu_seconds
+        raise error
     if done.returncode != 0 or trouble:
         fail(f"ngspice failed ({trouble[0].strip() if trouble else 'exit ' + str(done.returncode)}); see {log}")
     if not data.exists():
         fail(f"ngspice wrote no {data.name}; see {log}")
 
+    # wrdata gives a time column before each vector
+    outputs = 2 if mode == 1 else 1
     table = np.loadtxt(data)
-    if table.ndim != 2 or table.shape[1] < 4:
-        fail(f"{data.name} does not hold time, v(bit) and i(Vdd)")
+    if table.ndim != 2 or table.shape[1] < 2 * outputs + 2:
+        fail(f"{data.name} does not hold time, the outputs and i(Vdd)")
     times = table[:, 0] * 1e9
     if times[-1] < stop - 0.01:
         fail(f"the transient stopped at {times[-1]:.2f} ns of {stop:.2f} ns")
-    return {"times": times, "bit_volts": table[:, 1], "supply_amps": table[:, 3], "first_edge": first_edge,
-            "release": release, "stop": stop, "cpu_seconds": cpu_seconds}
+    volts = [table[:, 2 * index + 1] for index in range(outputs)]
+    return {"times": times, "bit_volts": volts[0], "output_volts": volts, "supply_amps": table[:, 2 * outputs + 1],
+            "first_edge": first_edge, "release": release, "stop": stop, "cpu_seconds": cpu_seconds}
 
 
-def sample_bits(run, clocks, vdd):
+def sample_bits(run, clocks, vdd, volts=None):
     """One bit a clock, each read just before the next rising edge."""
     samples = sample_times(run["first_edge"], PERIOD_NS, clocks)
-    levels = np.interp(samples, run["times"], run["bit_volts"])
+    levels = np.interp(samples, run["times"], run["bit_volts"] if volts is None else volts)
     settled = np.abs(levels - vdd / 2) > 0.4 * vdd
     if not settled.all():
         fail(f"{np.count_nonzero(~settled)} bits sampled between the rails")
@@ -168,7 +203,7 @@ def write_bits(folder, bits):
     (folder / "bits.txt").write_text("".join("1" if bit else "0" for bit in bits) + "\n")
 
 
-def model_mean(setup, vin):
+def model_mean(setup, vin, mode=0):
     """Bitstream mean of the model on the same DC input, from the block runs of this corner.
 
     k0, alpha and the edge skew keep their design values (k0 = 1.3 / rho, alpha 0.54), because
@@ -179,26 +214,52 @@ def model_mean(setup, vin):
         figures = measure(setup, DC_BLOCK_FIGURES)
     except RuntimeError as error:
         fail(str(error))
-    parameters = parameters_from_blocks(figures, K0=DESIGN_K0_RHO / figures["rho"])
+    if mode == 1:
+        parameters = three_level_parameters(figures)
+    else:
+        parameters = parameters_from_blocks(figures, K0=DESIGN_K0_RHO / figures["rho"])
     try:
         model = build(setup["folder"], parameters)
-        bits, _ = run_model(model, setup["folder"], "model_dc", CLOCKS_AVERAGED, dc=vin)
+        bits, _ = run_model(model, setup["folder"], "model_dc", CLOCKS_AVERAGED, dc=vin, mode=mode)
     except ModelError as error:
         fail(str(error))
     for name in DC_BLOCK_FIGURES:
         print(f"{name} = {figures[name]:.6g}")
-    return bitstream_mean(bits)
+    return float(np.mean(bits)) if mode == 1 else bitstream_mean(bits)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--mode", type=int, choices=(0, 1), default=0,
+                        help="1 runs the level above with both modes in the three-level mode")
+    args = parser.parse_args(argv)
+
     setup = bench_setup()
     vin = environment_number("SIGNOFF_VIN")
     inputs = DC_INPUTS.format(vinp=setup["vicm"] + vin * FULL_SCALE_V / 2, vinn=setup["vicm"] - vin * FULL_SCALE_V / 2)
-    run = simulate(setup, "modulator_dc", "DC conversion", inputs, CLOCKS_AVERAGED, **DC_STEPS)
+    # A run that reltol 3e-4 cannot carry through is made again at the tone runs' 1e-4.
+    try:
+        run = simulate(setup, "modulator_dc", "DC conversion", inputs, CLOCKS_AVERAGED, mode=args.mode, **DC_STEPS)
+    except StepTooSmall as error:
+        print(f"{error}; run again at reltol 1e-4")
+        steps = {**DC_STEPS, "reltol": "1e-4"}
+        try:
+            run = simulate(setup, "modulator_dc", "DC conversion", inputs, CLOCKS_AVERAGED, mode=args.mode, **steps)
+        except StepTooSmall as second:
+            fail(str(second))
+        run["cpu_seconds"] += error.cpu_seconds
 
-    bits = sample_bits(run, CLOCKS_AVERAGED, setup["vdd"])
-    write_bits(setup["folder"], bits)
-    mean = bitstream_mean(bits)
+    if args.mode == 1:
+        high, low = (sample_bits(run, CLOCKS_AVERAGED, setup["vdd"], volts) for volts in run["output_volts"])
+        codes = high.astype(int) + low.astype(int) - 1
+        (setup["folder"] / "codes.txt").write_text("".join(str(code + 1) for code in codes) + "\n")
+        mean = float(np.mean(codes))
+        print(f"zero_codes = {np.count_nonzero(codes == 0)}")
+        print(f"invalid_pairs = {np.count_nonzero(high & ~low)}")
+    else:
+        bits = sample_bits(run, CLOCKS_AVERAGED, setup["vdd"])
+        write_bits(setup["folder"], bits)
+        mean = bitstream_mean(bits)
 
     times = run["times"]
     window = (times >= run["release"]) & (times <= run["stop"])
@@ -215,7 +276,7 @@ def main():
     if os.environ.get("SIGNOFF_SEED"):
         print("model step not run: mismatch sample; model_gap is judged at the corners")
         return 0
-    model = model_mean(setup, vin)
+    model = model_mean(setup, vin, args.mode)
     print(f"model_mean = {model:.5f}")
     print(f"model_gap = {abs(model - mean):.5f}")
     return 0

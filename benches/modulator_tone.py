@@ -10,8 +10,8 @@ import numpy as np
 
 import modulator_dc
 from blocks import measure
-from modulator_dc import (CLOCKS_IN_RESET, DC_STEPS, EDGE_NS, FULL_SCALE_V, PERIOD_NS, ROOT, bench_setup, fail,
-                          sample_bits, simulate, write_bits)
+from modulator_dc import (CLOCKS_IN_RESET, DC_STEPS, EDGE_NS, FULL_SCALE_V, PERIOD_NS, ROOT, StepTooSmall,
+                          bench_setup, fail, sample_bits, simulate, write_bits)
 
 from model.sndr import tone_figures
 
@@ -190,7 +190,7 @@ def main(argv=None):
     # DIAGNOSTICS
     parser.add_argument("--variant", choices=sorted(VARIANTS), default="base", help="a block swapped for a stand-in")
     parser.add_argument("--set", action="append", default=[], help="NAME=VALUE, a .param of the stand-ins")
-    parser.add_argument("--dc-steps", action="store_true", help="the DC runs' step settings, 1 ns steps and trtol 20")
+    parser.add_argument("--dc-steps", action="store_true", help="the DC runs' step settings, 1 ns steps, reltol 3e-4 and trtol 20")
     parser.add_argument("--trtol", type=float, help="truncation bound in place of ngspice's or the DC runs'")
     parser.add_argument("--save-vg", action="store_true", help="also save integrator1's virtual grounds and print their harmonics")
     parser.add_argument("--save-dac", action="store_true", help="also save DAC1's currents (dac_probe) and print its error harmonics")
@@ -227,7 +227,10 @@ def main(argv=None):
 
     if args.quiet:
         inputs = TONE_INPUTS.format(vicm=setup["vicm"], amplitude=amplitude, frequency=TONE_HZ) + stand_in_params
-        run = simulate(setup, name, title, inputs, args.clocks, **steps)
+        try:
+            run = simulate(setup, name, title, inputs, args.clocks, **steps)
+        except StepTooSmall as error:
+            fail(str(error))
     else:
         noise_uv = args.noise_uv
         if noise_uv is None:
@@ -246,8 +249,11 @@ def main(argv=None):
         inputs = NOISY_INPUTS.format(vicm=setup["vicm"], amplitude=amplitude, frequency=TONE_HZ,
                                      positive=pwl(times, levels / 2), negative=pwl(times, -levels / 2))
         clock = jittered_clock(setup["vdd"], args.jitter_ps * 1e-3, periods, generator)
-        run = simulate(setup, name, f"{title} with noise and jitter", inputs + stand_in_params, args.clocks,
-                       clock=clock, **steps)
+        try:
+            run = simulate(setup, name, f"{title} with noise and jitter", inputs + stand_in_params, args.clocks,
+                           clock=clock, **steps)
+        except StepTooSmall as error:
+            fail(str(error))
 
     bits = sample_bits(run, args.clocks, setup["vdd"])
     write_bits(setup["folder"], bits)

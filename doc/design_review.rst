@@ -239,12 +239,12 @@ With the specification built and signed off, the landed circuits, benches, model
      - The three-level runs had no CPU budget while CI already took 2761 s.
      - high
      - A CPU line for each new run measured at tt on the first mode-1 schematic before its bench is written; CI under 3600 s.
-     - Open: waits for the first mode-1 schematic. The CI wall time of this round is in the README.
+     - The first mode-1 schematic of the whole modulator (circuits/modulator_mode.spice, ``make dc MODE=1 CORNER=tt``, extracted integrator1) takes 585 to 620 s of CPU a DC run at tt, against about 300 s for a mode-0 run on today's modulator with the DC runs' reltol of 3e-4, and its run at -0.5 FS stops at that reltol and is made again at 1e-4 (1230 s in all). The quantizer bench takes 800 to 870 s a corner. Neither is in CI yet (doc/three_level.md), and the README holds the table of CI runs and their CPU. Open: the DC rows of both modes on the new level above do not fit in CI as the runs stand.
    * - T5
      - Pair B split into half pairs switched by the two elements makes each threshold depend on the previous code.
      - medium
      - One full pair B per comparator, whose gates select one tap voltage per code.
-     - Open: waits for the three-level comparator. The loop model assumes one full pair B per comparator (doc/loop_search.md).
+     - Built: circuits/decision.spice and circuits/taps.spice give each comparator one full pair B on a divider of 32 rsil units with one tap per code (doc/three_level.md). ``make quantizer`` (schematic, outside CI): one threshold per previous code for H and L, k0 0.995 and 1.004 at tt, bands of 36.0 to 36.9 mV against 36.1 mV nominal. Open for its rows at every corner and sample, which wait for the level above in CI.
 
 Fourth round: the review repairs and the three-level search as landed
 ---------------------------------------------------------------------
@@ -273,7 +273,7 @@ The third round's work was read again: the bias block's larger reference chain, 
    * - R3
      - The transistors' excess third harmonic (about 2 dB at ss_hot and 3.4 dB at tt above the model's mean) had DAC1's transition charge as its suspect, unmeasured.
      - medium
-     - Measured. The charge each transition delivers beyond I T is linear in the virtual-ground voltage, about 100 aF/mV at tt and 77 aF/mV at ss_hot (160 and 172 ppm of the unit charge per mV), about twice a 50 fF tail capacitance, against the 5 fF strap the schematic carries. Fed into the loop model at each edge's voltage it raises H3 by 3.0 dB at ss_hot and 5.0 dB at tt over 16 noise seeds of 2^16 clocks, in phase with the loop's own H3. It is not yet carried in model/passo_sigma.sv.
+     - Measured. The charge each transition delivers beyond I T is linear in the virtual-ground voltage, about 100 aF/mV at tt and 77 aF/mV at ss_hot (160 and 172 ppm of the unit charge per mV), about twice a 50 fF tail capacitance, against the 5 fF strap the schematic carries. Fed into the loop model at each edge's voltage it raises H3 by 3.0 dB at ss_hot and 5.0 dB at tt over 16 noise seeds of 2^16 clocks, in phase with the loop's own H3. model/passo_sigma.sv now carries it in both modes, from a 36-clock block deck (benches/dac_charge.sp, about 25 s of CPU) that model_tone runs at each corner.
      - doc/tone.md, DAC1 transition charge against the virtual ground: benches/diagnostics/dac_charge.sp at tt and ss_hot (schematic, both the whole DAC1 and the two half elements) and benches/diagnostics/dac_charge_loop.py (loop model). The mode-1 transistor tones were not run, and third_harmonic stays in signoff/pending.
    * - R4
      - The three-level offset target was read from a fit that disagrees with the search's own sweep, and a separate loop model loses 0.9 dB at 5.4 mV of offset sigma and 0.1 dB at 2 mV.

@@ -36,6 +36,13 @@ module passo_sigma #(
   parameter real SLEW2_V_PER_NS = 1.0,
   parameter real SWING_V = 0.6,            // differential output where an OTA clips
 
+  // DAC1 transition charge beyond I T, differential, of the whole DAC in mode 0 and of both
+  // halves in mode 1. Each element edge carries half of it, and zero leaves it out.
+  parameter real DAC1_UNIT_FC = 623.45,    // I T
+  parameter real DAC1_RISE_FC = 0.0,       // code 0 to 1, at zero virtual ground
+  parameter real DAC1_FALL_FC = 0.0,       // code 1 to 0
+  parameter real DAC1_SLOPE_AF_PER_MV = 0.0,  // against the virtual ground per side
+
   // noise and jitter, zero for a quiet run
   parameter real NOISE_UV = 0.0,           // first integrator, rms over 1 MHz, a .noise estimate
   parameter real JITTER_PS = 0.0,          // rms, on every DAC edge
@@ -61,7 +68,8 @@ module passo_sigma #(
 
   // An RC integrator on an OTA of gain A leaks T / (A R C) a clock, and T / (R C) is the ratio of
   // its output unit to its input unit at nominal RC.
-  localparam real LEAK1 = (V1_UNIT / FULL_SCALE_V) / (10.0 ** (GAIN1_DB / 20.0) * RHO);
+  localparam real GAIN1 = 10.0 ** (GAIN1_DB / 20.0);
+  localparam real LEAK1 = (V1_UNIT / FULL_SCALE_V) / (GAIN1 * RHO);
   localparam real LEAK2 = (V2_UNIT / V1_UNIT) / (10.0 ** (GAIN2_DB / 20.0) * RHO);
   localparam real POLE1 = 2.0 * PI * UGF1_MHZ * 1e-3 * PERIOD_NS;     // radians a clock
   localparam real POLE2 = 2.0 * PI * UGF2_MHZ * 1e-3 * PERIOD_NS;
@@ -120,6 +128,10 @@ module passo_sigma #(
   // l1 = (V1 unit / FS) / (A1 rho) and l2 = (V2 unit / V1 unit) / (A2 rho).
   // Heun's method, at most 1/128 of a clock a step. An OTA at its swing stops its capacitor
   // charging, so the integrator state is held at the same limit as the output.
+  // At each DAC1 edge of an element x1 steps by -g q / (Q rho), with Q = I T and
+  //   q = (q_rise or q_fall + s vg) / 2,      vg = V1 unit (x1 - y1 + y1 / A1) / 2
+  // the element's share of DAC1's transition charge at the virtual ground per side just before
+  // the edge. q counts like the DAC's own current, and vg is positive with the p side high.
   task automatic derivatives(input real a1, b1, a2, b2, output real da1, db1, da2, db2);
     da1 = (u + noise - DAC_GAIN * dac1) / RHO - LEAK1 * a1;
     db1 = clip(POLE1 * (a1 - b1), SLEW1);
@@ -160,9 +172,16 @@ module passo_sigma #(
     end
   endtask
 
+  // step of x1 for one element edge
+  function automatic real edge_charge(input bit rising, input real vg_mv);
+    real charge_fc;
+    charge_fc = ((rising ? DAC1_RISE_FC : DAC1_FALL_FC) + DAC1_SLOPE_AF_PER_MV * 1e-3 * vg_mv) / 2.0;
+    return DAC_GAIN * charge_fc / DAC1_UNIT_FC / RHO;
+  endfunction
+
   // Steps end on the pending element edges, so each edge falls exactly where it is due.
   task automatic advance(input real target);
-    real stop;
+    real stop, vg_mv;
     while (now_time < target) begin
       stop = now_time + 1.0 / STEPS_PER_CLOCK;
       if (stop > target) stop = target;
@@ -174,11 +193,14 @@ module passo_sigma #(
         integrate(stop - now_time);
       end
       now_time = stop;
+      vg_mv = V1_UNIT * (x1 - y1 + y1 / GAIN1) / 2.0 * 1e3;
       if (edge_pending_a && edge_time_a <= now_time) begin
+        x1 = x1 - edge_charge(next_a > element_a, vg_mv);
         element_a = next_a;
         edge_pending_a = 0;
       end
       if (edge_pending_b && edge_time_b <= now_time) begin
+        x1 = x1 - edge_charge(next_b > element_b, vg_mv);
         element_b = next_b;
         edge_pending_b = 0;
       end

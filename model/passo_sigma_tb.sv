@@ -28,6 +28,10 @@ module passo_sigma_tb #(
   parameter real UGF2_MHZ = 380.0,
   parameter real SLEW2_V_PER_NS = 1.0,
   parameter real SWING_V = 0.6,
+  parameter real DAC1_UNIT_FC = 623.45,
+  parameter real DAC1_RISE_FC = 0.0,
+  parameter real DAC1_FALL_FC = 0.0,
+  parameter real DAC1_SLOPE_AF_PER_MV = 0.0,
   parameter real NOISE_UV = 0.0,
   parameter real JITTER_PS = 0.0,
   parameter longint unsigned SEED = 64'd1
@@ -55,6 +59,8 @@ module passo_sigma_tb #(
     .RHO(RHO), .K0(K0), .K1(K1), .ALPHA(ALPHA), .SKEW_PS(SKEW_PS), .DAC_GAIN(DAC_GAIN),
     .OFFSET_MV(OFFSET_MV), .GAIN1_DB(GAIN1_DB), .UGF1_MHZ(UGF1_MHZ), .SLEW1_V_PER_NS(SLEW1_V_PER_NS),
     .GAIN2_DB(GAIN2_DB), .UGF2_MHZ(UGF2_MHZ), .SLEW2_V_PER_NS(SLEW2_V_PER_NS), .SWING_V(SWING_V),
+    .DAC1_UNIT_FC(DAC1_UNIT_FC), .DAC1_RISE_FC(DAC1_RISE_FC), .DAC1_FALL_FC(DAC1_FALL_FC),
+    .DAC1_SLOPE_AF_PER_MV(DAC1_SLOPE_AF_PER_MV),
     .NOISE_UV(NOISE_UV), .JITTER_PS(JITTER_PS), .SEED(SEED)
   ) dut (
     .clk(clk), .rst(rst), .vin(vin), .high(high), .low(low)

@@ -18,6 +18,7 @@ DEFAULTS = {
     "GAIN1_DB": 45.0, "UGF1_MHZ": 380.0, "SLEW1_V_PER_NS": 1.0,
     "GAIN2_DB": 45.0, "UGF2_MHZ": 380.0, "SLEW2_V_PER_NS": 1.0,
     "SWING_V": 0.6, "NOISE_UV": 0.0, "JITTER_PS": 0.0, "SEED": 1,
+    "DAC1_UNIT_FC": 623.45, "DAC1_RISE_FC": 0.0, "DAC1_FALL_FC": 0.0, "DAC1_SLOPE_AF_PER_MV": 0.0,
 }
 
 # Mode 1: the chosen point's direct path and thresholds in loop units at v2, at nominal RC,
@@ -40,6 +41,16 @@ FROM_BLOCKS = {
     "gain2_db": "GAIN2_DB", "ugf2_mhz": "UGF2_MHZ", "slew2_v_per_ns": "SLEW2_V_PER_NS", "noise_uv": "NOISE_UV",
 }
 
+# DAC1's transition charge, of the whole DAC for mode 0 and of the two half elements for mode 1.
+CHARGE_FROM_BLOCKS = {
+    "dac1_unit_fc": "DAC1_UNIT_FC", "dac1_rise_fc": "DAC1_RISE_FC", "dac1_fall_fc": "DAC1_FALL_FC",
+    "dac1_slope_af_per_mv": "DAC1_SLOPE_AF_PER_MV",
+}
+HALVES_CHARGE_FROM_BLOCKS = {
+    "halves_unit_fc": "DAC1_UNIT_FC", "halves_rise_fc": "DAC1_RISE_FC", "halves_fall_fc": "DAC1_FALL_FC",
+    "halves_slope_af_per_mv": "DAC1_SLOPE_AF_PER_MV",
+}
+
 FIGURE_LINE = re.compile(r"^(\w+) = (-?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
 
 
@@ -47,12 +58,14 @@ class ModelError(RuntimeError):
     pass
 
 
-def parameters_from_blocks(figures, **fixed):
-    """Model parameters from block figures; names not measured keep their defaults."""
+def parameters_from_blocks(figures, halves=False, **fixed):
+    """Model parameters from block figures; names not measured keep their defaults. halves takes
+    DAC1's transition charge from the half elements' figures."""
     parameters = dict(DEFAULTS)
+    mapping = {**FROM_BLOCKS, **(HALVES_CHARGE_FROM_BLOCKS if halves else CHARGE_FROM_BLOCKS)}
     for name, value in figures.items():
-        if name in FROM_BLOCKS:
-            parameters[FROM_BLOCKS[name]] = float(value)
+        if name in mapping:
+            parameters[mapping[name]] = float(value)
     for name, value in fixed.items():
         if name not in PARAMETERS:
             raise ModelError(f"the model has no parameter {name}")
@@ -75,7 +88,7 @@ def thresholds(rho=1.0, k0=THREE_LEVEL_K0, threshold=THREE_LEVEL_THRESHOLD, offs
 def three_level_parameters(figures=None, **fixed):
     """Mode-1 parameters from block figures, with the chosen point's thresholds at the rho in force
     unless fixed values replace them."""
-    parameters = parameters_from_blocks(figures or {}, **THREE_LEVEL_DEFAULTS)
+    parameters = parameters_from_blocks(figures or {}, halves=True, **THREE_LEVEL_DEFAULTS)
     rho = fixed.get("RHO", parameters["RHO"])
     return parameters_from_blocks({}, **{**parameters, **thresholds(rho), **fixed})
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from model.loop import element_sequence, run_three_level, jitter_sequence, noise_sequence, units_at_v2
-from model.run import MODEL_DIR, ModelError, build, parameter_option, read_bits, run, three_level_parameters, thresholds
+from model.run import (MODEL_DIR, ModelError, build, parameter_option, parameters_from_blocks, read_bits, run,
+                       three_level_parameters, thresholds)
 from model.sndr import read_codes, sndr_db
 
 TONE_HZ = 250e3
@@ -108,6 +109,39 @@ def test_mode_must_match_the_build(tmp_path):
     single = build(tmp_path, three_level_parameters(MODE=0), "single")
     with pytest.raises(ModelError, match="mode 0"):
         run(single, tmp_path, "wrong", 64, dc=0.0, mode=1)
+
+
+# DAC1 TRANSITION CHARGE
+
+def test_each_mode_takes_its_own_dac1_charge():
+    figures = {"alpha": 0.55, "dac1_rise_fc": -2.77, "dac1_slope_af_per_mv": 99.1,
+               "halves_rise_fc": -3.17, "halves_slope_af_per_mv": 102.1}
+    single = parameters_from_blocks(figures)
+    three_level = three_level_parameters(figures)
+    assert (single["DAC1_RISE_FC"], single["DAC1_SLOPE_AF_PER_MV"]) == (-2.77, 99.1)
+    assert (three_level["DAC1_RISE_FC"], three_level["DAC1_SLOPE_AF_PER_MV"]) == (-3.17, 102.1)
+    assert single["DAC1_FALL_FC"] == three_level["DAC1_FALL_FC"] == 0.0
+
+
+def test_edge_charges_ramp_the_first_integrator_under_code_zero(tmp_path):
+    # Code 0 throughout swaps the elements at every clock, one rise and one fall, with DAC1 at
+    # zero, so x1 moves only by the transition charges. It starts from 0.25 + alpha units, the
+    # code -1 of reset held from release to the first edge. The last decision's edges are still
+    # pending at the end, which leaves N - 1 rises and N - 2 falls of half a charge each.
+    clocks, unit_fc, alpha = 1024, 500.0, 0.54
+    stuck = {name: (1e3 if name.startswith("HIGH") else -1e3) for name in thresholds()}
+    peaks = {}
+    for name, fall_fc in (("net", 1.0), ("delay", -1.0)):
+        parameters = three_level_parameters(GAIN1_DB=200.0, ALPHA=alpha, DAC1_UNIT_FC=unit_fc, DAC1_RISE_FC=1.0,
+                                            DAC1_FALL_FC=fall_fc, **stuck)
+        executable = build(tmp_path, parameters, name)
+        codes, figures = run(executable, tmp_path, name, clocks, dc=0.0, mode=1)
+        assert (codes == 0).all()
+        peaks[name] = figures["peak_y1_v"]
+    start = 0.25 + alpha
+    charge = ((clocks - 1) * 1.0 + (clocks - 2) * 1.0) / 2 / unit_fc
+    assert peaks["net"] == pytest.approx(0.125 * (charge - start), rel=0.005)
+    assert peaks["delay"] == pytest.approx(0.125 * start, rel=0.005)
 
 
 # AGREEMENT WITH THE LOOP MODEL

@@ -1,6 +1,6 @@
 # Passo-Sigma
 
-Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G2. It has two modes, chosen by a static pin that changes only while rst is high. Mode 0 is the single-bit loop, built on transistors and judged over corners and mismatch. Mode 1 is a three-level loop with element swapping in its DAC, the specification's later work: it stands in the model and the decimator, and its code correction, swapping logic and DAC half elements stand as transistor blocks that are not yet wired into the modulator (signoff/pending, three_level_mode). It digitizes a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz bitstream, for a 1 MHz band at an oversampling ratio of 64. It runs from 1.08 to 1.32 V over 0 to 100 C, and takes its clock and a 0.6 V reference from outside. A direct path around the comparator compensates the half-period excess loop delay, and its gain follows the integrators' RC product. Every circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim.
+Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G2. It has two modes, chosen by a static pin that changes only while rst is high. Mode 0 is the single-bit loop, built on transistors and judged over corners and mismatch. Mode 1 is a three-level loop with element swapping in its DAC, the specification's later work. It stands in the model and the decimator, and on transistors as blocks with their own benches: the two comparators' decisions, the tap generator, the code correction and swapping logic, and the DAC half elements. The level above with both modes (circuits/modulator_mode.spice) converts DC in both modes at tt outside CI, and CI still judges today's single-bit modulator (signoff/pending, three_level_mode). It digitizes a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz bitstream, for a 1 MHz band at an oversampling ratio of 64. It runs from 1.08 to 1.32 V over 0 to 100 C, and takes its clock and a 0.6 V reference from outside. A direct path around the comparator compensates the half-period excess loop delay, and its gain follows the integrators' RC product. Every circuit is hand-written SPICE on sg13_lv MOS, rsil and cap_cmim.
 
 ```
            R1        C1                 R2        C2
@@ -96,7 +96,7 @@ The loop search (doc/loop_search.md, made by `make loop`, loop model) scores eac
 
 The first integrator's noise is under 40 uV at every corner (own row int1_noise_low, a .noise estimate), against 51.7 uV at ss_hot before. The bias block's reference chain now runs at five DAC currents: R_rep is five strings of the 50-unit replica in parallel, the main mirror and the DAC1 copy carry five and eight DAC currents, and the reference amplifier runs on 120 uA with 10 pF on its output. The noise summary of int1_noise at ss_hot (a copy of the deck with ngspice's per-device summary, extracted integrator1, the other blocks' schematics) now puts 33% of the noise power in the DAC1 sink, 27% in OTA1, 18% in R1 and 22% in the reference chain, against 55% before. A low-pass filter between the servo and the DAC1 sink gate was tried and dropped: a resistor large enough to take the chain's noise out of the band (227 MOhm with 20 pF) dropped 8.6 mV of the sink's gate leakage at 100 C and set the DAC current 8.7% low (doc/design_failures.md). The bias block now draws 1.30 mA at tt instead of 0.41 mA.
 
-The transistor tone runs (`make tone`, outside CI) now run on the extracted integrator1 that CI simulates, with input noise at the corner's int1_noise density and 5 ps rms of jitter on every clock edge, and doc/tone.md judges them against the model over 16 seeds on the same block figures. The whole modulator gives 65.8 dB at tt and 63.1 dB at ss_hot, against the model's 65.8 +- 1.4 and 63.5 +- 1.6 dB, so the transistors lie inside the model's spread (one transistor record a corner, 1.6 to 1.7 s of CPU a clock). The search for the transistors' excess third harmonic at ss_hot cleared rsil and OTA1. DAC1's transition charge, measured this round against the virtual-ground voltage (about 100 aF/mV at tt, linear), raises the loop model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt when fed in at each edge's voltage, which covers the excess of about 2 dB over several records (doc/tone.md). It is not yet carried in the SystemVerilog model, so third_harmonic stays on the pending list. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md, run once on this round's circuits) held every row. The least margins there are int1_noise_low at 39.2 uV and the direct path's k0 times rho at 1.238 (ff devices, wcs passives, 100 C, 1.32 V), and the transfer window at 1.95 ns and the DAC's 90% time at 0.505 ns (ss devices, bcs passives, 0 C, 1.08 V). The run took 3333 s of CPU on three workers.
+The transistor tone runs (`make tone`, outside CI) now run on the extracted integrator1 that CI simulates, with input noise at the corner's int1_noise density and 5 ps rms of jitter on every clock edge, and doc/tone.md judges them against the model over 16 seeds on the same block figures. The whole modulator gives 65.8 dB at tt and 63.1 dB at ss_hot, against the model's 65.8 +- 1.4 and 63.5 +- 1.6 dB, so the transistors lie inside the model's spread (one transistor record a corner, 1.6 to 1.7 s of CPU a clock). The search for the transistors' excess third harmonic at ss_hot cleared rsil and OTA1. DAC1's transition charge, measured this round against the virtual-ground voltage (about 100 aF/mV at tt, linear), raises the loop model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt when fed in at each edge's voltage, which covers the excess of about 2 dB over several records (doc/tone.md). It is not yet carried in the SystemVerilog model, so third_harmonic stays on the pending list. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md, run once on this round's circuits, now with element_logic and dac_halves) held every row. The least margins there are int1_noise_low at 39.2 uV (ff devices, wcs passives, 100 C, 1.32 V), and the direct path's k0 times rho at 1.363, the transfer window at 1.95 ns and the DAC's 90% time at 0.5 ns (ss devices, bcs passives, 0 C, 1.08 V). The element logic leads the falling edge by at least 2.39 ns with at most 0.32 ps of drive skew, and the DAC1 halves differ by at most 0.85% in five mismatch samples at each crossing. The run took 31 minutes on two workers.
 
 ## Use
 
@@ -119,6 +119,8 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make sim BENCH=int1_loop CORNER=ss_hot` | one bench at one corner |
+| `make dc MODE=1 CORNER=tt` | the level above with both modes converting the three DC inputs in mode 1, with the mode-1 model on the same inputs, outside CI (doc/three_level.md) |
+| `make quantizer CORNER=tt` | both comparators' thresholds after every previous code in both modes, outside CI (doc/three_level.md) |
 | `make layout` | integrator1 from layout/integrator1.tcl, its extraction and the reduced netlist in build/ |
 | `make loop` | the loop-search tables of both modes, doc/loop_search.md (about 500 s of CPU) |
 | `make tone CORNER=tt SEED=1` | the whole transistor modulator on a -6 dBFS 250 kHz tone for 2^12 clocks, outside CI, on the view CI simulates (extracted integrator1), with input noise at the corner's int1_noise density and 5 ps rms on every clock edge from SEED (QUIET=1 for neither, VIEW=--schematic for the schematic), then the loop's prediction (set RHO, ALPHA and K0, the measured k0 times rho, for the corner) |
@@ -143,7 +145,7 @@ The project needs:
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, dac_fixed, bias, the mode-1 code correction and swapping logic (element_logic) and DAC half element (dac_half), the level above (modulator) and the estimated routes between blocks (wires) |
+| circuits/ | one subcircuit a file: integrator1, integrator2, comparator, dac, dac_fixed, bias, the level above (modulator) and the estimated routes between blocks (wires), and for both modes one comparator's decision (decision), the tap generator (taps), the code correction and swapping logic (element_logic), the DAC half element (dac_half) and the level above with both modes (modulator_mode) |
 | benches/ | ngspice decks, the command benches (modulator_dc, model_tone, decimator_tb, decimator_flow, modulator_tone), the block runs for the model (blocks.py), the crossing runner and replica_copy.spice, a bench copy of one string of R_rep, and diagnostics/, the decks outside CI (third harmonic, DAC1 transition charge, comparator kickback) |
 | layout/ | the Magic script of integrator1, its picture script and the netlist reduction |
 | model/ | the SystemVerilog model and its stimulus, its Verilator runner (run.py) and long records (sweep.py), the loop's equations (loop.py) and its searches (loop_search.py), the mode-1 model runner (three_level.py), bitstream SNDR and harmonics (sndr.py), DC bitstream mean (dc.py) |
@@ -151,4 +153,4 @@ The project needs:
 | flow/ | the decimator's stock OpenROAD flow settings, SDC and hooks |
 | signoff/ | the models configuration, integrator1's analog configuration, the locked limits and the pending list |
 | tests/ | Python tests, their own inputs in tests/cases/ with the generator, and planted faults in tests/faults/ |
-| doc/ | datasheet and its curves (plots.py), design review, design failures, loop-search table, tone, sweep and crossing records, layout picture |
+| doc/ | datasheet and its curves (plots.py), design review, design failures, loop-search table, the three-level quantizer's runs, tone, sweep and crossing records, layout picture |

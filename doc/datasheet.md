@@ -1,6 +1,6 @@
 # Passo-Sigma datasheet
 
-Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G2 for a current-sense voltage. It converts a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz code, for a 1 MHz band at an oversampling ratio of 64. A sinc3 decimator by 64 turns the code into 20-bit words at 2 MS/s. Mode 0 is a single-bit loop and is the one built on transistors. Mode 1, a three-level loop with element swapping in its DAC, is built in the model and the decimator, and its code correction, swapping logic and DAC half elements are transistor blocks not yet wired into the modulator, so its rows below are the model's and the blocks'. The loop has two RC-active integrators on Miller-compensated two-stage OTAs, a comparator with an SR output latch, NRZ current-steering DACs and a bias block that sets the DAC current as vref over an rsil replica of the input resistors, so the gain tracks process without trim. A direct path around the comparator, whose voltage follows the integrators' RC, compensates the half-period loop delay.
+Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G2 for a current-sense voltage. It converts a differential input of up to 0.4 V peak at a 0.6 V common mode into a 128 MHz code, for a 1 MHz band at an oversampling ratio of 64. A sinc3 decimator by 64 turns the code into 20-bit words at 2 MS/s. Mode 0 is a single-bit loop and is the one built on transistors. Mode 1, a three-level loop with element swapping in its DAC, is built in the model and the decimator, and on transistors as blocks and a level above with both modes that converts DC at tt outside CI, so its rows below are the model's and the blocks'. The loop has two RC-active integrators on Miller-compensated two-stage OTAs, a comparator with an SR output latch, NRZ current-steering DACs and a bias block that sets the DAC current as vref over an rsil replica of the input resistors, so the gain tracks process without trim. A direct path around the comparator, whose voltage follows the integrators' RC, compensates the half-period loop delay.
 
 ```
            R1        C1                 R2        C2
@@ -22,7 +22,8 @@ Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G
 | vref | modulator | in | 0.6 V reference, sets the DAC current and the input common mode of the OTAs |
 | bit | modulator | out | bitstream, 1 for a positive decision, valid after the falling clock edge |
 | vdd, vss | modulator | supply | 1.08 to 1.32 V |
-| mode | decimator | in | 0: single-bit code, 1: three-level code; changed only while rst is high (the modulator's mode pin and second output come with the mode-1 quantizer) |
+| mode | decimator, and the modulator with both modes | in | 0: single-bit code, 1: three-level code; changed only while rst is high |
+| outh, outl | modulator with both modes | out | corrected pair dH' and dL, valid after the falling clock edge; both carry d in mode 0 (circuits/modulator_mode.spice, not yet the level above that CI judges, which gives bit) |
 | code[1:0] | decimator | in | mode 0: the modulator's bit on code[0], taken as 2 bit; mode 1: dH' + dL, 0 to 2 |
 | data[19:0] | decimator | out | two's complement, the sinc3 window sum of the code less 2^18, so +-2^18 at full scale |
 | valid | decimator | out | one-clock strobe with each word, 2 MS/s; low for the first three words after each reset, whose 190-bit windows reach back before it |

@@ -75,7 +75,13 @@ Each entry is a fault met while designing a block, with its cause and the fix th
 - **No threshold in comp_k0's mismatch sample 3 (CI run, tt).** After the bias change the run of sample 3 ended with "a phase ended without leaving its pattern", so direct_path and comparator_offset got no value there. Widening the offset ramp from 10 to 20 mV about Vk0 did not find it either, while samples 1, 2, 4 and 5 gave k0 times rho 1.275 to 1.316 and offsets of -4.8 to 2.3 mV. The sample's threshold after d = 0 lay 0.7 mV beyond the 10.1 mV ramp, at an offset of -9.41 mV. comp_k0 now runs a coarse pass of plus and minus 28 mV about the thresholds that the settled taps predict and then a fine ramp of plus and minus 6 mV about the thresholds found, so an offset far outside its row still prints, and the comparator was resized for offset (Comparator above).
 
 - **A planted patch that no longer applied (CI run).** The csc_half_size fault patches C_sc's line in circuits/comparator.spice, and the resized comparator changed that line, so the faults check ended in an error with "1 out of 1 hunk FAILED". The patch was made again against the new line (half of 36.85 um square), and the next CI run caught it at tt (model SNDR 55.6 dB against the 60 dB row).
-- **CI over 3600 s (CI run, 4108 s).** The resized comparator made each whole-modulator DC run slower (cpu_s 406 to 518 s against 252 to 305 s), comp_k0's coarse and fine search takes 343 to 539 s a run, and the csc_half_size fault reruns model_tone, with a short comp_k0 inside, at every corner (faults check 1143 s). Three block runs at once in model_tone cut the faults check but cost about 470 s in the spec check (2784 s against 2313 s with one at a time, in an earlier run that stopped in the faults check). Not fixed in this round.
+- **CI over 3600 s (CI run, 4108 s).** The resized comparator made each whole-modulator DC run slower (cpu_s 406 to 518 s against 252 to 305 s), comp_k0's coarse and fine search takes 343 to 539 s a run, and the csc_half_size fault reruns model_tone, with a short comp_k0 inside, at every corner (faults check 1143 s). Three block runs at once in model_tone cut the faults check but cost about 470 s in the spec check (2784 s against 2313 s with one at a time, in an earlier run that stopped in the faults check). Fixed by two solver settings, each checked against the old figures on the same decks. comp_k0 runs with KLU, 260 s of CPU at tt against 416 s, with the same k0 to five digits. The DC runs take reltol 3e-4 in place of 1e-4, about 300 s a run against 400 s. At -0.5 FS it gave the same error at tt (0.0078 FS) and in mismatch sample 1 (0.0234 FS, the worst of the CI run), and 0.0078 FS at ff_cold and ss_hot, within that run's worst. reltol 1e-3 was tried earlier and stopped runs with "timestep too small". A run that stops at 3e-4 is made again at 1e-4.
+- **First mode-1 DC run stopped at -0.5 FS (`make dc MODE=1`, tt).** With reltol 3e-4 the run stopped at 1.895 us with "timestep too small" at vref, at the same time in two runs. modulator_dc.py now makes a run that stops again at reltol 1e-4, prints that it did, and counts both runs' CPU. The run at 1e-4 converted -0.5 FS with an error of 0.0078 FS.
+- **Mode-1 model step without its cells (`make dc MODE=1`).** The first mode-1 DC runs ended in bias_idac with an unknown subcircuit, because the make target's cell list named only the blocks of the level above, and the model's block runs instantiate dac and comparator. Both are now in the list.
+
+## Three-level quantizer
+
+- **Pair B settling at ss_hot (`make quantizer`, schematic).** With 3 um tap switches pair B was still settling at the rising edge at ss_hot. 6 um switches bring it within 1% of a loop unit 0.18 ns before the edge, but k0 times rho stays 6 to 8% low there, from the remaining settling and a 0.7 mV drop of the span after each switching event. A 1 pF capacitor on each follower output narrowed the spread a little and moved tt off the point, and was removed. Open (doc/three_level.md).
 
 ## Three-level loop search
 

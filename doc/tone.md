@@ -150,11 +150,66 @@ The charge is linear in dv. Its slope is about twice a tail capacitance of 50 fF
 | tt | -79.80 dBc | -74.83 dBc | -81.52 dBc | 67.48 / 67.06 dB |
 | ss_hot | -75.62 dBc | -72.62 dBc | -78.42 dBc | 64.96 / 64.53 dB |
 
-With the sign that the charge balance gives (net charge into a node raises its virtual ground), the transition charge raises the model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt on these long records, which covers the 1.8 to 2.2 dB excess at ss_hot and the 3.4 dB at tt of the transistor records. The figure rests on that sign, as the flipped run shows, and on the model's edge voltage, which takes OTA1 as one pole and leaves out the spikes of up to 22 mV within the transition. DAC1's transition charge is therefore the likely cause of the excess H3, a loop-model estimate from a block measurement. The SystemVerilog model does not carry it yet, and no whole-modulator record has been run with the tail capacitance reduced.
+With the sign that the charge balance gives (net charge into a node raises its virtual ground), the transition charge raises the model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt on these long records, which covers the 1.8 to 2.2 dB excess at ss_hot and the 3.4 dB at tt of the transistor records. The figure rests on that sign, as the flipped run shows, and on the model's edge voltage, which takes OTA1 as one pole and leaves out the spikes of up to 22 mV within the transition. DAC1's transition charge is therefore the likely cause of the excess H3, a loop-model estimate from a block measurement. No whole-modulator record has been run with the tail capacitance reduced.
+
+### DAC1 transition charge in the SystemVerilog model
+
+model/passo_sigma.sv now carries the charge in both modes. At each DAC1 edge of an element, x1 takes that element's share q = (q_rise or q_fall + s vg) / 2, scaled to loop units by g / (Q rho) with Q = I T. vg is the virtual ground per side just before the edge, V1 unit (x1 - y1 + y1 / A1) / 2, and the sign is the one the loop-model run above checked. Mode 0 takes the whole DAC1's figures. Mode 1 takes those of the two half elements, which switch together in the measurement, so each element carries half of them. The parameters are DAC1_UNIT_FC, DAC1_RISE_FC, DAC1_FALL_FC and DAC1_SLOPE_AF_PER_MV, and they default to no charge.
+
+The figures come from a new block deck, benches/dac_charge.sp. It is the diagnostic cut to three repeats of a 12-clock pattern with the same three rises, three falls and two steady clocks of each code, at dv = 0, +20 and -20 mV per side and without a lead-in. The slope is the chord between the two outer points, which the diagnostic's fit shows to be straight. model_tone asks blocks.py for its figures beside dac_step's, prints them and hands them to both modes. `python3 -m model.sweep` reads them from the model_tone log (`--no-charge` leaves them out, `--charge LOG` names another log).
+
+Both decks ran on the schematic (bias, drivers and DACs), with the corner header and cells of the model_tone runs below and dac_half appended, through blocks.py's run_deck (build/mhelper/decks_C). The block deck's CPU is that of `python3 benches/blocks.py dac1_unit_fc dac1_rise_fc dac1_fall_fc dac1_slope_af_per_mv halves_unit_fc halves_rise_fc halves_fall_fc halves_slope_af_per_mv --header H --netlist N --folder build/mhelper/blocks_C`. Both decks have KLU. The diagnostic's slope is the mean of its rise and fall fits.
+
+| Figure | tt, diagnostic | tt, block deck | ss_hot, diagnostic | ss_hot, block deck |
+|---|---|---|---|---|
+| Clocks simulated | 224 | 36 | 224 | 36 |
+| CPU | 117.9 s | 24.8 s | 135.8 s | 24.5 s |
+| Unit charge I T | 623.45 fC | 623.45 fC | 448.38 fC | 448.38 fC |
+| Whole DAC1, rise / fall | -2.768 / +2.774 fC | -2.774 / +2.768 fC | -1.542 / +1.546 fC | -1.537 / +1.548 fC |
+| Whole DAC1, slope | 99.81 aF/mV | 99.15 aF/mV | 76.98 aF/mV | 76.71 aF/mV |
+| Two halves, rise / fall | -3.174 / +3.177 fC | -3.166 / +3.166 fC | -1.915 / +1.923 fC | -1.914 / +1.921 fC |
+| Two halves, slope | 103.10 aF/mV | 102.08 aF/mV | 79.37 aF/mV | 79.13 aF/mV |
+
+The block deck agrees with the diagnostic to 0.4% in the edge charges and 1.0% in the slopes. Seven runs of it at the two corners took 20.0 to 31.5 s of CPU beside other jobs, with the same figures each time. The diagnostic's edge charges at tt are 3% under those of its first run in the table above (-2.86 / +2.87 fC), while its slopes and its ss_hot figures repeat.
+
+The model records are those of `make model-tone` (2^12 clocks after reset, -6 dBFS, 5 ps jitter, seeds 1 to 16, means of dB), from `python3 -m model.sweep tone LOG --seeds 16` with and without `--no-charge`. LOG is the command.log of `signoff sim signoff/passo_sigma.toml model_tone --corner C --out build/mhelper/mt_C` on the working tree of commit 1228524 (integrator1 extracted, the other blocks as schematics). The transistor figures are those of the comparison at the top of this page, from commit 23bedc1.
+
+| Corner | Model without the charge, SNDR / H2 / H3 | Model with the charge, SNDR / H2 / H3 | Transistors, SNDR / H2 / H3 |
+|---|---|---|---|
+| tt | 66.62 +- 1.26 dB / -75.26 +- 3.83 dBc / -73.56 +- 2.60 dBc | 65.53 +- 1.47 dB / -73.67 +- 2.23 dBc / -72.03 +- 2.44 dBc | 65.8 dB / -73.8 dBc / -69.4 dBc |
+| ss_hot | 64.77 +- 1.29 dB / -74.52 +- 3.00 dBc / -71.32 +- 2.33 dBc | 64.23 +- 1.37 dB / -74.79 +- 3.24 dBc / -69.99 +- 2.09 dBc | 63.1 dB / -68.5 dBc / -67.6 dBc |
+
+The block figures of today's circuits differ from those of the transistor records, most of all in the input noise (32.5 against 41.2 uV at tt, 39.5 against 51.7 uV at ss_hot) and in k0 (1.345 against 1.293 at tt). We therefore repeated the model on more seeds, on the transistor records' noise (`--set NOISE_UV=41.2` and `51.7`) and on long records (`--clocks 65536`), with the same command (build/mhelper/sweeps_C). The mode-1 row takes model_tone's mode-1 set-up through model.run (build/mhelper/variants.py), since model.sweep runs mode 0 alone.
+
+| Model records | tt, H3 without / with | tt, SNDR without / with | ss_hot, H3 without / with | ss_hot, SNDR without / with |
+|---|---|---|---|---|
+| 2^12 clocks, 16 seeds (the table above) | -73.56 / -72.03 dBc | 66.62 / 65.53 dB | -71.32 / -69.99 dBc | 64.77 / 64.23 dB |
+| 2^12 clocks, 64 seeds | -72.49 / -72.14 dBc | 66.00 / 65.83 dB | -71.15 / -70.05 dBc | 64.61 / 64.09 dB |
+| 2^12 clocks, 16 seeds, 41.2 and 51.7 uV | -73.48 / -71.65 dBc | 66.43 / 65.37 dB | -71.06 / -70.09 dBc | 63.81 / 63.58 dB |
+| 2^16 clocks, 16 seeds | -78.55 / -75.72 dBc | 65.34 / 65.12 dB | -75.46 / -72.86 dBc | 64.06 / 63.80 dB |
+| 2^16 clocks, 16 seeds, mode 1 | -82.93 / -79.30 dBc | 68.45 / 68.32 dB | -77.13 / -74.93 dBc | 67.04 / 66.97 dB |
+
+On the long records the charge raises the model's H3 by 2.8 dB at tt and 2.6 dB at ss_hot. In the mean of power, the loop model's measure, that is 2.8 and 2.4 dB (-78.25 to -75.45 and -75.19 to -72.79 dBc), against the loop model's 5.0 and 3.0 dB. The slope carries all of it (-75.78 and -72.97 dBc with the slope alone, `--set DAC1_RISE_FC=0 --set DAC1_FALL_FC=0`). The edge charges alone (`--set DAC1_SLOPE_AF_PER_MV=0`) move H3 by 0.3 dB or less, inside the spread. They amount to an edge delay of 17.4 ps at tt and 13.4 ps at ss_hot against the drive crossing, part of which alpha already holds, since dac_step times the DAC current's 50% point. With the three figures' signs flipped H3 falls by 3.6 to 3.8 dB, to -82.30 and -79.06 dBc. Mode 1 gains 3.6 dB in H3 at tt and 2.2 dB at ss_hot.
+
+On the records of the transistor comparison the gain is smaller, 0.4 to 1.8 dB at tt and 1.0 to 1.3 dB at ss_hot, because noise fills the H3 bin of a 2^12-clock record (the model's H3 is 4 to 6 dB higher there than on 2^16 clocks). With the charge the model's mean H3 on 16 seeds lies 2.6 dB under the transistor record at tt and 2.4 dB under it at ss_hot, against 4.2 and 3.7 dB without it. On the transistors' own noise the gaps are 2.3 and 2.5 dB, against 4.1 and 3.5 dB.
+
+The charge therefore accounts for the excess in size on long records, where it adds 2.6 to 2.8 dB against the 1.8 to 3.4 dB of the first comparison. On the 2^12-clock records it closes 1.0 to 1.8 dB of today's gap, and the 2.3 to 2.6 dB left is about one record's spread (2.1 to 2.4 dB with the charge). The transistor side is a single record a corner on older block figures, so these records do not tell whether the charge covers all of it.
+
+model_tone now carries the charge. It moves the model figures that signoff judges, and the record's H3, as follows (seed 1, 2^16 clocks, as the bench runs them, on the runs in build/mhelper/mt_C and build/mhelper/mt_C_charge).
+
+| model_tone figure | tt before | tt with the charge | ss_hot before | ss_hot with the charge | Limit |
+|---|---|---|---|---|---|
+| sndr_db | 65.17 dB | 65.34 dB | 64.50 dB | 63.55 dB | at least 60 dB, stretch 66 dB |
+| sndr_mode1_db | 68.83 dB | 68.45 dB | 67.57 dB | 66.92 dB | at least 66 dB |
+| overload_sndr_loss_db | 0.166 dB | 0.311 dB | 0.142 dB | 0.566 dB | at most 1 dB |
+| h3_dbc | -80.96 dBc | -74.93 dBc | -75.67 dBc | -74.62 dBc | |
+
+Every row still meets its limit, and sndr_mode1 keeps 0.92 dB at ss_hot. modulator_dc does not run the charge deck, so its model runs without the charge and model_gap does not move. With the charge at model_tone's block figures (build/mhelper/dc_check.py), the model's 256-clock DC means at -0.5, 0 and +0.5 FS are the same to the last bit, and over 16384 clocks they move by 2.5e-4 FS at most.
 
 ### What was not run
 
-- No whole-modulator record with the DAC1 probe. The transition-charge term is in the loop-model script above, not in model/passo_sigma.sv.
+- No whole-modulator record with the DAC1 probe, and no transistor record on the circuits of the model_tone runs above, so the comparison with the charge still sets today's model beside the records of commit 23bedc1.
+- modulator_dc was not run for this comparison, since its model takes no charge.
 - No transistor record with DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice). Its block run (int1_vg_dac_linear) drifted by up to 0.25 V, because the stand-in's current is set by a sink replica at a fixed drain voltage and misses dac_gain, and is not used.
 - No transistor record with R1 replaced (benches/diagnostics/integrator1_r1_linear.spice). rsil_vc puts its effect far below the record's spread.
 - The whole-modulator run with the linear OTA was started at trtol 50 and stopped after 1412 s of CPU to free its core for the faster loop.
