@@ -36,7 +36,7 @@ rmode modes mode 50
 * copy of the comparator's SR latch turns them into q and qb, so the logic sees their real
 * edges and their order. The pulse time puts the later of q and qb 1.2 ns after the rising edge
 * at ss_hot, as for a decision within a millivolt of the threshold.
-.subckt decision set reset rstb q qb vdd vss
+.subckt forced_latch set reset rstb q qb vdd vss
 xs1p setb set vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 xs1n setb set vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 xr1p resetb reset vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
@@ -53,7 +53,7 @@ xb3p qb rstb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
 xb1n qb resetb sn1 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xb2n sn1 q sn2 vss sg13_lv_nmos w=1.2u l=0.13u ng=1
 xb3n sn2 rstb vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1
-.ends decision
+.ends forced_latch
 
 * Mode 1 from clock 3 to 33, by code (X for dH = 1 with dL = 0): - - 0 - + 0 0 + + - X + X 0 X X - X 0 0 0 0 0 + 0 - 0 0 0 + -
 * Mode 0 from clock 38 to 45, dH 1 0 0 1 1 0 1 0, with comparator L's latch at 0 1 0 1 0 1 1 0
@@ -137,8 +137,8 @@ vresetl resetl 0 pwl(0 0 25.0541n 0 25.1141n {vdd} 28.4203n {vdd} 28.4803n 0
 + 314.1166n 0 314.1766n {vdd} 317.4828n {vdd} 317.5428n 0
 + 329.7416n 0 329.8016n {vdd} 333.1078n {vdd} 333.1678n 0
 + 353.1791n 0 353.2391n {vdd} 356.5453n {vdd} 356.6053n 0)
-xdech seth reseth rstb qh qbh vdd vss decision
-xdecl setl resetl rstb ql qbl vdd vss decision
+xdech seth reseth rstb qh qbh vdd vss forced_latch
+xdecl setl resetl rstb ql qbl vdd vss forced_latch
 
 * DEVICE UNDER TEST
 xel qh qbh ql qbl clk rst mode dpa dna dpb dnb up upb zero zerob down downb outh outl vdd vss element_logic
