@@ -274,7 +274,7 @@ The third round's work was read again: the bias block's larger reference chain, 
      - The transistors' excess third harmonic (about 2 dB at ss_hot and 3.4 dB at tt above the model's mean) had DAC1's transition charge as its suspect, unmeasured.
      - medium
      - Measured. The charge each transition delivers beyond I T is linear in the virtual-ground voltage, about 100 aF/mV at tt and 77 aF/mV at ss_hot (160 and 172 ppm of the unit charge per mV), about twice a 50 fF tail capacitance, against the 5 fF strap the schematic carries. Fed into the loop model at each edge's voltage it raises H3 by 3.0 dB at ss_hot and 5.0 dB at tt over 16 noise seeds of 2^16 clocks, in phase with the loop's own H3. model/passo_sigma.sv now carries it in both modes, from a 36-clock block deck (benches/dac_charge.sp, about 25 s of CPU) that model_tone runs at each corner.
-     - doc/tone.md, DAC1 transition charge against the virtual ground: benches/diagnostics/dac_charge.sp at tt and ss_hot (schematic, both the whole DAC1 and the two half elements) and benches/diagnostics/dac_charge_loop.py (loop model). The mode-1 transistor tones were not run, and third_harmonic stays in signoff/pending.
+     - doc/tone.md, DAC1 transition charge against the virtual ground: benches/diagnostics/dac_charge.sp at tt and ss_hot (schematic, both the whole DAC1 and the two half elements) and benches/diagnostics/dac_charge_loop.py (loop model); doc/tone.md, DAC1 transition charge in the SystemVerilog model (model, 16 seeds) and the transistor record on today's circuits at ss_hot (``make tone CORNER=ss_hot SEED=1``, extracted integrator1): H3 -66.7 dBc against the model's -70.0 +- 2.1 dBc with the charge. The mode-1 transistor tones were not run, and third_harmonic stays in signoff/pending.
    * - R4
      - The three-level offset target was read from a fit that disagrees with the search's own sweep, and a separate loop model loses 0.9 dB at 5.4 mV of offset sigma and 0.1 dB at 2 mV.
      - medium

@@ -24,7 +24,7 @@ The datasheet, with every row, the pin table and the main curves, is doc/datashe
 
 Figures from the run of `.ci/run` of this round on a clean clone, with an empty HOME: four corners, five mismatch samples where a row asks for them. Rows on the first integrator come from its drawn layout, through the reduced netlist of `make layout` (the schematic's devices with every wiring capacitor of Magic's extraction). The other blocks are schematics, and the SNDR and overload rows come from the SystemVerilog model with parameters from block runs at each corner. Mode 1 has no whole-modulator row on transistors yet, so its rows are the model's and those of its blocks.
 
-That run ended SIGNOFF PASS for both configurations, the models configuration again after a round at SIGNOFF OPEN: the comparator's offset sigma is 2.2 mV over 12 samples at tt (5.9 mV over 13 draws before), and comp_k0's coarse and fine search prints every threshold. Against the previous round, the comparator carries larger preamplifier pairs and a larger StrongARM input, which slows its decision and raises its kickback (signoff/pending, comparator_kickback), int2_loop loads OTA2 with two comparators' pair A, and the element logic, the DAC half elements and the mode-1 model row are new.
+That run ended SIGNOFF PASS for both configurations. Against the previous round, comp_k0 runs with KLU and the DC runs at reltol 3e-4 (the same figures where compared, doc/design_failures.md), model_tone measures DAC1's transition charge and the model carries it, which lowers the model's SNDR at ss_hot by about 1 dB in mode 0 and 0.7 dB in mode 1, and the comparator, its offset sigma of 2.2 mV over 12 samples at tt and its kickback (signoff/pending, comparator_kickback) are unchanged.
 
 | Row | Limit | Worst figure | Where | Source, bench |
 |---|---|---|---|---|
@@ -56,11 +56,11 @@ That run ended SIGNOFF PASS for both configurations, the models configuration ag
 | Saturation with rst held (own) | 0 mV | 46.6 mV | ss_cold | extracted integrator1, reset_op |
 | integrator1 alone, unity-gain frequency (own, analog configuration) | 200 MHz | 218 MHz | ss_hot | extracted, int1_alone |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 237 MHz, missed (gates nothing) | ss_hot | extracted, int1_loop |
-| SNDR, -6 dBFS at 250 kHz, mode 0 | 60 dB | 64.5 dB (65.1 tt, 65.1 ss_cold, 66.5 ff_cold) | ss_hot | model, model_tone |
-| SNDR, stretch, mode 0 | 66 dB | 64.5 dB, missed at three corners (gates nothing), 66.5 dB at ff_cold | ss_hot | model, model_tone |
-| SNDR, -6 dBFS at 250 kHz, mode 1 (own), band closed by 6 mV and halves 1.5% apart | 66 dB | 67.6 dB (68.8 tt, 68.7 ss_cold, 69.5 ff_cold) | ss_hot | model at the chosen point's thresholds and k0, model_tone |
-| Model against transistors, DC mean | 0.02 FS | 0.0078 FS | ff_cold, +0.5 FS | model and extracted integrator1, modulator_dc |
-| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.20 dB | ss_hot | model, model_tone |
+| SNDR, -6 dBFS at 250 kHz, mode 0 | 60 dB | 63.55 dB (65.34 tt, 64.74 ss_cold, 65.87 ff_cold) | ss_hot | model with DAC1's transition charge, model_tone |
+| SNDR, stretch, mode 0 | 66 dB | 63.55 dB, missed at every corner (gates nothing) | ss_hot | model, model_tone |
+| SNDR, -6 dBFS at 250 kHz, mode 1 (own), band closed by 6 mV and halves 1.5% apart | 66 dB | 66.92 dB (68.45 tt, 68.65 ss_cold, 69.18 ff_cold) | ss_hot | model at the chosen point's thresholds and k0, model_tone |
+| Model against transistors, DC mean | 0.02 FS | 0.0078 FS | tt, +0.5 FS | model and extracted integrator1, modulator_dc |
+| Overload recovery, SNDR loss over 2^14 clocks (own) | 1 dB | 0.566 dB | ss_hot | model, model_tone |
 | OTAs back within swing after the overload (own) | 64 clocks | 7.6 clocks | ss_hot | model, model_tone |
 | Mode 1 code correction and swapping, wrong clocks in forced sequences with dH = 1, dL = 0 (own) | 0 | 0 | every corner | schematic, element_logic |
 | Mode 1 element A against B positive steps (own) | 1 | 1 | every corner | schematic, element_logic |
@@ -72,23 +72,24 @@ That run ended SIGNOFF PASS for both configurations, the models configuration ag
 | Decimator setup / hold slack, 128 MHz, slow and fast, 5% derate | 0 ns | 1.917 ns (slow) / 0.105 ns (fast) | | routed, decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed, decimator_flow |
 
-The whole CI run took 4108 s of wall time on 8 cores (the models configuration's spec check 2784 s, its faults check 1143 s), over the 3600 s limit. The DC runs are slower with the larger comparator, comp_k0's search is longer, and the planted csc fault reruns model_tone, now with the longer comp_k0 inside it, at every corner. Bringing CI back under 3600 s is the first task of the next round. An earlier run of the same circuits, with model_tone's block runs one at a time, took 2313 s in its spec check and stopped in the faults check on a planted patch that no longer applied. Running three block runs at once in model_tone shortens the faults check, where four model_tone runs are alone on the cores, but in the spec check it competes with the DC runs and cost about 470 s there.
+The whole CI run took 2945 s of wall time on 8 cores (the models configuration's spec check 1898 s, its faults check 872 s), against 4108 s in the previous round.
 
 Runs in CI and their time, from the run folders of that CI run (wall seconds of each one-thread run beside the others, so above its CPU on an idle machine):
 
 | Run | Runs | Seconds a run | Seconds in all |
 |---|---|---|---|
-| modulator_dc (whole modulator, mode 0, 256 clocks and its model) | 12 corners and inputs, 15 under mismatch | 469 to 680 (cpu_s 406 to 518) | 14256 |
-| comp_k0 (coarse and fine threshold search) | 4 corners, 5 samples | 343 to 539 | about 4400 |
-| model_tone (block runs, then the model in both modes) | 4 corners | 432 to 541 | 1932 |
-| dac_skew | 4 corners | 137 to 159 | 599 |
-| element_logic (new) | 4 corners | 82 to 99 | 371 |
-| decimator_flow, decimator_tb | 1 each | 213, 119 | 332 |
-| dac_step, int2_loop, int1_loop, int1_noise, bias_startup | 4 corners each | 9 to 69 | 548 |
-| dac_halves (new), bias_idac, bias_loop, reset_op | 4 corners, and 5 samples for dac_halves | 1 to 4 | 40 |
+| modulator_dc (whole modulator, mode 0, 256 clocks and its model) | 12 corners and inputs, 15 under mismatch | 244 to 547 (cpu_s 240 to 288) | 8594 |
+| comp_k0 (coarse and fine threshold search) | 4 corners, 5 samples | 268 to 307 | 2609 |
+| model_tone (block runs with DAC1's charge, then the model in both modes) | 4 corners | 400 to 424 | 1647 |
+| dac_skew | 4 corners | 111 to 131 | 481 |
+| element_logic | 4 corners | 70 to 80 | 302 |
+| decimator_flow, decimator_tb | 1 each | 177, 97 | 274 |
+| dac_step, int2_loop, int1_loop, int1_noise, bias_startup | 4 corners each | 6 to 49 | 437 |
+| dac_halves, bias_idac, bias_loop, reset_op | 4 corners, and 5 samples for dac_halves | 1 to 3 | 32 |
 
-The faults check reruns model_tone at the four corners for csc_half_size and element_logic at the four corners for toggle_every_clock. The mode-1 model run adds a second Verilator build and a 2^16-clock record to each model_tone run, a few seconds. The comparator's resizing made each DC run slower: 346 to 430 s of cpu_s in the earlier run, against 252 to 305 s in the previous round.
+The faults check reruns model_tone at the four corners for csc_half_size and element_logic at the four corners for toggle_every_clock. No DC run stopped at reltol 3e-4 in this run, so none was made again at 1e-4.
 
+Runs outside CI, measured for the mode-1 rows before they go in (doc/three_level.md): a mode-1 DC run on the level above with both modes takes 496 to 510 s of CPU at tt beside other work (1220 s at -0.5 FS, where reltol 3e-4 stops and the run is made again), and the quantizer bench 798 to 869 s a corner. The 27 mode-0 and 12 mode-1 DC runs on that level above would need about 23000 s of CPU, so the DC rows of both modes on it do not fit in CI as the runs stand.
 
 dac_step's figures in the CI run (0.32, 0.51, 0.505 and 0.215 ns at tt, ss_hot, ss_cold and ff_cold) are up to 0.16 ns above single-bench runs of the same deck made earlier (0.24, 0.355, 0.345 and 0.17 ns). The cause of that difference was not found, and the table keeps the CI figures.
 
@@ -96,7 +97,7 @@ The loop search (doc/loop_search.md, made by `make loop`, loop model) scores eac
 
 The first integrator's noise is under 40 uV at every corner (own row int1_noise_low, a .noise estimate), against 51.7 uV at ss_hot before. The bias block's reference chain now runs at five DAC currents: R_rep is five strings of the 50-unit replica in parallel, the main mirror and the DAC1 copy carry five and eight DAC currents, and the reference amplifier runs on 120 uA with 10 pF on its output. The noise summary of int1_noise at ss_hot (a copy of the deck with ngspice's per-device summary, extracted integrator1, the other blocks' schematics) now puts 33% of the noise power in the DAC1 sink, 27% in OTA1, 18% in R1 and 22% in the reference chain, against 55% before. A low-pass filter between the servo and the DAC1 sink gate was tried and dropped: a resistor large enough to take the chain's noise out of the band (227 MOhm with 20 pF) dropped 8.6 mV of the sink's gate leakage at 100 C and set the DAC current 8.7% low (doc/design_failures.md). The bias block now draws 1.30 mA at tt instead of 0.41 mA.
 
-The transistor tone runs (`make tone`, outside CI) now run on the extracted integrator1 that CI simulates, with input noise at the corner's int1_noise density and 5 ps rms of jitter on every clock edge, and doc/tone.md judges them against the model over 16 seeds on the same block figures. The whole modulator gives 65.8 dB at tt and 63.1 dB at ss_hot, against the model's 65.8 +- 1.4 and 63.5 +- 1.6 dB, so the transistors lie inside the model's spread (one transistor record a corner, 1.6 to 1.7 s of CPU a clock). The search for the transistors' excess third harmonic at ss_hot cleared rsil and OTA1. DAC1's transition charge, measured this round against the virtual-ground voltage (about 100 aF/mV at tt, linear), raises the loop model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt when fed in at each edge's voltage, which covers the excess of about 2 dB over several records (doc/tone.md). It is not yet carried in the SystemVerilog model, so third_harmonic stays on the pending list. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md, run once on this round's circuits, now with element_logic and dac_halves) held every row. The least margins there are int1_noise_low at 39.2 uV (ff devices, wcs passives, 100 C, 1.32 V), and the direct path's k0 times rho at 1.363, the transfer window at 1.95 ns and the DAC's 90% time at 0.5 ns (ss devices, bcs passives, 0 C, 1.08 V). The element logic leads the falling edge by at least 2.39 ns with at most 0.32 ps of drive skew, and the DAC1 halves differ by at most 0.85% in five mismatch samples at each crossing. The run took 31 minutes on two workers.
+The transistor tone runs (`make tone`, outside CI) now run on the extracted integrator1 that CI simulates, with input noise at the corner's int1_noise density and 5 ps rms of jitter on every clock edge, and doc/tone.md judges them against the model over 16 seeds on the same block figures. On this round's circuits the whole modulator gives 67.2 dB at tt and 62.5 dB at ss_hot, against the model's 65.5 +- 1.5 and 64.2 +- 1.4 dB with DAC1's transition charge, so the transistors lie within about 1.3 spreads of the model (one transistor record a corner, 2.1 to 2.2 s of CPU a clock). The search for the transistors' excess third harmonic at ss_hot cleared rsil and OTA1. DAC1's transition charge, measured this round against the virtual-ground voltage (about 100 aF/mV at tt, linear), raises the loop model's H3 by 3.0 dB at ss_hot and 5.0 dB at tt when fed in at each edge's voltage, which covers the excess of about 2 dB over several records (doc/tone.md). The SystemVerilog model now carries it in both modes, from a 36-clock block deck that model_tone runs at each corner (benches/dac_charge.sp, about 25 s of CPU). On 2^16-clock model records it raises H3 by 2.8 dB at tt and 2.6 dB at ss_hot, the size of the transistors' excess. On the 2^12-clock records of the transistor comparison it closes 1.0 to 1.8 dB of the gap, and the 2.3 to 2.6 dB left is about one record's spread (doc/tone.md, model). A transistor record on today's circuits at ss_hot still carries H3 3.3 dB above the model's mean with the charge (-66.7 against -70.0 +- 2.1 dBc, one record, 8563 s of CPU), while the tt record lies 6.4 dB under it (-78.5 against -72.0 +- 2.4 dBc, 9062 s), so third_harmonic stays on the pending list. The block benches at the five crossings of the ranges (`make crossings`, doc/crossings.md, run once on this round's circuits, now with element_logic and dac_halves) held every row. The least margins there are int1_noise_low at 39.2 uV (ff devices, wcs passives, 100 C, 1.32 V), and the direct path's k0 times rho at 1.363, the transfer window at 1.95 ns and the DAC's 90% time at 0.5 ns (ss devices, bcs passives, 0 C, 1.08 V). The element logic leads the falling edge by at least 2.39 ns with at most 0.32 ps of drive skew, and the DAC1 halves differ by at most 0.85% in five mismatch samples at each crossing. The run took 31 minutes on two workers.
 
 ## Use
 

@@ -44,13 +44,13 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 
 | Row | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| SNDR, 250 kHz at -6 dBFS, 1 MHz band, mode 0 | at least 60 dB | 64.5 dB | ss_hot | model, extracted integrator1's parameters | model_tone |
-| SNDR, stretch, mode 0 | 66 dB | 66.5 dB at best, missed at three corners (gates nothing) | ff_cold | model | model_tone |
-| SNDR, 250 kHz at -6 dBFS, mode 1 (own), band closed by 6 mV and halves 1.5% apart | at least 66 dB | 67.6 dB | ss_hot | model at the chosen point's thresholds and k0 | model_tone |
+| SNDR, 250 kHz at -6 dBFS, 1 MHz band, mode 0 | at least 60 dB | 63.55 dB | ss_hot | model with DAC1's transition charge, extracted integrator1's parameters | model_tone |
+| SNDR, stretch, mode 0 | 66 dB | 65.87 dB at best, missed at every corner (gates nothing) | ff_cold | model | model_tone |
+| SNDR, 250 kHz at -6 dBFS, mode 1 (own), band closed by 6 mV and halves 1.5% apart | at least 66 dB | 66.92 dB | ss_hot | model at the chosen point's thresholds and k0 | model_tone |
 | DC error, 256 clocks from reset | 0.03 FS | 0.0078 FS | every corner, at -0.5 FS | extracted | modulator_dc |
 | DC error at tt | 0.03 FS | 0.0078 FS | tt | extracted | modulator_dc |
 | DC error under mismatch | 0.03 FS | 0.0234 FS (15 runs) | tt, sample 1, -0.5 FS | extracted | modulator_dc |
-| Model against transistors, DC mean | 0.02 FS | 0.0078 FS (one count of 256) | ff_cold, +0.5 FS | model and extracted | modulator_dc |
+| Model against transistors, DC mean | 0.02 FS | 0.0078 FS (one count of 256) | tt, +0.5 FS | model and extracted | modulator_dc |
 | Supply power, mode 0 | 7 mW | 5.79 mW | tt | extracted | modulator_dc |
 | OTA1 unity-gain frequency in its integrator | 200 MHz | 237 MHz | ss_hot | extracted | int1_loop |
 | OTA1 unity-gain frequency, stretch | 300 MHz | 237 MHz, missed (gates nothing) | ss_hot | extracted | int1_loop |
@@ -68,7 +68,7 @@ Worst figure over tt, ss_hot, ss_cold and ff_cold (and the five mismatch samples
 | Decimator setup slack, 128 MHz, slow and fast corners, 5% derate | 0 ns | 1.917 ns | slow | routed netlist | decimator_flow |
 | Decimator hold slack | 0 ns | 0.105 ns | fast | routed netlist | decimator_flow |
 | Decimator detailed-route violations | 0 | 0 | | routed layout | decimator_flow |
-| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | 0.41 dB | ff_cold | model | model_tone |
+| Overload recovery, SNDR of 2^14 clocks after 64 clocks at 1.2 FS (own) | 1 dB | 0.566 dB | ss_hot | model | model_tone |
 | OTAs back within their swing after that overload (own) | 64 clocks | 7.6 clocks | ss_hot | model | model_tone |
 | Direct path, k0 times rho (own) | 1.17 to 1.43 | 1.200 to 1.389 | ss_hot to ff_cold | schematic | comp_k0 |
 | Direct path under mismatch (own) | 1.17 to 1.43 | 1.308 to 1.362 | tt, 5 samples | schematic | comp_k0 |
@@ -93,7 +93,7 @@ The drawn first integrator passes DRC and LVS in its analog configuration (integ
 
 ## Model
 
-The real-number model (model/passo_sigma.sv) is the loop of two integrators, the comparator with its direct path and the NRZ DACs in real numbers. Each integrator is an ideal RC integrator with the leak of its OTA's finite gain, T/(A R C) a clock, followed by a single pole at the OTA's in-place unity-gain frequency with a slew limit, and both are clipped at 0.6 V differential (int_slew measures 0.79 and 0.67 V at tt, so the model clips early). The DAC edge follows the deciding clock edge by alpha T, a rising decision later by the measured edge skew, and every edge carries 5 ps rms of jitter from a fixed seed. The first integrator's input-referred noise is the .noise estimate of int1_noise, held for one clock. The model starts from the reset state at rst release, as the transistors do. In mode 1 it decides with two comparators against thresholds after each previous code, corrects the pair (dH' = dH and dL), steers the two half elements of each DAC with the toggle, and carries their mismatch and each element's edge skew.
+The real-number model (model/passo_sigma.sv) is the loop of two integrators, the comparator with its direct path and the NRZ DACs in real numbers. Each integrator is an ideal RC integrator with the leak of its OTA's finite gain, T/(A R C) a clock, followed by a single pole at the OTA's in-place unity-gain frequency with a slew limit, and both are clipped at 0.6 V differential (int_slew measures 0.79 and 0.67 V at tt, so the model clips early). The DAC edge follows the deciding clock edge by alpha T, a rising decision later by the measured edge skew, and every edge carries 5 ps rms of jitter from a fixed seed. The first integrator's input-referred noise is the .noise estimate of int1_noise, held for one clock. The model starts from the reset state at rst release, as the transistors do. In mode 1 it decides with two comparators against thresholds after each previous code, corrects the pair (dH' = dH and dL), steers the two half elements of each DAC with the toggle, and carries their mismatch and each element's edge skew. At each DAC1 edge of an element the model adds that element's transition charge beyond I T, a fixed charge per edge direction plus a slope against the virtual-ground voltage, from a block deck at the corner (benches/dac_charge.sp).
 
 model_tone measures the parameters at each corner with short block runs through the corner's netlist (extracted integrator1, the other blocks' schematics), then runs the model for 2^16 clocks. The model runs under Verilator, which takes 0.7 s for 2^16 clocks after a 14 s build, against about 220 s in Icarus.
 
@@ -114,12 +114,12 @@ Block figures and model results by corner, from model_tone in the CI run of this
 | OTA2 UGF in place, two comparators on v2 (MHz) | 344 | 214 | 310 | 470 |
 | OTA2 slew (V/ns) | 0.45 | 0.26 | 0.37 | 0.67 |
 | input noise, .noise estimate (uV) | 32.5 | 39.5 | 32.1 | 29.0 |
-| SNDR mode 0, 2^16 clocks (dB) | 65.1 | 64.5 | 65.1 | 66.5 |
-| H2 / H3 mode 0 (dBc) | -80.2 / -81.0 | -84.6 / -75.7 | -77.8 / -79.3 | -81.8 / -77.3 |
-| SNDR mode 1, 2^16 clocks (dB) | 68.8 | 67.6 | 68.7 | 69.5 |
-| H2 / H3 mode 1 (dBc) | -80.8 / -81.3 | -86.1 / -77.2 | -83.3 / -80.8 | -86.6 / -85.6 |
-| share of code 0, mode 1 | 0.478 | 0.457 | 0.480 | 0.470 |
-| overload SNDR loss (dB) | 0.16 | 0.15 | 0.02 | 0.41 |
+| SNDR mode 0, 2^16 clocks (dB) | 65.34 | 63.55 | 64.74 | 65.87 |
+| H2 / H3 mode 0 (dBc) | -78.6 / -74.9 | -84.2 / -74.6 | -80.0 / -77.6 | -85.7 / -75.9 |
+| SNDR mode 1, 2^16 clocks (dB) | 68.45 | 66.92 | 68.65 | 69.18 |
+| H2 / H3 mode 1 (dBc) | -80.3 / -78.3 | -83.0 / -75.1 | -85.3 / -79.1 | -84.9 / -79.3 |
+| share of code 0, mode 1 | 0.484 | 0.454 | 0.482 | 0.469 |
+| overload SNDR loss (dB) | 0.31 | 0.57 | 0.12 | 0.08 |
 | overload recovery (clocks) | 5.3 | 7.6 | 5.9 | 4.1 |
 
 ## Curves

@@ -206,9 +206,20 @@ model_tone now carries the charge. It moves the model figures that signoff judge
 
 Every row still meets its limit, and sndr_mode1 keeps 0.92 dB at ss_hot. modulator_dc does not run the charge deck, so its model runs without the charge and model_gap does not move. With the charge at model_tone's block figures (build/mhelper/dc_check.py), the model's 256-clock DC means at -0.5, 0 and +0.5 FS are the same to the last bit, and over 16384 clocks they move by 2.5e-4 FS at most.
 
+### Transistor records on today's circuits
+
+We ran `make tone CORNER=ss_hot SEED=1` and `make tone CORNER=tt SEED=1` on the circuits of the model_tone runs above (extracted integrator1, the other blocks as schematics, the corner's int1_noise density at the input and 5 ps rms on every clock edge, 2^12 clocks). The model column is the 16-seed mean and spread with the charge from the table above.
+
+| Corner | Transistors, SNDR / H2 / H3 | Model with the charge, SNDR / H2 / H3 | CPU |
+|---|---|---|---|
+| ss_hot | 62.46 dB / -69.9 dBc / -66.67 dBc | 64.23 +- 1.37 dB / -74.79 +- 3.24 dBc / -69.99 +- 2.09 dBc | 8563 s |
+| tt | 67.17 dB / -72.55 dBc / -78.48 dBc | 65.53 +- 1.47 dB / -73.67 +- 2.23 dBc / -72.03 +- 2.44 dBc | 9062 s |
+
+At ss_hot the transistor record's H3 lies 3.3 dB above the model's mean with the charge, 1.6 times the model's spread, and its SNDR 1.8 dB under the model's mean. At tt the record's H3 lies 6.4 dB under the model's mean and its SNDR 1.6 dB above it, so at tt this record shows no excess. One record a corner does not settle whether the charge covers the excess at ss_hot.
+
 ### What was not run
 
-- No whole-modulator record with the DAC1 probe, and no transistor record on the circuits of the model_tone runs above, so the comparison with the charge still sets today's model beside the records of commit 23bedc1.
+- No whole-modulator record with the DAC1 probe, and one transistor record a corner on today's circuits (above).
 - modulator_dc was not run for this comparison, since its model takes no charge.
 - No transistor record with DAC1 replaced by the ideal switched current (benches/diagnostics/dac1_linear.spice). Its block run (int1_vg_dac_linear) drifted by up to 0.25 V, because the stand-in's current is set by a sink replica at a fixed drain voltage and misses dac_gain, and is not used.
 - No transistor record with R1 replaced (benches/diagnostics/integrator1_r1_linear.spice). rsil_vc puts its effect far below the record's spread.
