@@ -7,7 +7,8 @@ from modulator_dc import ROOT, bench_setup, fail
 
 sys.path.insert(0, str(ROOT))
 
-from model.run import ModelError, build, parameters_from_blocks, run, thresholds, three_level_parameters  # noqa: E402
+from model.run import (CHARGE_FROM_BLOCKS, HALVES_CHARGE_FROM_BLOCKS, ModelError, build,  # noqa: E402
+                       parameters_from_blocks, run, thresholds, three_level_parameters)
 from model.sndr import sndr_db, tone_figures  # noqa: E402
 
 TONE_HZ = 250e3
@@ -34,8 +35,7 @@ BLOCK_JOBS = 3
 
 BLOCK_FIGURES = ("gain1_db", "ugf1_mhz", "slew1_v_per_ns", "gain2_db", "ugf2_mhz", "slew2_v_per_ns",
                  "rho", "alpha", "skew_ps", "k0", "offset_mv", "dac_gain", "noise_uv")
-CHARGE_FIGURES = ("dac1_unit_fc", "dac1_rise_fc", "dac1_fall_fc", "dac1_slope_af_per_mv",
-                  "halves_unit_fc", "halves_rise_fc", "halves_fall_fc", "halves_slope_af_per_mv")
+CHARGE_FIGURES = tuple(CHARGE_FROM_BLOCKS) + tuple(HALVES_CHARGE_FROM_BLOCKS)
 
 
 def main():
