@@ -310,6 +310,11 @@ The third round's work was read again: the bias block's larger reference chain, 
      - low
      - rst clears s in circuits/element_logic.spice, as in the model.
      - Own row toggle_reset (element_logic): s low right after each release at every corner. The planted fault toggle_every_clock is caught by element_code.
+   * - U1
+     - Full scale and DC rows assume a 50 Ohm source a side, which no user document named; each further 50 Ohm lowers gain about 1%.
+     - low
+     - Datasheet and README state R1 (4.95 kOhm) and the source.
+     - ``dc_error_tt`` and ``dc_error``.
 
 The third round's plan rows, followed up:
 

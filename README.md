@@ -14,7 +14,7 @@ Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G
  direct path: ik0 across a switched capacitor (Vk0 = ik0 T / C_sc), lifted to the taps by matched PMOS followers
 ```
 
-The loop is a cascade of integrators with distributed feedback. The comparator decides at the rising clock edge, and a latch transparent while the clock is low passes the decision to both NRZ current-steering DACs and to pair B at the falling edge. The loop delay is therefore half a period plus the DAC switching time. Pair B, matched to pair A, is switched by the decision between two taps Vk0 apart, which adds k0 = 1.3 times the decision at the comparator input. Vk0 is a 10 uA copy of vref over rsil flowing through a switched-capacitor resistor of cmim, so k0 moves as T/(RC) with the integrators' own coefficients. While rst is high the switched capacitor stops and a rsil hold resistor sets Vk0 at its nominal value. k1 = 2.2 comes from the switched part of DAC2 (55 uA), and a fixed sink from the same gate reference carries the rest of the 80 uA, so both virtual grounds sit at 0.4 V. Full scale is the DAC current times the input resistance, and the DAC current is vref over an rsil replica of R1, so the gain tracks process without trim.
+The loop is a cascade of integrators with distributed feedback. The comparator decides at the rising clock edge, and a latch transparent while the clock is low passes the decision to both NRZ current-steering DACs and to pair B at the falling edge. The loop delay is therefore half a period plus the DAC switching time. Pair B, matched to pair A, is switched by the decision between two taps Vk0 apart, which adds k0 = 1.3 times the decision at the comparator input. Vk0 is a 10 uA copy of vref over rsil flowing through a switched-capacitor resistor of cmim, so k0 moves as T/(RC) with the integrators' own coefficients. While rst is high the switched capacitor stops and a rsil hold resistor sets Vk0 at its nominal value. k1 = 2.2 comes from the switched part of DAC2 (55 uA), and a fixed sink from the same gate reference carries the rest of the 80 uA, so both virtual grounds sit at 0.4 V. Full scale is the DAC current times the input resistance, R1 (4.95 kOhm a side) plus the 50 Ohm source a side that the bias replica assumes, and the DAC current is vref over an rsil replica of R1 and that source, so the gain tracks process without trim.
 
 In mode 1 two comparators, H and L, decide against thresholds Vth either side of the direct path's tap, and their pair (dH, dL) is corrected once, dH' = dH and dL, so the code y = dH' + dL - 1 is -1, 0 or +1. DAC1 and the switched part of DAC2 are each two half elements, A and B. Code +1 and -1 steer both, code 0 one of each, and a toggle s that flips after each code 0 and clears in reset chooses which, so the halves' mismatch is shaped out of the band: eA = dL and (dH' or s), eB = dL and (dH' or not s). In mode 0 both halves and both outputs take d. The decimator takes dH' + dL in mode 1 and 2d in mode 0.
 

@@ -16,7 +16,7 @@ Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G
 
 | Pin | Block | Direction | Description |
 |---|---|---|---|
-| inp, inn | modulator | in | differential input, 0.4 V peak full scale at 0.6 V common mode |
+| inp, inn | modulator | in | differential input, 0.4 V peak full scale at 0.6 V common mode; resistive, R1 = 4.95 kOhm a side. Full scale holds for a 50 Ohm source a side, and each further 50 Ohm lowers the gain by about 1% |
 | clk | both | in | 128 MHz clock, the comparator decides on the rising edge |
 | rst | both | in | active high; holds both integrators at zero and clears the latch, and must stay high until the bias has settled and the clock runs |
 | vref | modulator | in | 0.6 V reference, sets the DAC current and the input common mode of the OTAs |
@@ -36,6 +36,7 @@ Passo-Sigma is a second-order continuous-time delta-sigma modulator on IHP SG13G
 | Temperature | 0 to 100 C |
 | Clock | 128 MHz from outside |
 | Reference | 0.6 V from outside |
+| Input source | 50 Ohm a side, for full scale and every DC row |
 | Corners judged | tt (1.2 V, 27 C), ss_hot (1.08 V, 100 C, wcs passives), ss_cold (1.08 V, 0 C, wcs), ff_cold (1.32 V, 0 C, bcs), 5 mismatch samples at tt |
 
 ## Performance
